@@ -1,0 +1,108 @@
+Wake-up: settling of the period after EN rises, at 550 MHz
+.include ip/vco.spice
+.include benches/tile.spice
+.param supply={vdd} vc=0.75
+
+* EN high from 2 ns, low from 202 ns to 252 ns, then high to the end
+ven en_source 0 pwl(0 0 2n 0 2.1n {vdd} 202n {vdd} 202.1n 0 252n 0 252.1n {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) v(en) v(xvco.vbp) v(vctrl)
+* loop variables live in the constant plot, so that destroy keeps them
+let half = 0
+let t1 = 0
+let t2 = 0
+let f = 0
+let vc_try = 0
+let done = 0
+let iteration = 0
+let target = 550e6
+
+* COARSE PASS
+let vc_lo = 0
+let f_lo = 0
+let vc_hi = 0
+let f_hi = 0
+let vc_try = 0.3
+while vc_try < 1.25
+  alterparam vc = $&vc_try
+  reset
+  tran 5p 200n
+  let half = v(vdd)[0] / 2
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(clk)=$&half rise=2 from=150n
+  meas tran t2 when v(clk)=$&half rise=12 from=150n
+  let f = 0
+  if t2 > t1
+    let f = 10 / (t2 - t1)
+  end
+  destroy
+  if f >= target
+    let vc_hi = vc_try
+    let f_hi = f
+    break
+  end
+  if f > 0
+    let vc_lo = vc_try
+    let f_lo = f
+  end
+  let vc_try = vc_try + 0.1
+end
+
+* REFINE
+let done = 0
+let iteration = 0
+while iteration < 10
+  if vc_hi = 0
+    break
+  end
+  if f_lo > 0
+    let vc_try = vc_lo + (target - f_lo) * (vc_hi - vc_lo) / (f_hi - f_lo)
+  else
+    let vc_try = (vc_lo + vc_hi) / 2
+  end
+  alterparam vc = $&vc_try
+  reset
+  tran 5p 200n
+  let half = v(vdd)[0] / 2
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(clk)=$&half rise=2 from=150n
+  meas tran t2 when v(clk)=$&half rise=12 from=150n
+  let f = 0
+  if t2 > t1
+    let f = 10 / (t2 - t1)
+  end
+  if abs(f / target - 1) < 0.005
+    let done = 1
+    destroy
+    break
+  end
+  destroy
+  if f >= target
+    let vc_hi = vc_try
+    let f_hi = f
+  else
+    let vc_lo = vc_try
+    let f_lo = f
+  end
+  let iteration = iteration + 1
+end
+
+* WAKE-UP RECORD
+* 200 ns running, 50 ns powered down, 400 ns after EN rises again
+if done = 1
+  alterparam vc = $&vc_try
+  reset
+  tran 5p 652.1n
+  wrdata wakeup.txt v(clk) v(en) v(xvco.vbp) v(vctrl)
+  destroy
+end
+echo "search_done = $&done"
+echo "vctrl_v = $&vc_try"
+.endc
+.end

@@ -1,0 +1,240 @@
+"""Figures of the VCO benches, read from the waveforms that each deck writes.
+
+Run as ``python3 -m leewayring.post BENCH`` after the deck, with the run
+folder in SIGNOFF_DIR and the corner's supply in SIGNOFF_VDD. Every figure is
+printed as ``name = number``. A defect in a record raises, so the bench fails
+instead of printing a figure it did not measure.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from leewayring import measure
+
+SETTLED = 150e-9      # every run is settled from here, the wake-up limit
+WAKE_RECORD = 400e-9  # record after EN rises in the wake-up bench
+FINAL_WINDOW = 100e-9
+PERIOD_TOLERANCE = 0.01
+VBP_TOLERANCE = 1.5e-3
+SEARCH_TOLERANCE = 0.005
+SUPPLIES = (1.71, 1.8, 1.89)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def corner_vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise RuntimeError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def mean_between(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop]."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two samples in the averaging window")
+    return np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def settled_frequency(record, vdd):
+    return measure.frequency(record["time"], record["v(clk)"], vdd / 2,
+                             t_start=SETTLED)
+
+
+# BENCHES
+
+def clock(folder, vdd):
+    record = measure.read_wrdata(folder / "clock.txt", ["v(clk)", "v(en)"])
+    t, clk = record["time"], record["v(clk)"]
+    start = t[-1] - FINAL_WINDOW
+    try:
+        f = measure.frequency(t, clk, vdd / 2, t_start=start)
+    except measure.NotOscillatingError as error:
+        # a clock stuck at one level is a measured 0 Hz, and fails osc_typ
+        print(f"clock stalled: {error}")
+        emit("f_mhz", 0.0)
+        return
+    emit("f_mhz", f / 1e6)
+    emit("swing_pct", measure.swing_pct(t, clk, vdd, t_start=start))
+    emit("duty_pct", measure.duty_cycle_pct(t, clk, vdd / 2, t_start=start))
+
+
+def clk700(folder, vdd):
+    record = measure.read_wrdata(folder / "clk700.txt",
+                                 ["v(clk)", "v(vctrl)", "i(vsup)"])
+    t, clk = record["time"], record["v(clk)"]
+    f = settled_frequency(record, vdd)
+    if abs(f / 700e6 - 1) > 2 * SEARCH_TOLERANCE:
+        raise ValueError(f"search ended at {f / 1e6:.1f} MHz, not 700 MHz")
+    edges = measure.crossings(t, clk, vdd / 2, "rise")
+    edges = edges[edges >= SETTLED]
+    supply_current = -mean_between(t, record["i(vsup)"], edges[0], edges[-1])
+    emit("f_mhz", f / 1e6)
+    emit("vctrl_v", mean_between(t, record["v(vctrl)"], SETTLED, t[-1]))
+    emit("duty_pct", measure.duty_cycle_pct(t, clk, vdd / 2, t_start=SETTLED))
+    emit("swing_pct", measure.swing_pct(t, clk, vdd, t_start=SETTLED))
+    emit("power_mw", 1e3 * vdd * supply_current)
+
+
+def tune_point(path, vdd):
+    """Control voltage and settled frequency of one tune run, NaN if stalled."""
+    record = measure.read_wrdata(path, ["v(clk)", "v(vctrl)"])
+    t = record["time"]
+    vctrl = mean_between(t, record["v(vctrl)"], SETTLED, t[-1])
+    try:
+        return vctrl, settled_frequency(record, vdd)
+    except measure.NotOscillatingError:
+        return vctrl, np.nan
+
+
+def numbered(folder, stem):
+    pattern = re.compile(rf"{stem}_(\d+)\.txt$")
+    found = {int(m.group(1)): path for path in folder.iterdir()
+             if (m := pattern.match(path.name))}
+    return [found[index] for index in sorted(found)]
+
+
+def tune(folder, vdd):
+    coarse = [tune_point(path, vdd) for path in numbered(folder, "coarse")]
+    sweep = [tune_point(path, vdd) for path in numbered(folder, "sweep")]
+    if len(coarse) != 10:
+        raise ValueError(f"{len(coarse)} coarse points, 10 expected")
+    if len(sweep) < 9:
+        raise ValueError(f"{len(sweep)} sweep points, at least 9 expected")
+    points = sorted(coarse + sweep)
+    vctrl = np.array([p[0] for p in points])
+    freq = np.array([p[1] for p in points])
+
+    v400 = measure.band_crossing(vctrl, freq, 400e6)
+    v700 = measure.band_crossing(vctrl, freq, 700e6)
+    stalled = vctrl[(vctrl >= v400) & np.isnan(freq)]
+    if len(stalled):
+        raise ValueError(f"ring stalls at {stalled} V, above the 400 MHz "
+                         f"crossing at {v400:.3f} V")
+
+    sweep_v = np.array([p[0] for p in sweep])
+    sweep_f = np.array([p[1] for p in sweep])
+    slope, _, error = measure.line_fit(sweep_v, sweep_f)
+    emit("vctrl_400_v", v400)
+    emit("vctrl_700_v", v700)
+    emit("lin_err_pct", error)
+    emit("kvco_mhz_per_v", slope / 1e6)
+    emit("sweep_low_mhz", np.nanmin(sweep_f) / 1e6)
+    emit("sweep_high_mhz", np.nanmax(sweep_f) / 1e6)
+
+
+def supply(folder, vdd):
+    freq = {}
+    for volts in SUPPLIES:
+        name = f"supply_{round(volts * 100)}.txt"
+        record = measure.read_wrdata(folder / name, ["v(clk)"])
+        freq[volts] = settled_frequency(record, volts)
+        emit(f"f_mhz_{round(volts * 100)}", freq[volts] / 1e6)
+    values = np.array(list(freq.values()))
+    emit("shift_pct", 100 * (values.max() - values.min()) / freq[1.8])
+
+
+def wakeup(folder, vdd):
+    record = measure.read_wrdata(folder / "wakeup.txt",
+                                 ["v(clk)", "v(en)", "v(xvco.vbp)", "v(vctrl)"])
+    t, clk = record["time"], record["v(clk)"]
+    enable = measure.crossings(t, record["v(en)"], vdd / 2, "rise")
+    if len(enable) != 2:
+        raise ValueError(f"EN rises {len(enable)} times, 2 expected")
+    t_enable = enable[-1]
+    if t[-1] < t_enable + WAKE_RECORD * 0.99:
+        raise ValueError("record ends before 400 ns after enable")
+    settle = measure.settle_time(t, clk, vdd / 2, t_enable,
+                                 final_window=FINAL_WINDOW,
+                                 tolerance=PERIOD_TOLERANCE)
+
+    # VBP averaged over each clock period, against its final value
+    edges = measure.crossings(t, clk, vdd / 2, "rise")
+    edges = edges[edges >= t_enable]
+    vbp = np.array([mean_between(t, record["v(xvco.vbp)"], a, b)
+                    for a, b in zip(edges[:-1], edges[1:])])
+    final = vbp[edges[:-1] >= t[-1] - FINAL_WINDOW].mean()
+    off = np.flatnonzero(np.abs(vbp - final) > VBP_TOLERANCE)
+    vbp_settle = (edges[1:][off[-1]] if len(off) else edges[1]) - t_enable
+
+    before = record["v(vctrl)"][t <= t_enable]
+    after = record["v(vctrl)"][t >= t_enable]
+    emit("settle_ns", settle * 1e9)
+    emit("vbp_settle_ns", vbp_settle * 1e9)
+    emit("vctrl_step_mv", 1e3 * np.abs(after - before[-1]).max())
+
+
+def powerdown(folder, vdd):
+    record = measure.read_wrdata(folder / "powerdown.txt",
+                                 ["v(clk)", "v(en)", "i(vsup)"])
+    t = record["time"]
+    falls = measure.crossings(t, record["v(en)"], vdd / 2, "fall")
+    if len(falls) != 1:
+        raise ValueError(f"EN falls {len(falls)} times, 1 expected")
+    start = falls[0] + 100e-9
+    if t[-1] < start + 50e-9:
+        raise ValueError("record ends too soon after EN falls")
+    emit("idd_ua", -1e6 * mean_between(t, record["i(vsup)"], start, t[-1]))
+    emit("clk_high_mv", 1e3 * record["v(clk)"][t >= start].max())
+
+
+def loop(folder, vdd):
+    margins = []
+    for path in numbered(folder, "loop"):
+        record = measure.read_wrdata(path, ["tv", "ti"])
+        voltage, current = record["tv"], record["ti"]
+        # Middlebrook's double injection
+        gain = (voltage * current - 1) / (voltage + current + 2)
+        vctrl = int(re.search(r"_(\d+)\.txt$", path.name).group(1)) / 1000
+        magnitude = np.abs(gain)
+        if np.all(magnitude < 1) or np.all(magnitude > 1):
+            print(f"vctrl {vctrl:.2f} V: no 0 dB crossing, |T| from "
+                  f"{magnitude.min():.3g} to {magnitude.max():.3g}")
+            continue
+        pm, ugb = measure.phase_margin(record["scale"], gain)
+        print(f"vctrl {vctrl:.2f} V: pm {pm:.1f} deg, ugb {ugb / 1e6:.1f} MHz")
+        margins.append((pm, ugb, vctrl))
+    if not margins:
+        raise ValueError("the loop gain crosses 0 dB at no control voltage")
+    pm, ugb, vctrl = min(margins)
+    emit("pm_deg", pm)
+    emit("ugb_mhz", ugb / 1e6)
+    emit("pm_vctrl_v", vctrl)
+
+
+def startup(folder, vdd):
+    record = measure.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vrep)"])
+    t = record["time"]
+    swing = record["v(vdd)"] - record["v(vrep)"]
+    emit("swing_mv", 1e3 * mean_between(t, swing, t[-1] - FINAL_WINDOW, t[-1]))
+
+
+BENCHES = {bench.__name__: bench for bench in
+           (clock, clk700, tune, supply, wakeup, powerdown, loop, startup)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m leewayring.post {'|'.join(BENCHES)}",
+              file=sys.stderr)
+        return 2
+    BENCHES[argv[1]](run_folder(), corner_vdd())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,536 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from leewayring import post
+
+VDD = 1.8
+EDGE = 20e-12
+PERIOD_550 = 1 / 550e6
+
+
+# WRDATA FILES
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """A wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
+    header, columns = [scale_name], [np.asarray(scale, dtype=float)]
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            header += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            header.append(name)
+            columns.append(values.astype(float))
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e",
+               header=" ".join(header), comments="")
+    return path
+
+
+def write_transient(path, stop, signals, samples=151):
+    """Sample piecewise-linear signals on a grid and at all their corners."""
+    grid = np.linspace(0, stop, samples)
+    times = np.concatenate([grid] + [corners[0] for corners in signals.values()])
+    times = np.unique(times[(times >= 0) & (times <= stop)])
+    vectors = {name: np.interp(times, *corners) for name, corners in signals.items()}
+    return write_wrdata(path, "time", times, vectors)
+
+
+def pwl(*points):
+    times, values = zip(*points)
+    return np.array(times, dtype=float), np.array(values, dtype=float)
+
+
+def constant(value):
+    return np.array([0.0]), np.array([float(value)])
+
+
+def regular(first, period, stop):
+    return first + period * np.arange(int((stop - first) / period) + 2)
+
+
+def clock(rises, duty=0.5, low=0.0, high=VDD):
+    """Trapezoid clock crossing mid-level exactly at rises and duty periods later."""
+    rises = np.asarray(rises, dtype=float)
+    period = np.diff(rises, append=2 * rises[-1] - rises[-2])
+    falls = rises + duty * period
+    half = EDGE / 2
+    times = np.column_stack([rises - half, rises + half, falls - half, falls + half])
+    return times.ravel(), np.tile([low, high, high, low], len(rises))
+
+
+def settled_clock(freq, stop, settle=post.SETTLED, duty=0.5, low=0.0, high=VDD):
+    """A clock at 0.8 freq and 50 % duty until settle, then at freq and duty."""
+    early = regular(2e-9, 1 / (0.8 * freq), settle)
+    early = early[early < settle - 1e-9]
+    late = regular(settle + 0.2e-9, 1 / freq, stop)
+    duties = np.concatenate([np.full(len(early), 0.5), np.full(len(late), duty)])
+    return clock(np.concatenate([early, late]), duties, low, high)
+
+
+def join(*signals):
+    return tuple(np.concatenate(parts) for parts in zip(*signals))
+
+
+def parse(out):
+    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+def figures(capsys):
+    return parse(capsys.readouterr().out)
+
+
+# CLOCK
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_clock_reads_final_window(tmp_path, capsys, duty):
+    # 0.1 to 1.7 V is 88.9 % of the supply
+    stop = 250e-9
+    write_transient(tmp_path / "clock.txt", stop, {
+        "v(clk)": settled_clock(550e6, stop, settle=150e-9, duty=duty, low=0.1, high=1.7),
+        "v(en)": pwl((0, 0), (2e-9, 0), (2.1e-9, VDD)),
+    })
+    post.clock(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["f_mhz"] == pytest.approx(550, abs=0.5)
+    assert result["duty_pct"] == pytest.approx(100 * duty, abs=0.2)
+    assert result["swing_pct"] == pytest.approx(100 * 1.6 / 1.8, abs=0.1)
+
+
+def test_clock_stalled_prints_zero(tmp_path, capsys):
+    stop = 250e-9
+    write_transient(tmp_path / "clock.txt", stop, {
+        "v(clk)": clock(regular(5e-9, PERIOD_550, 120e-9)),
+        "v(en)": constant(VDD),
+    })
+    post.clock(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert "stalled" in out
+    assert re.findall(r"^(\w+) = (\S+)$", out, re.M) == [("f_mhz", "0")]
+
+
+def test_clock_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.clock(tmp_path, VDD)
+
+
+def test_clock_header_mismatch_raises(tmp_path):
+    stop = 250e-9
+    write_transient(tmp_path / "clock.txt", stop, {
+        "v(en)": constant(VDD),
+        "v(clk)": clock(regular(5e-9, PERIOD_550, stop)),
+    })
+    with pytest.raises(ValueError, match="does not match"):
+        post.clock(tmp_path, VDD)
+
+
+# CLK700
+
+def write_clk700(folder, freq, duty, vdd, current):
+    stop = post.SETTLED + 50e-9
+    return write_transient(folder / "clk700.txt", stop, {
+        "v(clk)": settled_clock(freq, stop, duty=duty, high=vdd),
+        "v(vctrl)": pwl((0, 0.9), (99e-9, 0.9), (99.5e-9, 0.8)),
+        "i(vsup)": pwl((0, -5e-3), (99e-9, -5e-3), (99.5e-9, current)),
+    })
+
+
+@pytest.mark.parametrize("duty, vdd, current, power", [
+    (0.4, 1.8, -1e-3, 1.8),
+    (0.6, 1.62, -2e-3, 3.24),
+])
+def test_clk700_figures(tmp_path, capsys, duty, vdd, current, power):
+    write_clk700(tmp_path, 700e6, duty, vdd, current)
+    post.clk700(tmp_path, vdd)
+    result = figures(capsys)
+    assert result["f_mhz"] == pytest.approx(700, abs=1)
+    assert result["duty_pct"] == pytest.approx(100 * duty, abs=0.5)
+    assert result["swing_pct"] == pytest.approx(100, abs=0.1)
+    assert result["vctrl_v"] == pytest.approx(0.8, abs=1e-6)
+    assert result["power_mw"] == pytest.approx(power, abs=0.01)
+
+
+def test_clk700_accepts_search_within_one_percent(tmp_path, capsys):
+    write_clk700(tmp_path, 705e6, 0.5, VDD, -1e-3)
+    post.clk700(tmp_path, VDD)
+    assert figures(capsys)["f_mhz"] == pytest.approx(705, abs=1)
+
+
+@pytest.mark.parametrize("freq", [690e6, 710e6])
+def test_clk700_off_target_raises(tmp_path, freq):
+    write_clk700(tmp_path, freq, 0.5, VDD, -1e-3)
+    with pytest.raises(ValueError, match="not 700 MHz"):
+        post.clk700(tmp_path, VDD)
+
+
+def test_clk700_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.clk700(tmp_path, VDD)
+
+
+# TUNE
+
+def tuning_curve(vctrl, bump_at=0.62, bump_hz=11e6):
+    """400 MHz at 0.42 V and 700 MHz at 0.82 V, with a triangular bump 0.02 V wide."""
+    line = 400e6 + 750e6 * (vctrl - 0.42)
+    return line + bump_hz * max(0.0, 1 - abs(vctrl - bump_at) / 0.02)
+
+
+COARSE = [0.3 + 0.1 * index for index in range(10)]
+SWEEP = [0.42 + 0.05 * index for index in range(9)]
+
+
+def write_tune_point(path, vctrl, freq):
+    stop = post.SETTLED + 50e-9
+    signal = constant(0.0) if freq is None else settled_clock(freq, stop)
+    write_transient(path, stop, {"v(clk)": signal, "v(vctrl)": constant(vctrl)})
+
+
+def write_tune(folder, curve=tuning_curve, stalled=(0,), coarse=COARSE, sweep=SWEEP):
+    # the coarse crossings at 0.42 and 0.82 V are where the deck starts and
+    # ends its sweep, because the bump misses every coarse point
+    for index, vctrl in enumerate(coarse):
+        freq = None if index in stalled else curve(vctrl)
+        write_tune_point(folder / f"coarse_{index}.txt", vctrl, freq)
+    for index, vctrl in enumerate(sweep):
+        write_tune_point(folder / f"sweep_{index}.txt", vctrl, curve(vctrl))
+
+
+@pytest.mark.parametrize("bump_hz, lin_err", [
+    # the middle bump leaves the slope, lifts the fit by bump/9 and leaves
+    # 8/9 of it at the middle point, of 550 MHz + bump
+    (11e6, 100 * (88 / 9) / 561),
+    (-11e6, 100 * (88 / 9) / 539),
+])
+def test_tune_figures(tmp_path, capsys, bump_hz, lin_err):
+    write_tune(tmp_path, lambda vctrl: tuning_curve(vctrl, bump_hz=bump_hz))
+    post.tune(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["vctrl_400_v"] == pytest.approx(0.42, abs=1e-4)
+    assert result["vctrl_700_v"] == pytest.approx(0.82, abs=1e-4)
+    assert result["lin_err_pct"] == pytest.approx(lin_err, abs=1e-3)
+    assert result["kvco_mhz_per_v"] == pytest.approx(750, abs=0.1)
+    assert result["sweep_low_mhz"] == pytest.approx(400, abs=0.01)
+    assert result["sweep_high_mhz"] == pytest.approx(700, abs=0.01)
+
+
+@pytest.mark.parametrize("bump_at", [SWEEP[1], SWEEP[7]])
+def test_tune_worst_error_near_either_end(tmp_path, capsys, bump_at):
+    write_tune(tmp_path, lambda vctrl: tuning_curve(vctrl, bump_at=bump_at))
+    post.tune(tmp_path, VDD)
+    result = figures(capsys)
+
+    freq = np.array([tuning_curve(vctrl, bump_at=bump_at) for vctrl in SWEEP])
+    slope, intercept = np.polyfit(SWEEP, freq, 1)
+    error = np.abs(freq - (slope * np.array(SWEEP) + intercept)) / freq
+    assert np.argmax(error) == SWEEP.index(bump_at)
+    assert result["lin_err_pct"] == pytest.approx(100 * error.max(), abs=1e-3)
+    assert result["kvco_mhz_per_v"] == pytest.approx(slope / 1e6, abs=0.1)
+
+
+def test_tune_missing_coarse_point_raises(tmp_path):
+    write_tune(tmp_path, coarse=COARSE[:9])
+    with pytest.raises(ValueError, match="9 coarse points"):
+        post.tune(tmp_path, VDD)
+
+
+def test_tune_short_sweep_raises(tmp_path):
+    write_tune(tmp_path, sweep=SWEEP[:8])
+    with pytest.raises(ValueError, match="8 sweep points"):
+        post.tune(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("index", [2, 3, 7])
+def test_tune_stall_above_crossing_raises(tmp_path, index):
+    # coarse points 0.5 and 0.6 V lie inside the band, 1.0 V above it
+    write_tune(tmp_path, stalled=(0, index))
+    with pytest.raises(ValueError, match="stalls"):
+        post.tune(tmp_path, VDD)
+
+
+def test_tune_header_mismatch_raises(tmp_path):
+    write_tune(tmp_path)
+    path = tmp_path / "sweep_4.txt"
+    path.write_text(path.read_text().replace("v(vctrl)", "v(ctrl)", 1))
+    with pytest.raises(ValueError, match="does not match"):
+        post.tune(tmp_path, VDD)
+
+
+# SUPPLY
+
+@pytest.mark.parametrize("f171, f180, f189, shift", [
+    (540, 550, 560, 100 * 20 / 550),
+    (560, 550, 540, 100 * 20 / 550),
+    (545, 560, 550, 100 * 15 / 560),
+    (550, 540, 545, 100 * 10 / 540),
+])
+def test_supply_shift(tmp_path, capsys, f171, f180, f189, shift):
+    for volts, freq in [(1.71, f171), (1.8, f180), (1.89, f189)]:
+        stop = post.SETTLED + 50e-9
+        write_transient(tmp_path / f"supply_{round(volts * 100)}.txt", stop,
+                        {"v(clk)": settled_clock(freq * 1e6, stop, high=volts)})
+    post.supply(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["f_mhz_171"] == pytest.approx(f171, abs=0.1)
+    assert result["f_mhz_180"] == pytest.approx(f180, abs=0.1)
+    assert result["f_mhz_189"] == pytest.approx(f189, abs=0.1)
+    assert result["shift_pct"] == pytest.approx(shift, abs=1e-3)
+
+
+def test_supply_missing_file_raises(tmp_path):
+    for name in ["supply_171.txt", "supply_180.txt"]:
+        write_transient(tmp_path / name, post.SETTLED + 50e-9,
+                        {"v(clk)": settled_clock(550e6, post.SETTLED + 50e-9)})
+    with pytest.raises(FileNotFoundError):
+        post.supply(tmp_path, VDD)
+
+
+# WAKEUP
+
+# EN crosses VDD/2 at 2.05 ns and again at 202.05 ns
+EN_TWICE = pwl((0, 0), (2e-9, 0), (2.1e-9, VDD), (152e-9, VDD), (152.1e-9, 0),
+               (202e-9, 0), (202.1e-9, VDD))
+ENABLE = 202.05e-9
+
+
+def wakeup_clock(stop):
+    # 25 periods of 2.0 ns (10 % long) end 60 ns after enable, then 550 MHz
+    running = regular(5e-9, PERIOD_550, 150e-9)
+    long = ENABLE + 10e-9 + 2e-9 * np.arange(26)
+    nominal = regular(ENABLE + 60e-9, PERIOD_550, stop)[1:]
+    return join(clock(running[running < 150e-9]), clock(np.concatenate([long, nominal])))
+
+
+def write_wakeup(folder, en=EN_TWICE, stop=ENABLE + 400.05e-9,
+                 vbp=None, vctrl_bump=12e-3):
+    if vbp is None:
+        # 20 mV high until 85 ns after enable
+        vbp = pwl((0, VDD), (ENABLE, VDD), (ENABLE + 0.1e-9, 1.02),
+                  (ENABLE + 85e-9, 1.02), (ENABLE + 85.1e-9, 1.0))
+    # a 50 mV bump in the first run, which the figure must not see
+    vctrl = pwl((0, 0.75), (20e-9, 0.8), (95e-9, 0.8), (100e-9, 0.85), (105e-9, 0.8),
+                (ENABLE + 25e-9, 0.8), (ENABLE + 30e-9, 0.8 + vctrl_bump),
+                (ENABLE + 35e-9, 0.8))
+    write_transient(folder / "wakeup.txt", stop, {
+        "v(clk)": wakeup_clock(stop),
+        "v(en)": en,
+        "v(xvco.vbp)": vbp,
+        "v(vctrl)": vctrl,
+    })
+
+
+@pytest.mark.parametrize("vctrl_bump", [12e-3, -12e-3])
+def test_wakeup_figures(tmp_path, capsys, vctrl_bump):
+    write_wakeup(tmp_path, vctrl_bump=vctrl_bump)
+    post.wakeup(tmp_path, VDD)
+    result = figures(capsys)
+    period_ns = PERIOD_550 * 1e9
+    assert result["settle_ns"] == pytest.approx(60, abs=0.01)
+
+    # the step at 85 ns falls in the period from 60 + 13 to 60 + 14 periods
+    assert result["vbp_settle_ns"] == pytest.approx(60 + 14 * period_ns, abs=0.01)
+    assert abs(result["vbp_settle_ns"] - 85) < period_ns
+    assert result["vctrl_step_mv"] == pytest.approx(12, abs=0.01)
+
+
+def test_wakeup_settled_vbp_reads_first_period(tmp_path, capsys):
+    write_wakeup(tmp_path, vbp=pwl((0, VDD), (ENABLE, VDD), (ENABLE + 0.1e-9, 1.0)))
+    post.wakeup(tmp_path, VDD)
+    assert figures(capsys)["vbp_settle_ns"] == pytest.approx(12, abs=0.01)
+
+
+@pytest.mark.parametrize("en", [
+    pwl((0, 0), (202e-9, 0), (202.1e-9, VDD)),
+    pwl((0, 0), (2e-9, 0), (2.1e-9, VDD), (52e-9, VDD), (52.1e-9, 0), (80e-9, 0),
+        (80.1e-9, VDD), (152e-9, VDD), (152.1e-9, 0), (202e-9, 0), (202.1e-9, VDD)),
+])
+def test_wakeup_enable_count_raises(tmp_path, en):
+    write_wakeup(tmp_path, en=en)
+    with pytest.raises(ValueError, match="EN rises"):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_wakeup_short_record_raises(tmp_path):
+    write_wakeup(tmp_path, stop=ENABLE + 300e-9)
+    with pytest.raises(ValueError, match="400 ns"):
+        post.wakeup(tmp_path, VDD)
+
+
+# POWERDOWN
+
+def write_powerdown(folder, en, stop=300e-9):
+    # clock stops after EN falls at 100.05 ns, and the window opens at 200.05 ns
+    clk = clock(regular(5e-9, PERIOD_550, 100e-9))
+    clk = pwl(*zip(*clk), (190e-9, 0), (192e-9, 0.3), (194e-9, 0),
+              (248e-9, 0), (250e-9, 0.04), (252e-9, 0))
+    write_transient(folder / "powerdown.txt", stop, {
+        "v(clk)": clk,
+        "v(en)": en,
+        "i(vsup)": pwl((0, -1e-3), (100e-9, -1e-3), (150e-9, -3e-6), (190e-9, -0.5e-6)),
+    })
+
+
+def test_powerdown_figures(tmp_path, capsys):
+    write_powerdown(tmp_path, pwl((0, 0), (2e-9, 0), (2.1e-9, VDD), (100e-9, VDD),
+                                  (100.1e-9, 0)))
+    post.powerdown(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["idd_ua"] == pytest.approx(0.5, abs=1e-4)
+    assert result["clk_high_mv"] == pytest.approx(40, abs=0.01)
+
+
+@pytest.mark.parametrize("en", [
+    pwl((0, 0), (2e-9, 0), (2.1e-9, VDD)),
+    pwl((0, 0), (2e-9, 0), (2.1e-9, VDD), (50e-9, VDD), (50.1e-9, 0), (60e-9, 0),
+        (60.1e-9, VDD), (100e-9, VDD), (100.1e-9, 0)),
+])
+def test_powerdown_enable_not_falling_once_raises(tmp_path, en):
+    write_powerdown(tmp_path, en)
+    with pytest.raises(ValueError, match="EN falls"):
+        post.powerdown(tmp_path, VDD)
+
+
+def test_powerdown_short_record_raises(tmp_path):
+    write_powerdown(tmp_path, pwl((0, 0), (2e-9, 0), (2.1e-9, VDD), (100e-9, VDD),
+                                  (100.1e-9, 0)), stop=220e-9)
+    with pytest.raises(ValueError, match="too soon"):
+        post.powerdown(tmp_path, VDD)
+
+
+# LOOP
+
+FREQ = np.logspace(4, 10, 241)
+FIRST_POLE = 1e3
+
+
+def two_pole(pm_deg, ugb):
+    """Loop gain with a pole at 1 kHz and a second pole placed for pm_deg at ugb."""
+    first = math.degrees(math.atan(ugb / FIRST_POLE))
+    second = ugb / math.tan(math.radians(180 - pm_deg - first))
+    gain = abs(1 + 1j * ugb / FIRST_POLE) * abs(1 + 1j * ugb / second)
+    return gain / ((1 + 1j * FREQ / FIRST_POLE) * (1 + 1j * FREQ / second))
+
+
+def injections(loop_gain, kind):
+    """tv and ti whose Middlebrook combination is loop_gain."""
+    if kind == "equal":
+        return 2 * loop_gain + 1, 2 * loop_gain + 1
+    return 2 * loop_gain + 2 + 1 / loop_gain, 2 * loop_gain
+
+
+def write_loop(folder, millivolts, loop_gain, kind="unequal"):
+    voltage, current = injections(loop_gain, kind)
+    return write_wrdata(folder / f"loop_{millivolts}.txt", "frequency", FREQ,
+                        {"tv": voltage, "ti": current})
+
+
+@pytest.mark.parametrize("kind", ["equal", "unequal"])
+@pytest.mark.parametrize("margins, worst", [
+    ((45, 60, 70), 0),
+    ((70, 60, 45), 2),
+    ((60, 45, 70), 1),
+])
+def test_loop_least_margin(tmp_path, capsys, kind, margins, worst):
+    ugbs = [20e6, 30e6, 40e6]
+    for index, (pm, ugb) in enumerate(zip(margins, ugbs)):
+        write_loop(tmp_path, 300 + 100 * index, two_pole(pm, ugb), kind)
+    post.loop(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["pm_deg"] == pytest.approx(45, abs=0.2)
+    assert result["ugb_mhz"] == pytest.approx(ugbs[worst] / 1e6, rel=0.01)
+    assert result["pm_vctrl_v"] == pytest.approx(0.3 + 0.1 * worst, abs=1e-9)
+
+
+def test_loop_skips_point_without_crossing(tmp_path, capsys):
+    write_loop(tmp_path, 300, 0.5 / (1 + 1j * FREQ / 1e6))
+    write_loop(tmp_path, 1200, two_pole(65, 30e6))
+    post.loop(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert "vctrl 0.30 V: no 0 dB crossing" in out
+    assert parse(out)["pm_deg"] == pytest.approx(65, abs=0.2)
+    assert parse(out)["pm_vctrl_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_loop_no_crossing_raises(tmp_path):
+    write_loop(tmp_path, 300, 0.5 / (1 + 1j * FREQ / 1e6))
+    write_loop(tmp_path, 400, 0.8 / (1 + 1j * FREQ / 1e6))
+    with pytest.raises(ValueError, match="no control voltage"):
+        post.loop(tmp_path, VDD)
+
+
+def test_loop_header_mismatch_raises(tmp_path):
+    voltage, current = injections(two_pole(60, 30e6), "unequal")
+    write_wrdata(tmp_path / "loop_300.txt", "frequency", FREQ,
+                 {"ti": current, "tv": voltage})
+    with pytest.raises(ValueError, match="does not match"):
+        post.loop(tmp_path, VDD)
+
+
+def test_loop_garbled_point_raises(tmp_path):
+    # the least margin sits in a record that repeats one row
+    write_loop(tmp_path, 300, two_pole(70, 30e6))
+    path = write_loop(tmp_path, 400, two_pole(40, 30e6))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + lines[99:]) + "\n")
+    with pytest.raises(ValueError):
+        post.loop(tmp_path, VDD)
+
+
+# STARTUP
+
+def test_startup_swing_over_final_window(tmp_path, capsys):
+    # the swing is 500 mV at 1 us and 420 mV from 1.1 us on
+    write_transient(tmp_path / "startup.txt", 1.3e-6, {
+        "v(vdd)": pwl((0, 0), (1e-6, VDD)),
+        "v(vrep)": pwl((0, 0), (0.5e-6, 0.6), (1e-6, 1.3), (1.1e-6, 1.38)),
+    })
+    post.startup(tmp_path, VDD)
+    assert figures(capsys)["swing_mv"] == pytest.approx(420, abs=0.01)
+
+
+def test_startup_header_mismatch_raises(tmp_path):
+    write_transient(tmp_path / "startup.txt", 1.3e-6, {
+        "v(vrep)": constant(1.4),
+        "v(vdd)": constant(VDD),
+    })
+    with pytest.raises(ValueError, match="does not match"):
+        post.startup(tmp_path, VDD)
+
+
+# MAIN
+
+@pytest.mark.parametrize("argv", [["post"], ["post", "jitter"], ["post", "clock", "tt"]])
+def test_main_unknown_bench_returns_2(argv, capsys):
+    assert post.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_main_without_run_folder_raises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR"):
+        post.main(["post", "clock"])
+
+
+def test_main_without_supply_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_VDD"):
+        post.main(["post", "clock"])
+
+
+def test_main_runs_bench_at_corner_supply(tmp_path, monkeypatch, capsys):
+    # a 1.2 V clock has full swing only when the corner's supply is read
+    stop = 250e-9
+    write_transient(tmp_path / "clock.txt", stop, {
+        "v(clk)": clock(regular(5e-9, PERIOD_550, stop), high=1.2),
+        "v(en)": constant(1.2),
+    })
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "clock"]) == 0
+    result = figures(capsys)
+    assert result["f_mhz"] == pytest.approx(550, abs=0.5)
+    assert result["swing_pct"] == pytest.approx(100, abs=0.1)
