@@ -23,15 +23,15 @@ cctrl_i vctrl_i 0 10p
 * VOLTAGE INJECTION
 * OTA output on the minus side, load gates on the plus side
 xtuning_v vctrl_v eni_v mirror_v vbn_v vdd 0 tuning
-xenable_v en_v eni_v enb_v mirror_v vbn_v vbp_v s1n_v vdd 0 enable
-xcore_v s1p_v s1n_v s2p_v s2n_v s3p_v s3n_v s4p_v s4n_v vbn_v vref_v vbp_v vota_v vrep_v enb_v vdd 0 core
+xenable_v en_v eni_v enb_v mirror_v vbn_v vbp_v s1n_v vboost_v vdd 0 enable
+xcore_v s1p_v s1n_v s2p_v s2n_v s3p_v s3n_v s4p_v s4n_v vbn_v vboost_v vref_v vbp_v vota_v vrep_v enb_v vdd 0 core
 vinject vbp_v vota_v dc 0 ac 1
 
 * CURRENT INJECTION
 * an identical copy, so one AC run gives both injections
 xtuning_i vctrl_i eni_i mirror_i vbn_i vdd 0 tuning
-xenable_i en_i eni_i enb_i mirror_i vbn_i vbp_i s1n_i vdd 0 enable
-xcore_i s1p_i s1n_i s2p_i s2n_i s3p_i s3n_i s4p_i s4n_i vbn_i vref_i vbp_i vota_i vrep_i enb_i vdd 0 core
+xenable_i en_i eni_i enb_i mirror_i vbn_i vbp_i s1n_i vboost_i vdd 0 enable
+xcore_i s1p_i s1n_i s2p_i s2n_i s3p_i s3n_i s4p_i s4n_i vbn_i vboost_i vref_i vbp_i vota_i vrep_i enb_i vdd 0 core
 vsense vota_i vbp_i dc 0
 iinject 0 vbp_i dc 0 ac 1
 

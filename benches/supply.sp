@@ -19,15 +19,25 @@ let f = 0
 let vc_try = 0
 let done = 0
 let iteration = 0
+let have_lo = 0
+let have_hi = 0
+let direction = 0
 let target = 600e6
 
 * COARSE PASS
+* steps of 0.1 V from 0.8 V, towards the target, until two points bracket it
 let vc_lo = 0
 let f_lo = 0
 let vc_hi = 0
 let f_hi = 0
-let vc_try = 0.3
-while vc_try < 1.25
+let have_lo = 0
+let have_hi = 0
+let direction = 0
+let vc_try = 0.8
+while vc_try > 0.25
+  if vc_try > 1.25
+    break
+  end
   alterparam vc = $&vc_try
   reset
   tran 5p 200n
@@ -44,20 +54,34 @@ while vc_try < 1.25
   if f >= target
     let vc_hi = vc_try
     let f_hi = f
-    break
-  end
-  if f > 0
+    let have_hi = 1
+    if direction = 0
+      let direction = -1
+    end
+  else
     let vc_lo = vc_try
     let f_lo = f
+    let have_lo = 1
+    if direction = 0
+      let direction = 1
+    end
   end
-  let vc_try = vc_try + 0.1
+  if have_lo = 1
+    if have_hi = 1
+      break
+    end
+  end
+  let vc_try = vc_try + 0.1 * direction
 end
 
 * REFINE
 let done = 0
 let iteration = 0
 while iteration < 10
-  if vc_hi = 0
+  if have_hi = 0
+    break
+  end
+  if have_lo = 0
     break
   end
   if f_lo > 0

@@ -32,6 +32,10 @@ let lo700 = 0
 let flo700 = 0
 let hi700 = 0
 let fhi700 = 0
+let stall_lo = 0
+let stall_hi = 0
+let stall_fhi = 0
+let step = 0
 let vc_last = 0
 let f_last = 0
 let index = 0
@@ -74,9 +78,64 @@ while index < 10
       end
     end
   end
+  if v400 = 0
+    if f >= 400e6
+      if f_last = 0
+        if stall_hi = 0
+          let stall_lo = vc_last
+          let stall_hi = vc_try
+          let stall_fhi = f
+        end
+      end
+    end
+  end
   let vc_last = vc_try
   let f_last = f
   let index = index + 1
+end
+
+* STALLED LOW END
+* where the point below the 400 MHz crossing does not oscillate, bisect
+* until a point oscillates below 400 MHz, so the crossing is bracketed
+let step = 0
+while step < 6
+  if v400 > 0
+    break
+  end
+  if stall_hi = 0
+    break
+  end
+  let vc_try = (stall_lo + stall_hi) / 2
+  alterparam vc = $&vc_try
+  reset
+  tran 5p 200n
+  set suffix = "$&step"
+  wrdata bisect_{$suffix}.txt v(clk) v(vctrl)
+  let half = v(vdd)[0] / 2
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(clk)=$&half rise=2 from=150n
+  meas tran t2 when v(clk)=$&half rise=12 from=150n
+  let f = 0
+  if t2 > t1
+    let f = 10 / (t2 - t1)
+  end
+  destroy
+  if f = 0
+    let stall_lo = vc_try
+  else
+    if f >= 400e6
+      let stall_hi = vc_try
+      let stall_fhi = f
+    else
+      let lo400 = vc_try
+      let flo400 = f
+      let hi400 = stall_hi
+      let fhi400 = stall_fhi
+      let v400 = lo400 + (400e6 - flo400) * (hi400 - lo400) / (fhi400 - flo400)
+    end
+  end
+  let step = step + 1
 end
 
 * REFINE
@@ -86,6 +145,7 @@ if v400 > 0
   alterparam vc = $&v400
   reset
   tran 5p 200n
+  wrdata refine_0.txt v(clk) v(vctrl)
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
@@ -108,6 +168,7 @@ if v700 > 0
   alterparam vc = $&v700
   reset
   tran 5p 200n
+  wrdata refine_1.txt v(clk) v(vctrl)
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0

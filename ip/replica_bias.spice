@@ -1,5 +1,5 @@
 * Replica half-cell and symmetrical OTA that set the load gates
-.subckt replica_bias vbn vref vbp vota vrep enb vdd vss
+.subckt replica_bias vbn vboost vref vbp vota vrep enb vdd vss
 
 * REPLICA HALF-CELL
 * one side of a delay cell with its input fully on, carrying the whole tail current
@@ -24,11 +24,12 @@ xnt ota_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.
 * gives about 5 mV/ns there, because that error can never exceed 0.4 V.
 xbu1 d1 vrep boost_up vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xbu2 vdd vref boost_up vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbut boost_up vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* tails from the floor reference, about 50 uA whatever the control voltage
+xbut boost_up vboost vss vss sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * the same pair with both gates on VREF puts an equal leak into the other diode
 xbd1 vdd vref boost_down vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbd2 d2 vref boost_down vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xbdt boost_down vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbdt boost_down vboost vss vss sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * OTA MIRRORS
 * wide diodes near weak inversion keep the pair drains up, so the pair still
@@ -43,8 +44,11 @@ xn3 vota d4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 
 * COMPENSATION
 * PMOS gate to VDD, inverted wherever the loads conduct, so its value holds over corners
-* 3.2 pF puts the crossover near a quarter of the replica pole, at 20 mV/ns slew
-xcc vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=17 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 4.2 pF puts the crossover near a quarter of the replica pole
+xcc vdd vbp_comp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=17 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* about 400 ohm in series places a zero near 100 MHz, which takes back the phase
+* of the replica pole at ss_cold, where the crossover is highest
+xrz vbp vbp_comp vss sky130_fd_pr__res_high_po w=2.85 l=4
 
 * WIRE LOAD
 * estimated wire load of the VBP line along the ring and of the replica node

@@ -111,11 +111,13 @@ def numbered(folder, stem):
 def tune(folder, vdd):
     coarse = [tune_point(path, vdd) for path in numbered(folder, "coarse")]
     sweep = [tune_point(path, vdd) for path in numbered(folder, "sweep")]
+    trials = [tune_point(path, vdd) for stem in ("bisect", "refine")
+              for path in numbered(folder, stem)]
     if len(coarse) != 10:
         raise ValueError(f"{len(coarse)} coarse points, 10 expected")
     if len(sweep) < 9:
         raise ValueError(f"{len(sweep)} sweep points, at least 9 expected")
-    points = sorted(coarse + sweep)
+    points = sorted(coarse + trials + sweep)
     vctrl = np.array([p[0] for p in points])
     freq = np.array([p[1] for p in points])
 

@@ -35,10 +35,10 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 ```
 python3 -m pip install pytest matplotlib numpy
-make check
+make test
 ```
 
-`make sim` runs the whole VCO at the typical corner and prints its frequency, swing and duty cycle. `make test` runs the unit tests of the measurement code, and `make signoff` the sign-off run.
+`make test` is the test command: it runs the unit tests of the measurement code. `make sim` runs the whole VCO at the typical corner and prints its frequency, swing and duty cycle, `make signoff` runs the sign-off, and `make check` runs both the tests and the sign-off. CI (`.ci/run`) installs the packages, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
