@@ -25,6 +25,7 @@ bs4p o4p 0 v = {vdd} - 0.4*v(run)*(1 - v(tr4))
 bs4n o4n 0 v = {vdd} - 0.4*v(run)*v(tr4)
 
 * triode PMOS load of the ring and its node capacitance
+* the RC trims the node swing at 700 MHz to about 0.26 V, below the ring's 0.4 V, so this bench is pessimistic
 r1p o1p s1p 7.5k
 r1n o1n s1n 7.5k
 r2p o2p s2p 7.5k
@@ -46,6 +47,7 @@ c4n s4n 0 40f
 * 80 uA ring tail at 700 MHz, a third of it in the VBN diode
 ibias 0 vbn pulse(26.67u 0 60n 1n 1n 1 2)
 xnd vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* stands in for the enable block, which parks VBN at VSS
 xnc vbn enbsrc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ENABLE
@@ -91,6 +93,7 @@ let freq = 20/(rise - start)/1e6
 * SUPPLY CURRENT
 meas tran irun avg i(vsup) from=$&start to=$&rise
 meas tran ioff avg i(vsup) from=90n to=150n
+meas tran clkoff max v(clk) from=90n to=150n
 let idd_run = -irun*1e6
 let idd_off = -ioff*1e6
 let power = idd_run*v(half)[0]*2
@@ -102,5 +105,6 @@ echo "duty_pct = $&duty"
 echo "idd_ua_run = $&idd_run"
 echo "power_uw_run = $&power"
 echo "idd_ua_off = $&idd_off"
+echo "clk_off_v = $&clkoff"
 .endc
 .end

@@ -49,9 +49,10 @@ while index < 10
   * OTA pair headroom at this point
   op
   let pair_vds = v(xcore_v.xbias.d2) - v(xcore_v.xbias.ota_tail)
+  let pair_margin = pair_vds - @m.xcore_v.xbias.xn2.msky130_fd_pr__nfet_01v8[vdsat]
   let vbp_op = v(vbp_v)
   let swing = v(vdd) - v(vrep_v)
-  echo "point $&millivolts mV: vbp $&vbp_op V, swing $&swing V, ota pair vds $&pair_vds V"
+  echo "point $&millivolts mV: vbp $&vbp_op V, swing $&swing V, ota pair vds $&pair_vds V, margin $&pair_margin V"
   destroy
 
   ac dec 40 10k 10g
