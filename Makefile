@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/vco.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build test sim check signoff clean
+.PHONY: all build test sim check signoff crossings clean
 
 all: build
 
@@ -21,6 +21,15 @@ signoff:
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# Shortest block benches at the corners beyond the sign-off three; outside CI
+CROSSINGS := sf_cold ss_hot ff_cold ff_hot_low sf fs ss_res_low ff_res_high
+crossings:
+	for corner in $(CROSSINGS); do \
+	  for bench in replica loop clock_buffer; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -69,9 +69,36 @@ Linear OTA cannot slew VBP
    width offset that steers its tail into the pull-up diode once the replica
    node is more than about 0.2 V above VREF, and an equal pair with both gates
    on VREF that leaks the same current into the other diode, so the offsets
-   cancel near balance. VBP then settles about 95 ns after EN (explore run,
-   tt, Vctrl = 0.9 V).
+   cancel near balance.
+
+Slew boost faded at low current
+   With the boost tails copied from VBN the boost shrank with the ring
+   current, and at ff_hot and Vctrl = 0.6 V VBP took 150 ns to rise. The
+   boost tails now copy the floor reference of the enable block (about
+   100 uA whatever the control voltage), and the narrow boost device was
+   widened to w = 2 um, since at w = 0.5 um it could carry only about 12 uA
+   with 0.35 V of error. The wakeup bench at ff_hot went from 150.5 ns (a
+   miss) to 107.5 ns.
 
 VBN slow to start
-   With a 1:1 mirror into a diode a third of a tail, VBN took about 25 ns to
-   reach its value. The mirror now has a gain of 3 into a full-size diode.
+   Power-down leaves the tuning mirror's gate at VDD, and the converter
+   current then needs about 20 ns to discharge its 1 pF before VBN rises. A
+   stack in the enable block pulls that gate down during the start window,
+   and the mirror now has a gain of 3 into a full-size diode.
+
+Phase margin at ss_cold
+   With the boost in place the crossover at ss_cold rose to 41 MHz and the
+   margin fell to 45 degrees (loop, ss_cold), because the OTA's gm and the
+   replica gain are both highest there. About 600 ohm of high-poly resistor
+   in series with the 5 pF compensation capacitor places a zero near 55 MHz.
+   The least margin is then 65.6 degrees at ss_cold, 75.8 at tt and 79.7 at
+   ff_hot (loop).
+
+OTA pair in triode at sf, -40 C, 1.71 V
+   The pair's drain-to-source voltage is 0.4 V + Vtn - abs(Vtp) plus the
+   overdrive difference, whatever its sizes, since the inputs sit 0.4 V below
+   VDD and the loads are PMOS diodes. At sf cold the PMOS threshold is about
+   0.5 V above the NMOS one, and the pair runs 20 to 60 mV into triode
+   (loop on the crossings configuration). The loop still regulates, with a
+   68 degree margin. A level shift ahead of the pair would mend it, and the
+   case stays listed until then.

@@ -22,14 +22,14 @@ xnt ota_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.
 * an 80:1 pair steers its tail into the pull-up diode once the replica node is
 * more than about 0.2 V above VREF, as it is at wake-up. The linear pair alone
 * gives about 5 mV/ns there, because that error can never exceed 0.4 V.
-xbu1 d1 vrep boost_up vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xbu2 vdd vref boost_up vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* tails from the floor reference, about 50 uA whatever the control voltage
-xbut boost_up vboost vss vss sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xbu1 d1 vrep boost_up vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbu2 vdd vref boost_up vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* tails from the floor reference, about 100 uA whatever the control voltage
+xbut boost_up vboost vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
 * the same pair with both gates on VREF puts an equal leak into the other diode
-xbd1 vdd vref boost_down vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbd2 d2 vref boost_down vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xbdt boost_down vboost vss vss sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xbd1 vdd vref boost_down vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xbd2 d2 vref boost_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbdt boost_down vboost vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 * OTA MIRRORS
 * wide diodes near weak inversion keep the pair drains up, so the pair still
@@ -44,9 +44,9 @@ xn3 vota d4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 
 * COMPENSATION
 * PMOS gate to VDD, inverted wherever the loads conduct, so its value holds over corners
-* 4.2 pF puts the crossover near a quarter of the replica pole
-xcc vdd vbp_comp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=17 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* about 400 ohm in series places a zero near 100 MHz, which takes back the phase
+* 5 pF puts the crossover near a quarter of the replica pole
+xcc vdd vbp_comp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* about 600 ohm in series places a zero near 55 MHz, which takes back the phase
 * of the replica pole at ss_cold, where the crossover is highest
 xrz vbp vbp_comp vss sky130_fd_pr__res_high_po w=2.85 l=4
 
