@@ -25,17 +25,18 @@ schematic, since the core is not drawn yet.
      - Split loads (fixed triode PMOS on ENB beside the VBP-controlled one),
        OTA tail copied from VBN, floor current from the enable block, PFET
        compensation sized at the worst point
-     - loop prints pm_deg and the margin at every 0.1 V step. tt: 61 degrees
-       least, at 0.8 V. ss_cold and ff_hot: see the pending list. The 20 mV
-       knee steps are not run yet.
+     - loop prints pm_deg and the margin at every 0.1 V step: see the results
+       table of the README (least margin 63 degrees, at ss_cold). The 20 mV
+       steps across each corner's converter knee are not run yet.
    * - R2
      - A single triode load cannot span the current range at ss_cold
      - serious
      - Controlled PMOS free to leave triode, w = 12 um, L = 0.5 um, so that it
        carries the Vctrl = 1.2 V current at ss_cold with VBP above 0.15 V
-     - replica bench (swing and VBP from 0.3 to 1.2 V). Run at tt, ss_cold and
-       sf cold before the corners close: not run at sf cold yet. loop at
-       ss_cold prints VBP 0.24 V at 1.2 V.
+     - replica bench from 0.7 to 1.2 V (the regulating range): swing 399 to
+       419 mV and VBP 0.68 to 0.33 V at tt, 401 to 423 mV and 0.59 to 0.25 V at
+       ss_cold, 406 to 435 mV and 0.44 to 0.21 V at sf cold (crossings
+       configuration). startup and loop at ss_cold: see the README.
    * - R3
      - A mirror-loaded NMOS pair cannot pull CLK through an inverter's trip
        point
@@ -43,14 +44,16 @@ schematic, since the core is not drawn yet.
      - Two current-mirror comparators with swapped inputs, two inverter
        chains tied by weak cross-coupled inverters, dummy inputs on stages
        1 to 3
-     - clock_buffer bench at tt, ss_cold, ff_hot, sf and fs. clk700 at tt:
-       duty 49.8 %, swing 104 % of VDD.
+     - clock_buffer bench (signoff sim): duty 50.1 % at tt, 49.6 % at ss_cold,
+       50.4 % at ff_hot, CLK from -0.04 V to VDD + 0.06 V. clk700 at three
+       corners: see the README. Open: the comparator pair is in triode at
+       ss_cold, and CLK can stick there (design notes)
    * - R4
      - The tuning rules put the typical band above 0.75 V
      - serious
      - Typical sets the sizes (550 MHz at 0.75 V), the slow and fast corners
        are checks, no gm R rule
-     - clock at tt: 486 MHz at 0.75 V, osc_typ met
+     - clock at tt: osc_typ met (README)
    * - R5
      - The delay law lacks a waveform coefficient, so the model cannot agree
        within 3 %
@@ -64,17 +67,19 @@ schematic, since the core is not drawn yet.
      - VBP parked at VSS, OTA bias from VBN, start pulse on one ring node.
        A linear OTA still slewed VBP at only 5 mV/ns, so a slew-boost pair
        was added (see the design notes)
-     - wakeup prints settle_ns, vbp_settle_ns and vctrl_step_mv
+     - wakeup prints settle_ns, vbp_settle_ns and vctrl_step_mv (README and
+       pending list)
    * - R7
      - Supply pushing above 3 % with short-channel mirrors
      - serious
      - Tails, VBN diode and PMOS mirror at L = 1.5 um
-     - supply at tt
+     - supply at three corners: largest shift 2.75 % at ss_cold (README). sf and
+       fs not run yet
    * - R8
      - The EN switch in the converter drain kicks VCTRL by 4 to 13 mV
      - minor
      - Switch between the degeneration resistor and VSS
-     - wakeup prints vctrl_step_mv
+     - wakeup prints vctrl_step_mv: about 1 mV
    * - R9
      - Benches mishandle a stalled ring and the band ends
      - minor
@@ -93,18 +98,22 @@ schematic, since the core is not drawn yet.
      - minor
      - Totals in the plan, tune points from their own operating point,
        faults only on short benches
-     - One whole sign-off run with each bench's CPU: recorded below once run
+     - One whole sign-off run on eight cores: 15 min of wall time and 91
+       CPU-minutes. Per run of each bench, in CPU-minutes: tune 12, wakeup
+       3.6, supply 2.6, clk700 2.4 (23 runs with the mismatch samples),
+       powerdown 0.8, clock 0.7, startup 0.5, loop 0.1
    * - R12
      - The OTA input pair has no saturation margin at sf, -40 C, 1.71 V
      - minor
      - PMOS diodes near weak inversion, a long narrow pair with a large Vgs
-     - loop prints the pair's drain-to-source voltage: 0.30 to 0.50 V at tt.
-       sf cold not run yet
+     - loop prints the pair's margin above Vdsat: 79 to 200 mV at tt. At sf
+       cold (crossings configuration) the pair is 19 to 57 mV into triode where
+       the loop regulates. Open (design notes)
    * - R13
      - An NFET capacitor on VBP is depleted at 0.4 to 0.7 V
      - minor
      - PFET capacitor from VBP to VDD
-     - loop at three corners
+     - loop at three corners: margin of 63 degrees or more
    * - R14
      - Minimum-length devices give about 20 fF a node, not 50 to 70 fF
      - minor
@@ -120,15 +129,15 @@ schematic, since the core is not drawn yet.
      - The power sum did not add up and left out the dummy comparators
      - minor
      - Recomputed in the plan
-     - clk700 at tt: 2.59 mW
+     - clk700 at tt: see the README (under 2.6 mW)
    * - S1
      - The supply budget covers half the range, and a bench printing the
        larger deviation from 600 MHz passes a 3.6 % shift
      - serious
      - shift_pct is the highest less the lowest frequency over 1.71, 1.8 and
        1.89 V, over the frequency at 1.8 V
-     - supply at tt, and tests/test_post.py with the extreme at either end
-       and at 1.8 V: pass
+     - supply at three corners (README), and tests/test_post.py with the
+       extreme at either end and at 1.8 V: pass
    * - S2
      - Phase margin judged on the schematic, and the drawn core has no place
        to break the loop
@@ -143,4 +152,5 @@ schematic, since the core is not drawn yet.
      - serious
      - The comparator outputs are clamped to opposite rails with EN low, CLK
        is held low, and powerdown drops EN with the VCO running at 1.2 V
-     - powerdown at tt: 0.55 uA, CLK held low
+     - powerdown at three corners, with EN falling while the VCO runs at
+       1.2 V (README), CLK held low
