@@ -1,11 +1,3 @@
-"""Figures of the VCO benches, read from the waveforms that each deck writes.
-
-Run as ``python3 -m leewayring.post BENCH`` after the deck, with the run
-folder in SIGNOFF_DIR and the corner's supply in SIGNOFF_VDD. Every figure is
-printed as ``name = number``. A defect in a record raises, so the bench fails
-instead of printing a figure it did not measure.
-"""
-
 import os
 import re
 import sys
