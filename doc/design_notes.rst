@@ -86,7 +86,9 @@ Boost too weak at ff_hot
    whole run, while the ring ran at 677 MHz with the same amplitude as before.
    A whole run with the weaker boost put back stuck at ss_cold as well, since
    the searches had changed meanwhile, so the cause is in the clock buffer
-   (see below). We kept the stronger boost.
+   (see below). We kept the stronger boost. With the clock buffer's
+   preamplifier and duty-cycle loop in place, wakeup gives 111.5 ns at tt,
+   130.1 ns at ss_cold and 121.4 ns at ff_hot (sign-off run).
 
 VBN slow to start
    Power-down leaves the tuning mirror's gate at VDD, and the converter
@@ -115,18 +117,25 @@ Clock buffer
 ------------
 
 The clock buffer (``ip/clock_buffer.spice``) squares the stage-4 outputs of the
-ring into CLK. Two current-mirror comparators with swapped inputs sit on s4p and
-s4n. Each has an NMOS pair into PMOS diodes, a PMOS mirror of 3 that pulls its
-output up and an NMOS mirror that pulls it down, so the output reaches both
-rails. The tails are copies of the VBN diode (w=6, l=1.5), one third of a ring
-tail, so the comparator current follows the ring frequency (27 uA at 700 MHz).
+ring into CLK and holds the CLK duty cycle at 50 % with a slow loop. A
+resistor-loaded preamplifier on s4p and s4n amplifies the ring swing about
+2.6 times and moves it 0.2 V down, below the ring's common mode near
+VDD - 0.11 V. Two current-mirror comparators with swapped inputs follow it. Each
+has an NMOS pair into PMOS diodes, a PMOS mirror of 3 that pulls its output up
+and an NMOS mirror that pulls it down, so the output reaches both rails. All
+tails are copies of the VBN diode, so every current follows the ring frequency.
 Each comparator drives a chain of four inverters, and weak cross-coupled
 inverters tie the chains together at nodes 1 to 3. CLK is taken from chain A.
-The last stage of chain B is a copy of the CLK driver with no load, which gives
-node 3 of both chains the same load without spending another 100 fF of CV^2 f.
+The last stage of chain B is a copy of the CLK driver with no load (CLKB).
 
-Stages 1 to 3 carry the same comparator fronts (pair, tail and diodes) without
-the mirrors, so every ring node sees the same load.
+The duty-cycle loop compares the average of CLK with a fixed fraction of VDD
+and integrates the error on TRIM. TRIM steers a 20 uA pair between the NMOS
+mirror inputs of the two comparators (MA and MB), which moves the crossing of
+both outputs in the same direction on CLK. The loop corrects the duty error
+of CLK whatever its source, ring or buffer, within the range of that pair.
+
+Stages 1 to 3 carry copies of the preamplifier, with gate capacitors in place of
+the comparator inputs, so every ring node sees the same load.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -149,14 +158,47 @@ the mirrors, so every ring node sees the same load.
 Sizing
 ~~~~~~
 
-- The input pair sits at VDD - 0.2 V below PMOS diodes, so headroom sets most
-  sizes. The diodes use l=0.15 for the lowest Vsg, and the mirror outputs use
-  the same length.
+- The preamplifier pair (w=6, l=0.15) puts the same gate area on each ring
+  node as the two w=3 comparator gates it replaces. Its tail is 4/9 of a ring
+  tail (36 uA at 700 MHz) into 16 kohm loads.
+- Below the preamplifier the comparator pairs keep a positive
+  drain-to-source voltage at ss_cold (14 mV at the peak of their current,
+  about 0.1 V on average), where a pair on the ring nodes runs in triode.
+  The PMOS diodes are w=1 instead of w=2, which halves the
+  diode node capacitance.
+- The preamplifier outputs swing 0.43 V at tt (1.29 to 1.72 V) for 0.16 V
+  on the ring node.
+- The MA and MB mirror outputs are a quarter wider than the OUTA and OUTB ones,
+  because the trim pair takes 10 uA from each at balance.
 - PMOS at l=0.15 leaks about 50 nA/um at ff_hot. The mirror outputs therefore
   hang from a rail gated by ENB (w=24, about 20 mV of drop), and every PMOS in
   the chains uses l=0.18.
-- The NMOS mirror uses l=1 for matching. At l=0.15 its mismatch alone moved
-  the duty cycle by 5 % rms.
+- The NMOS mirror keeps l=1 for matching.
+
+Duty-cycle loop
+~~~~~~~~~~~~~~~
+
+CLK is averaged through 120 kohm against a second 120 kohm to VDD, so the sense
+node sits at VDD(1 + D)/2. The error pair then works at about 1.3 V of common
+mode and keeps its tail in saturation at ss_cold, where a pair at VDD/2 did
+not. A second RC section filters the ripple further. The reference is a
+switched divider at 0.744 VDD. The averaging resistor and the error amplifier
+together read about 1.3 % of duty high at tt, and the divider ratio takes that
+out.
+
+The integrator is 0.2 pF with 20 kohm in series, which puts a zero near the
+pole of the sense filter. The trim pair is near weak inversion, so about
+0.1 V of TRIM covers the whole correction range.
+
+The ring starts 90 to 125 ns after EN rises, and CLK is static until then. A
+static CLK would wind TRIM to one end. The loop therefore holds, with TRIM
+tied to its reference and the sense node parked on the divider, until both CLK
+and CLKB average above an NMOS threshold through 10 ns filters. Once released
+it settles in about 30 ns at tt and 50 ns at ss_cold, where the ring starts
+last, so at ss_cold part of the settling still falls in the window from 150 ns
+that the benches measure. The hold switches that carry mid-rail levels rely
+on their PMOS, since the NMOS is nearly off there at ss_cold. For the same
+reason the trim reference sits at 1.27 V (tt) to 1.36 V (ss_cold).
 
 Power-down
 ~~~~~~~~~~
@@ -164,15 +206,17 @@ Power-down
 With EN low the clamps pull the A output to VSS and the B output to VDD, which
 holds CLK low. Small switches pull the PMOS diodes to VDD and the NMOS mirror
 gates to VSS, and the gated rail opens, so no mirror conducts while VBN is at
-VSS.
+VSS. The divider and the sense pull-up are switched off, and the trim
+reference is pulled to VDD with its diode stack open.
 
 Results
 ~~~~~~~
 
-We ran ``benches/clock_buffer.sp`` with the corner headers and the cell file
-included ahead of it. The inputs are 700 MHz trapezoids through 7.5 kohm with
-40 fF on each node, and VBN comes from 26.7 uA in the VBN diode. The RC leaves
-about 0.26 V of swing on the node, less than the ring's 0.4 V.
+``benches/clock_buffer.sp`` drives the block with 700 MHz trapezoids through
+7.5 kohm with 40 fF on each node, which leaves 0.17 V of swing near
+VDD - 0.13 V as the ring gives. VBN comes from 26.7 uA in a one-third VBN
+diode. The inputs run for 150 ns, the duty is measured over 20 cycles from
+110 ns and the power-down current from 190 to 250 ns.
 
 .. list-table:: Bench figures at 700 MHz into 100 fF
    :header-rows: 1
@@ -185,81 +229,147 @@ about 0.26 V of swing on the node, less than the ring's 0.4 V.
      - power_uw_run
      - idd_ua_off
    * - tt
-     - 1.857
-     - -0.030
-     - 50.11
-     - 694
-     - 1249
-     - 0.08
-   * - ss_cold
-     - 1.774
-     - -0.040
-     - 49.78
-     - 634
-     - 1085
-     - 0.07
-   * - ff_hot
-     - 1.940
-     - -0.024
-     - 50.28
-     - 779
-     - 1473
-     - 0.11
-   * - sf
      - 1.854
-     - -0.033
-     - 49.69
-     - 700
-     - 1261
-     - 0.07
-   * - fs
-     - 1.860
-     - -0.028
-     - 50.30
-     - 689
-     - 1240
-     - 0.10
-   * - sf_cold
+     - -0.023
+     - 50.29
+     - 726
+     - 1307
+     - 0.12
+   * - ss_cold
      - 1.768
-     - -0.040
-     - 49.32
-     - 659
-     - 1127
-     - 0.08
+     - -0.033
+     - 51.10
+     - 674
+     - 1152
+     - 0.13
+   * - ff_hot
+     - 1.937
+     - -0.019
+     - 49.68
+     - 791
+     - 1495
+     - 0.13
 
-The levels are the peaks of each cycle, so they include about 50 mV of
-overshoot past the rails. CLK keeps toggling rail to rail at 1.5 GHz at ff_hot
-(80 uA in the VBN diode, 2 kohm sources), and the duty cycle at 400 MHz stays
-within 0.2 % of 50 % at tt, ss_cold and ff_hot. Each ring node sees about
-6 fF from the cell (4 to 8 fF over corners and input state), and stages 1 and
-4 match within 0.1 fF.
+The levels are the peaks of each cycle, so they include overshoot past the
+rails. The block draws 32 uA more than the previous design at tt (1307
+against 1249 uW), and 18 uA more at ff_hot.
+
+The clk700 bench of the whole VCO gave the figures below. CLK now toggles at
+ss_cold, where the comparators on the ring had stuck.
+
+.. list-table:: Whole VCO at 700 MHz (clk700)
+   :header-rows: 1
+
+   * - Corner
+     - vctrl_v
+     - duty_pct
+     - swing_pct
+     - power_mw
+   * - tt
+     - 0.844
+     - 50.24
+     - 104.2
+     - 2.75
+   * - ss_cold
+     - 0.903
+     - 51.09
+     - 105.2
+     - 2.33
+   * - ff_hot
+     - 0.775
+     - 49.94
+     - 103.3
+     - 3.13
+
+The wakeup bench settles in 111.5 ns at tt, 130.1 ns at ss_cold and 121.4 ns
+at ff_hot, 5 to 6 ns after VBP, while the loop is still trimming.
+
+With the same control voltage (0.84 V, tt) the whole VCO runs at 691 MHz
+instead of 679.5 MHz, so the new front loads the ring slightly less in large
+signal. At the balanced point a small-signal run puts the load on the stage 1
+to 3 nodes 1.7 % above that on the stage-4 nodes, and at 80 mV of
+differential input the two differ by up to 4 %.
 
 Mismatch
 ~~~~~~~~
 
-Mismatch is the weak point. Twelve seeds at tt give a duty cycle of 50.9 % mean
-and 2.4 % rms (45.3 % to 53.5 %). A sensitivity run puts most of it in the
-comparator PMOS diodes and mirrors, then in the input pair. The headroom below
-the diodes keeps those PMOS near weak inversion, and wider devices made it
-worse in our runs because the comparator slows down. Raising the tail
-current by half lowered the figure by only about 15 %. A larger ring swing or a
-duty-cycle loop would be needed to bring the whole VCO within 50 +/- 5 %
-under mismatch.
+We ran the whole VCO at Vctrl = 0.84 V (about 700 MHz at tt) with the 20
+fixed-seed samples and measured the duty from 150 to 200 ns.
 
-Comparator headroom at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+.. list-table:: Whole-VCO duty cycle over 20 samples at tt
+   :header-rows: 1
 
-The comparator pair sits with its gates at the ring's common mode, about
-0.1 to 0.2 V below VDD, and its drains one PMOS Vsg below VDD. Its
-drain-to-source voltage is then VDD - Vin - Vsg + Vgs, which is negative at
-ss_cold (about -0.45 V), so the pair works in triode and the comparator
-outputs swing only from about 0.6 to 1.2 V at 700 MHz (a scratch run of the whole VCO at
-Vctrl = 0.9 V, ss_cold). The ring's own swing at 700 MHz is about 0.16 V on
-each output, well under the 0.4 V static swing, as every four-stage ring's is.
-With a low level of 0.6 V the first inverter's PMOS is barely on at ss_cold, and
-one chain can stay low while the keepers hold the other, so CLK sticks. Whether
-it sticks depends on the state at start: it toggled in one whole run and stuck
-in the next two, after changes in the replica bias and in the searches. Doubling the
-comparator tails made it worse (outputs from 0.74 to 1.23 V), because the
-diodes then drop more. A level shift ahead of the pair, or a second gain stage
-at mid-rail, is needed, and the case stays listed until then.
+   * - Clock buffer
+     - Mean (%)
+     - rms (%)
+     - Range (%)
+     - Outside 45 to 55 %
+   * - comparators on the ring
+     - 51.3
+     - 5.1
+     - 41.5 to 59.1
+     - 9
+   * - preamplifier (53 uA tail), no loop
+     - 51.0
+     - 3.7
+     - 42.0 to 57.7
+     - 3
+   * - preamplifier and loop
+     - 50.2
+     - 0.7
+     - 47.7 to 51.3
+     - 0
+
+The clk700 bench with its own control-voltage search gave the same picture
+over the 20 samples at tt: 47.7 to 51.4 %, 50.2 % mean and 0.74 % rms.
+
+The ring contributes little. The differential stage-4 duty of the ring itself
+spreads by 1.1 % rms, and with every clock buffer device free of mismatch CLK
+spread by 1.7 % rms, the ring's error times 1.6. The rest came from the buffer.
+Runs with one device group left mismatched at a time put 3.7 % rms in the
+comparator input pairs, 3.0 % in the PMOS diodes and mirrors, 1.6 % in the
+inverter chains and keepers and 0.4 % in the NMOS mirrors.
+
+The comparators amplify their own mismatch. At 700 MHz their outputs are slow
+sine-like waves whose level is set by the balance of the up and down
+currents, so a few percent of current error moves the crossing by several
+percent of duty. Behind the preamplifier a 5 mV threshold shift in one PMOS
+mirror still moved the duty by 0.6 %, and w=4, l=0.3 diodes made that five
+times larger, because the outputs slowed down. Sizing alone could not reach
+the target, so we closed the loop instead.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Duty spread under mismatch
+   Nine of twenty samples fell outside 45 to 55 % (41.5 to 59.1 %), because
+   the slow comparators amplify the mismatch of their pairs and PMOS mirrors.
+   A preamplifier alone brought it to 3.7 % rms. A duty-cycle loop trimming
+   the NMOS mirror inputs now holds it to 0.7 % rms (47.7 to 51.3 %).
+
+Loop unstable at ss_cold without the preamplifier
+   With the trim pair acting on the comparators fed straight from the ring,
+   5 uA taken from MA stopped CLK at ss_cold, and the loop ran in a 45 ns limit
+   cycle of +/- 6 % there. Behind the preamplifier the comparators are driven
+   harder, and the loop settles at tt, ss_cold and ff_hot.
+
+Error amplifier out of headroom
+   With the sense node at VDD/2 the error pair's tail ran in triode at
+   ss_cold, and the loop stopped correcting. The pull-up resistor on the sense
+   node moves its common mode to about 0.75 VDD.
+
+Wind-up before the ring runs
+   In the worst sample (47.7 %) CLK toggled slowly from 30 to 90 ns, before
+   the ring reached full swing, which released the hold. TRIM wound to its
+   upper end, and the error amplifier, limited to 4.4 uA into 0.2 pF, was
+   still bringing it back at 150 ns. A clamp of TRIM to the range of the
+   trim pair would shorten that, and is not in yet. A larger error amplifier
+   (w=16, l=1 mirrors) settled more slowly and widened the spread to
+   0.9 % rms.
+
+Hold switch kicks
+   Gating the error amplifier's tail at release kicked the sense node by
+   90 mV through the pair's gate capacitance, and an NMOS series switch on the
+   sense node slowed the filter fourfold at ss_cold. The error amplifier now
+   runs all the time with its inputs tied together during the hold, and the
+   signal switches are PMOS-led.

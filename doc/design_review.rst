@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the
 requirements and the plan, and who worked concrete cases through it by hand.
-A second reading of the plan added S1 to S3. Each finding below has its
+A second reading of the plan added S1 to S3, and D1 records a later change
+that has not had its own review yet. Each finding below has its
 failing case, its severity, the fix taken, and the test or run that covers
 it, with its result so far. Results name the bench and corner
 (``signoff sim signoff/vco.toml BENCH --corner CORNER``), all on the
@@ -44,10 +45,11 @@ schematic, since the core is not drawn yet.
      - Two current-mirror comparators with swapped inputs, two inverter
        chains tied by weak cross-coupled inverters, dummy inputs on stages
        1 to 3
-     - clock_buffer bench (signoff sim): duty 50.1 % at tt, 49.6 % at ss_cold,
-       50.4 % at ff_hot, CLK from -0.04 V to VDD + 0.06 V. clk700 at three
-       corners: see the README. Open: the comparator pair is in triode at
-       ss_cold, and CLK can stick there (design notes)
+     - clock_buffer bench (signoff sim, 0.17 V ring-like input): duty 50.3 %
+       at tt, 51.1 % at ss_cold, 49.7 % at ff_hot. clk700 and duty under 20
+       mismatch samples: see the README. A resistor-loaded preamplifier and a
+       duty-cycle loop were added after the comparator pair was found in
+       triode at ss_cold (entry D1)
    * - R4
      - The tuning rules put the typical band above 0.75 V
      - serious
@@ -67,8 +69,8 @@ schematic, since the core is not drawn yet.
      - VBP parked at VSS, OTA bias from VBN, start pulse on one ring node.
        A linear OTA still slewed VBP at only 5 mV/ns, so a slew-boost pair
        was added (see the design notes)
-     - wakeup prints settle_ns, vbp_settle_ns and vctrl_step_mv (README and
-       pending list)
+     - wakeup prints settle_ns, vbp_settle_ns and vctrl_step_mv: met at three
+       corners, 130 ns at worst (README)
    * - R7
      - Supply pushing above 3 % with short-channel mirrors
      - serious
@@ -154,3 +156,14 @@ schematic, since the core is not drawn yet.
        is held low, and powerdown drops EN with the VCO running at 1.2 V
      - powerdown at three corners, with EN falling while the VCO runs at
        1.2 V (README), CLK held low
+   * - D1
+     - Later change: the clock buffer's comparators had no headroom at ss_cold
+       (CLK stuck low there) and the duty cycle spread by 5 % rms under
+       mismatch
+     - serious
+     - A resistor-loaded preamplifier ahead of the comparators and a
+       duty-cycle loop that integrates the CLK average against 0.744 VDD and
+       trims the comparator mirrors, held until CLK toggles
+     - The whole sign-off run: every built row met at three corners, duty
+       47.7 to 51.4 % over 20 samples. Not yet reviewed independently, and
+       the loop's stability is shown by transient settling only (pending)

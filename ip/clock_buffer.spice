@@ -1,4 +1,4 @@
-* Stage-4 comparators and two cross-coupled inverter chains that square the ring into CLK
+* Stage-4 preamplifier, comparators, cross-coupled inverter chains and duty-cycle loop that square the ring into CLK
 .subckt clock_buffer s1p s1n s2p s2n s3p s3n s4p s4n vbn en enb clk vdd vss
 
 * MIRROR RAIL
@@ -6,19 +6,30 @@
 * wide for a drop near 20 mV at 160 uA, l=0.18 to keep its own leakage low
 xhd vdm enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* PREAMPLIFIER, STAGE 4
+* Q4P follows S4P. The resistor loads take the inputs 0.2 V below the ring common mode, so the
+* comparator pairs below stay out of deep triode at ss_cold, and amplify the 0.17 V ring swing about 2.6 times.
+* one w=6 gate on each ring node, the gate area of the two w=3 comparator gates it replaces
+xp4a q4n s4p t4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp4b q4p s4n t4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 4/9 of a ring tail, 36 uA at 700 MHz
+xp4t t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 16 kohm, 0.29 V drop at balance
+xr4n vdd q4n vss sky130_fd_pr__res_high_po w=0.35 l=15
+xr4p vdd q4p vss sky130_fd_pr__res_high_po w=0.35 l=15
+
 * COMPARATOR A
-* OUTA follows S4P
-* input pair, w=3 for about 12 mV of pair offset; every ring node sees two of these
-xna1 pa1 s4p ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna2 pa2 s4n ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* OUTA follows Q4P
+xna1 pa1 q4p ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna2 pa2 q4n ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * a third of the ring tail (27 uA at 700 MHz), so the comparator speed follows the ring
 xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* PMOS diodes at l=0.15 for the lowest Vsg, which keeps the pair out of deep triode at ss_cold
-xpa1 pa1 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirrors of 3, 80 uA of output current at 700 MHz
-xpa3 outa pa1 vdm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the lower input common mode leaves room for a larger Vsg, so the diodes are narrow: half the node capacitance of w=2
+xpa1 pa1 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirrors of 3; the MA side is a quarter wider because the trim pair sinks 10 uA from MA at balance
+xpa3 outa pa1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=3.74 l=0.15 ad=1.085 as=1.085 pd=8.06 ps=8.06
 * NMOS mirror at l=1: at l=0.15 its mismatch alone moved the duty by 5 % rms
 xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,14 +39,14 @@ xsa2 pa2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 xsa3 ma enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COMPARATOR B
-* OUTB follows S4N, a copy of A with the inputs swapped
-xnb1 pb1 s4n tb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnb2 pb2 s4p tb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* OUTB follows Q4N, a copy of A with the inputs swapped
+xnb1 pb1 q4n tb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb2 pb2 q4p tb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=3.74 l=0.15 ad=1.085 as=1.085 pd=8.06 ps=8.06
 xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb1 pb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,40 +102,103 @@ xk3ap b3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.
 xk3bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk3bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* DUMMY INPUTS, STAGE 1
-* the comparator fronts again, with the same tail and diodes, so every ring node sees the same gates
-xd1a1 d1a1 s1p t1a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd1a2 d1a2 s1n t1a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd1at t1a vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd1a3 d1a1 d1a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1a4 d1a2 d1a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1b1 d1b1 s1n t1b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd1b2 d1b2 s1p t1b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd1bt t1b vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd1b3 d1b1 d1b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1b4 d1b2 d1b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DUTY SENSE
+* CLK averaged against VDD through two 120 kohm resistors, so SENSE1 sits at VDD(1 + D)/2 and the
+* error pair below has headroom at ss_cold. The pull-up opens with EN low.
+xrsense1 clk sense1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xspull pull enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpull pull sense1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xcsense1 vss sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsense2 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+* the second pole is cut off and SENSE parked on REF while the loop holds, so it starts from
+* balance; the PMOS carries the signal, since these nodes sit near 0.75 VDD
+xgsn sense2 run sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgsp sense2 idle sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpn sense idle ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgpp sense run ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsense2 vss sense vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* DUMMY INPUTS, STAGE 2
-xd2a1 d2a1 s2p t2a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd2a2 d2a2 s2n t2a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd2at t2a vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd2a3 d2a1 d2a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2a4 d2a2 d2a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2b1 d2b1 s2n t2b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd2b2 d2b2 s2p t2b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd2bt t2b vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd2b3 d2b1 d2b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2b4 d2b2 d2b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DUTY REFERENCE
+* 0.744 VDD rather than 0.75 VDD: the averaging resistor and the error amplifier together read
+* about 1.3 % of duty high at tt, and this ratio takes it out
+xsreft reftop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrref1 reftop ref vss sky130_fd_pr__res_high_po w=0.35 l=103.4
+xrref2 ref refbot vss sky130_fd_pr__res_high_po w=0.35 l=300
+xsrefb refbot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.3 pF keeps the switching of the sense gates off REF
+xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* DUMMY INPUTS, STAGE 3
-xd3a1 d3a1 s3p t3a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd3a2 d3a2 s3n t3a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd3at t3a vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd3a3 d3a1 d3a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3a4 d3a2 d3a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3b1 d3b1 s3n t3b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd3b2 d3b2 s3p t3b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd3bt t3b vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd3b3 d3b1 d3b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3b4 d3b2 d3b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ERROR AMPLIFIER
+* TRIM rises when the duty is high
+xea1 eadiode sense eatail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xea2 trim ref eatail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4.4 uA at 700 MHz
+xeat eatail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide for a low Vsg, which leaves TRIM room to rise at ss_cold
+xea3 eadiode eadiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xea4 trim eadiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* integrator, 0.2 pF with a 20 kohm zero near the pole of the sense filter
+xrint trim trimzero vss sky130_fd_pr__res_high_po w=0.35 l=18
+xcint vss trimzero vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* TRIM PAIR
+* steers 20 uA between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
+* Near weak inversion, so 0.1 V of TRIM covers the whole range.
+xtrima ma trimref trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrimb mb trim trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrimt trimtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* TRIM REFERENCE
+* two diodes on 2.5 uA put TRIMREF at 1.27 V (tt) to 1.36 V (ss_cold), high enough for the PMOS of the hold switch
+xtrb1 trimbias vbn vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xtrb2 trimbias trimbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrb3 trimref trimbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrd1 trimref trimref trimstack vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrd2 trimstack trimstack trimfoot vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* with EN low the stack opens and TRIMREF goes to VDD, so at wake-up it settles from above through the diodes
+xtrs trimfoot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HOLD
+* The ring starts 90 to 125 ns after EN rises and CLK is static until then. The loop holds, with
+* TRIM on TRIMREF, until both CLK and CLKB average above an NMOS threshold through 10 ns filters.
+xract clk activea vss sky130_fd_pr__res_high_po w=0.35 l=184
+xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xractb clkb activeb vss sky130_fd_pr__res_high_po w=0.35 l=184
+xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* weak pull-up
+xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidlea idle activea idlemid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xidleb idlemid activeb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrunn run idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunp run idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdn trim idle trimref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp trim run trimref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DUMMY PREAMPLIFIERS, STAGES 1 TO 3
+* the stage-4 preamplifier again, so every ring node sees the same gate; w=6 gate capacitors
+* stand in for the two comparator gates on each output, which keeps the Miller load within a few percent
+xp1a q1n s1p t1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1b q1p s1n t1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1t t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1n vdd q1n vss sky130_fd_pr__res_high_po w=0.35 l=15
+xr1p vdd q1p vss sky130_fd_pr__res_high_po w=0.35 l=15
+xc1n vss q1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc1p vss q1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+xp2a q2n s2p t2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2b q2p s2n t2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2t t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr2n vdd q2n vss sky130_fd_pr__res_high_po w=0.35 l=15
+xr2p vdd q2p vss sky130_fd_pr__res_high_po w=0.35 l=15
+xc2n vss q2n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc2p vss q2p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+xp3a q3n s3p t3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp3b q3p s3n t3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp3t t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr3n vdd q3n vss sky130_fd_pr__res_high_po w=0.35 l=15
+xr3p vdd q3p vss sky130_fd_pr__res_high_po w=0.35 l=15
+xc3n vss q3n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc3p vss q3p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends clock_buffer

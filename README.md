@@ -29,23 +29,23 @@ Every figure is from the transistor-level schematic with estimated wire loads, s
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| osc_typ: frequency at Vctrl = 0.75 V | 400 to 700 MHz, tt | 467.1 MHz | | | met |
-| rail_to_rail: CLK swing at 700 MHz | at least 95 % | 104.7 % | not measured | 103.8 % | open |
-| band_low: Vctrl at 400 MHz | at least 0.3 V | 0.725 V | not measured | 0.660 V | open |
-| band_high: Vctrl at 700 MHz | at most 1.2 V | 0.849 V | not measured | 0.778 V | open |
-| linearity: deviation from the best-fit line | at most 6 % | 1.78 % | not measured | 1.67 % | open |
-| duty: CLK duty at 700 MHz | 45 to 55 % | 50.05 % | not measured | 50.36 % | open |
-| duty_mismatch: 20 samples at tt | 45 to 55 % | 41.5 to 59.1 %, 9 outside | | | missed |
-| wakeup: settling after EN at 550 MHz | at most 150 ns | 107.6 ns | not measured | 117.7 ns | open |
-| supply: shift over 1.71 to 1.89 V at 600 MHz | at most 3 % | 0.23 % | 2.53 % | 1.34 % | met |
+| osc_typ: frequency at Vctrl = 0.75 V | 400 to 700 MHz, tt | 473.4 MHz | | | met |
+| rail_to_rail: CLK swing at 700 MHz | at least 95 % | 104.2 % | 105.2 % | 103.3 % | met |
+| band_low: Vctrl at 400 MHz | at least 0.3 V | 0.724 V | 0.787 V | 0.659 V | met |
+| band_high: Vctrl at 700 MHz | at most 1.2 V | 0.844 V | 0.902 V | 0.775 V | met |
+| linearity: deviation from the best-fit line | at most 6 % | 1.65 % | 1.63 % | 1.59 % | met |
+| duty: CLK duty at 700 MHz | 45 to 55 % | 50.24 % | 51.09 % | 49.94 % | met |
+| duty_mismatch: 20 samples at tt | 45 to 55 % | 47.7 to 51.4 % | | | met |
+| wakeup: settling after EN at 550 MHz | at most 150 ns | 111.5 ns | 130.1 ns | 121.4 ns | met |
+| supply: shift over 1.71 to 1.89 V at 600 MHz | at most 3 % | 0.02 % | 2.54 % | 1.27 % | met |
 | loop_pm: replica loop phase margin | at least 60 deg | 75.8 deg | 65.6 deg | 79.7 deg | met |
 | bias_start: replica swing after a supply ramp | 360 to 440 mV | 418.2 mV | 422.6 mV | 416.2 mV | met |
-| power: at 700 MHz into 100 fF | at most 5 mW, tt | 2.73 mW | | | met |
-| powerdown: supply current, EN low | at most 5 uA | 1.10 uA | 0.97 uA | 1.34 uA | met |
+| power: at 700 MHz into 100 fF | at most 5 mW, tt | 2.75 mW | | | met |
+| powerdown: supply current, EN low | at most 5 uA | 1.11 uA | 0.98 uA | 1.34 uA | met |
 | model_agree: model against transistors | at most 3 % | not built | | | open |
 | jitter: period jitter at 700 MHz (stretch) | at most 3 ps | not built | | | stretch |
 
-The figures are from `.ci/run` on a clean clone of commit 701b13a (2026-12-25), whose `signoff run signoff/vco.toml` ended SIGNOFF OPEN after 12 min 40 s on eight cores. The per-corner figures of rows with a corner not measured are taken from that run's bench logs. At ss_cold the ring runs, but CLK sticks low in the searches of clk700, tune and wakeup, because the clock buffer's comparator pair has no headroom there (doc/design_notes.rst). The planted fault (the ring without its crossing) was caught by osc_typ in the same run.
+RUN_LINE
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
