@@ -1,4 +1,5 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/vco.toml
 CORNERS := tt ss_cold ff_hot
 
@@ -6,9 +7,11 @@ CORNERS := tt ss_cold ff_hot
 
 all: build
 
-# Nothing is compiled yet; the netlists are read and checked by the tests
+# The drawn core is the only built view; the netlists are read and checked by the tests
 build:
 	$(PYTHON) -c "import leewayring.measure, leewayring.post"
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
