@@ -3,25 +3,26 @@
 
 * INPUT PAIR
 * wide pair keeps Vov near 0.15 V, so a 0.4 V input steers the whole tail
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* junctions as drawn: four 3 um fingers each, interdigitated, xm1 holding both end drains
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.6 as=2.4 pd=20.4 ps=13.6
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=2.4 as=2.4 pd=13.6 ps=13.6
 
 * TAIL
 * 3x the VBN diode, L = 1.5 um for low supply pushing
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.4 as=3.6 pd=29.4 ps=19.6
 
 * FIXED LOADS
 * gate on ENB, deep triode near 22 kohm at ff_hot: about 60% of the smallest 400 MHz current at 0.4 V
-xlf1 outn enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xlf2 outp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xlf1 outn enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.52 as=0.26 pd=3.4 ps=1.7
+xlf2 outp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.52 as=0.26 pd=3.4 ps=1.7
 
 * CONTROLLED LOADS
 * carries the rest of the tail, up to about 240 uA at ff_hot with VBP above 0.15 V
-xlc1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlc2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlc1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.6 as=2.4 pd=20.4 ps=13.6
+xlc2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=2.4 as=2.4 pd=13.6 ps=13.6
 
 * NODE CAPACITANCE
 * inverted NMOS gate, flat over the VDD - 0.4 V to VDD swing, sets most of C
-xc1 vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2 vss outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1 vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.8 as=0.8 pd=4.8 ps=4.8
+xc2 vss outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.8 as=0.8 pd=4.8 ps=4.8
 .ends delay_cell

@@ -66,9 +66,8 @@ def stack(start, stop, size, pitch):
 
 
 class Terminal:
-    def __init__(self, net, x, y, direction, targets):
+    def __init__(self, net, x, y, direction):
         self.net, self.x, self.y, self.direction = net, x, y, direction
-        self.targets = targets
 
 
 # ROUTING TARGETS
@@ -177,16 +176,7 @@ class Row:
         self.below, self.above = below, above
         self.toward_below = toward_below
         self.terminals = []
-        self.devices = []
-        self.x = 0.0
         self.y0 = None
-
-    def place(self, y_bottom):
-        self.y0 = y_bottom + BAR_GAP + BAR
-        return self.y0
-
-    def top(self):
-        return self.y0 + max(d[2] for d in self.devices) + BAR_GAP + BAR
 
     def direction(self, net, forced=None):
         if forced:
@@ -194,7 +184,7 @@ class Row:
         return "down" if self.toward_below(net) else "up"
 
 
-def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None, flows=None):
+def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None):
     """Fingers of one or more devices on a single diffusion strip.
 
     gates: the gate net of each finger; regions: the net of each strip between
@@ -224,10 +214,9 @@ def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None, flows=None)
         for y in mcons:
             sheet.square("mcon", x, y, 0.17)
         low, high = mcons[0] - 0.145, mcons[-1] + 0.145
-        flow = (flows or {}).get(i)
-        direction = row.direction(net, flow)
+        direction = row.direction(net)
         row.terminals.append(Terminal(net, x, high if direction == "down" else low,
-                                      direction, None))
+                                      direction))
 
     # GATES AND BARS
     bars = {}
@@ -262,8 +251,7 @@ def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None, flows=None)
         forced = (pads or {}).get(side)
         direction = row.direction(net, forced)
         edge = py + 0.175 if direction == "down" else py - 0.175
-        row.terminals.append(Terminal(net, px, edge, direction, None))
-    row.devices.append((name, x0, wf))
+        row.terminals.append(Terminal(net, px, edge, direction))
     return x1
 
 
@@ -291,8 +279,7 @@ def resistor(row, x0, length, width, left, right):
             for y in stack(y0 + 0.2, y1 - 0.2, 0.17, 0.36):
                 sheet.square("mcon", x, y, 0.17)
         x = start + sign * 1.0
-        row.terminals.append(Terminal(net, x, y0 + 0.1, "down", None))
-    row.devices.append(("xrz", x0, width))
+        row.terminals.append(Terminal(net, x, y0 + 0.1, "down"))
     return xb + head
 
 
@@ -310,29 +297,24 @@ def route_columns(row):
                   terminal.x + COLUMN / 2, end, terminal.net)
 
 
-def riser(sheet, net, x, ends):
-    """met3 between lanes of one net, at the first free x near the wish."""
-    (low, low_index), (high, high_index) = ends
+def riser(sheet, net, x, low, high):
+    """met3 between two lanes (target, index) of one net, at the free x nearest the wish."""
+    ends = [target.lane_y(index) if index is not None else target.y
+            for target, index in (low, high)]
+    y1, y2 = min(ends) - 0.2, max(ends) + 0.2
     for step in range(400):
-        candidate = x + (step // 2 + 1) * 0.8 * (1 if step % 2 else -1) if step else x
-        ya = low.lane_y(low_index) if low_index is not None else low.y
-        yb = high.lane_y(high_index) if high_index is not None else high.y
-        ya, yb = min(ya, yb) - 0.2, max(ya, yb) + 0.2
+        candidate = x + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1)
         if all(candidate + RISER / 2 + 0.3 <= a or b + 0.3 <= candidate - RISER / 2
-               or yb + 0.3 <= c or d + 0.3 <= ya
+               or y2 + 0.3 <= c or d + 0.3 <= y1
                for a, c, b, d in sheet.risers):
             break
     else:
         raise ValueError(f"no room for a riser of {net}")
-    low.land(net, candidate, low_index)
-    high.land(net, candidate, high_index)
-    sheet.box("met3", candidate - RISER / 2, ya, candidate + RISER / 2, yb, net)
-    sheet.risers.append((candidate - RISER / 2, ya, candidate + RISER / 2, yb))
+    for target, index in (low, high):
+        target.land(net, candidate, index)
+    sheet.box("met3", candidate - RISER / 2, y1, candidate + RISER / 2, y2, net)
+    sheet.risers.append((candidate - RISER / 2, y1, candidate + RISER / 2, y2))
     return candidate
-
-
-def lane_index(target, net, from_below=True):
-    return target.lane_of(net, from_below) if isinstance(target, Channel) else None
 
 
 def check_spacing(sheet):
@@ -381,20 +363,18 @@ def ring_slot(index, kind, rows):
     # INPUT PAIR AND NODE CAPACITORS
     if kind == "dummy":
         outp = outn = inp = inn = "vss"
-        down = {"t": "down", "b": "down"}
-        flows = {i: "down" for i in range(9)}
+        pads = {"t": "down", "b": "down"}
     elif kind == "replica":
         outn, outp, inp, inn = "vrep", "rtail", "vdd", "rtail"
-        down = {"b": "down"}
-        flows = {2: "down", 6: "down"}
+        pads = {"b": "down"}
     else:
         outp, outn = f"s{kind}p", f"s{kind}n"
         inp, inn = RING_INPUTS[kind]
-        down, flows = None, None
+        pads = None
     gates = [inp if side == "t" else inn for side in PAIR_SIDES]
     regions = [outn, tail, outp, tail, outn, tail, outp, tail, outn]
     mos(pair_row, x + 1.0, f"xpair{kind}", 3.0, 0.15, gates, regions,
-        sides=PAIR_SIDES, pads=down, flows=flows)
+        sides=PAIR_SIDES, pads=pads)
     if kind in ("dummy", "replica"):
         caps = ("vss", "vss")
         cap_pads = {"t": "down"}
@@ -539,31 +519,30 @@ def build():
             if net in ("s4p", "s4n"):
                 continue
             xs = chan.attach[(low, net)]
-            riser(sheet, net, sorted(xs)[len(xs) // 2], ((chan, low), (chan, high)))
+            riser(sheet, net, sorted(xs)[len(xs) // 2], (chan, low), (chan, high))
 
     # return wires from stage 4 to stage 1 cross here, and are made equal in length
     low_p, low_n = chan_b.lane_of("s4p", True), chan_b.lane_of("s4n", True)
     span_p = (min(chan_b.attach[(low_p, "s4p")]), max(chan_b.attach[(low_p, "s4p")]))
     span_n = (min(chan_b.attach[(low_n, "s4n")]), max(chan_b.attach[(low_n, "s4n")]))
     end = max(span_p[1], span_n[1] + (span_p[0] - span_n[0])) + 0.8
-    x_p = riser(sheet, "s4p", end, ((chan_b, low_p), (chan_b, chan_b.lane_of("s4p", False))))
+    x_p = riser(sheet, "s4p", end, (chan_b, low_p), (chan_b, chan_b.lane_of("s4p", False)))
     x_n = riser(sheet, "s4n", x_p - (span_p[0] - span_n[0]),
-                ((chan_b, low_n), (chan_b, chan_b.lane_of("s4n", False))))
+                (chan_b, low_n), (chan_b, chan_b.lane_of("s4n", False)))
     crossing = (x_p - span_p[0], x_n - span_n[0])
 
     replica_x = SLOTS.index("replica") * SLOT
     riser(sheet, "vrep", near(chan_b, "vrep", replica_x + 7),
-          ((chan_b, lane_index(chan_b, "vrep")), (chan_c, lane_index(chan_c, "vrep", False))))
+          (chan_b, chan_b.lane_of("vrep", True)), (chan_c, chan_c.lane_of("vrep", False)))
     riser(sheet, "vbp", near(chan_c, "vbp", replica_x),
-          ((chan_b, lane_index(chan_b, "vbp")), (chan_c, lane_index(chan_c, "vbp"))))
+          (chan_b, chan_b.lane_of("vbp", True)), (chan_c, chan_c.lane_of("vbp", True)))
     riser(sheet, "vbn", near(chan_c, "vbn", replica_x),
-          ((chan_a, 0), (chan_c, lane_index(chan_c, "vbn"))))
+          (chan_a, chan_a.lane_of("vbn", True)), (chan_c, chan_c.lane_of("vbn", True)))
     riser(sheet, "vdd", near(chan_c, "vdd", 40.0),
-          ((rail_mid, None), (chan_c, lane_index(chan_c, "vdd"))))
-    riser(sheet, "vss", near(chan_a, "vss", 40.0), ((rail_low, None), (chan_a, 2)))
-    bbox = sheet.top.bbox()
-    left = bbox.left / 1000 - 1.0
-    riser(sheet, "vss", left, ((rail_low, None), (rail_high, None)))
+          (rail_mid, None), (chan_c, chan_c.lane_of("vdd", True)))
+    riser(sheet, "vss", near(chan_a, "vss", 40.0),
+          (rail_low, None), (chan_a, chan_a.lane_of("vss", True)))
+    riser(sheet, "vss", sheet.top.bbox().left / 1000 - 1.0, (rail_low, None), (rail_high, None))
 
     # RAILS, LANES AND WELL
     for chan in (chan_a, chan_b, chan_c):
