@@ -469,8 +469,8 @@ def build():
     rail_low = Rail(sheet, "vss", 0.5, "p")
     chan_a = Channel(sheet, ["vbn", "tail1 tail2 tail3 tail4 rtail", "vss"])
     chan_b = Channel(sheet, [
-        "s4p", "s1p s3p", "s1n s3n", "s2p vrep", "s2n", "s4n",
-        "s1p s3p", "s1n s3n vrep", "s2p s4p", "s2n s4n", "vbp", "enb"])
+        "s4p", "s1p s3p", "s2p vrep", "s1n s3n", "s2n", "s4n",
+        "s1p s3p", "s2p s4p", "s1n s3n vrep", "s2n s4n", "vbp", "enb"])
     chan_c = Channel(sheet, [
         "d1", "d2", "d4", "vota", "vbp_comp",
         "d1", "d2", "d4", "vota", "vbp_comp", "vbp", "ota_tail",
