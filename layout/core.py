@@ -450,7 +450,7 @@ def group(row, x, entry):
         regions = ["vdd"]
         for device in order:
             regions += [MIRROR[device][1], "vdd"]
-        sides = ["t" if g == "d1" else "b" for g in gates]
+        sides = ["t" if g == MIRROR["A"][0] else "b" for g in gates]
     elif len(sides) == 1:
         sides = sides * len(gates)
     else:
@@ -493,12 +493,14 @@ def build():
         ring_slot(index, kind, (tail_row, pair_row, load_row))
 
     # OTA
+    p_height = max(entry[3] for entry in OTA_PMOS)
+    n_height = max(entry[3] for entry in OTA_NMOS)
     ota_p = Row(sheet, "p", [rail_mid], [chan_c], lambda n: n == "vdd")
     ota_p.y0 = rail_mid.top + 0.3 + BAR_GAP + BAR
-    chan_c.place(ota_p.y0 + 7.5 + BAR_GAP + BAR + 0.1)
+    chan_c.place(ota_p.y0 + p_height + BAR_GAP + BAR + 0.1)
     ota_n = Row(sheet, "n", [chan_c], None, lambda n: n != "vss")
     ota_n.y0 = chan_c.top + 0.1 + BAR_GAP + BAR
-    rail_high = Rail(sheet, "vss", ota_n.y0 + 8.5 + BAR_GAP + BAR + 0.3 + RAIL / 2, "p")
+    rail_high = Rail(sheet, "vss", ota_n.y0 + n_height + BAR_GAP + BAR + 0.3 + RAIL / 2, "p")
     ota_n.above = [rail_high]
     for row, entries in ((ota_p, OTA_PMOS), (ota_n, OTA_NMOS)):
         x = 1.0
@@ -552,7 +554,7 @@ def build():
     for rail in (rail_low, rail_mid, rail_high):
         rail.draw(x1, x2)
     sheet.box("nwell", x1 - 0.5, load_row.y0 - 1.2, x2 + 0.5,
-              ota_p.y0 + 7.5 + BAR_GAP + BAR + 0.2)
+              ota_p.y0 + p_height + BAR_GAP + BAR + 0.2)
 
     # PORT LABELS
     for net in PORTS:
