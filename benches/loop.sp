@@ -23,14 +23,14 @@ cctrl_i vctrl_i 0 10p
 * VOLTAGE INJECTION
 * OTA output on the minus side, load gates on the plus side
 xtuning_v vctrl_v eni_v mirror_v vbn_v vdd 0 tuning
-xenable_v en_v eni_v enb_v mirror_v vbn_v vbp_v s1n_v vboost_v vdd 0 enable
+xenable_v en_v eni_v enb_v mirror_v vbn_v vbp_v s1n_v vboost_v vrep_v vref_v vdd 0 enable
 xcore_v s1p_v s1n_v s2p_v s2n_v s3p_v s3n_v s4p_v s4n_v vbn_v vboost_v vref_v vbp_v vota_v vrep_v enb_v vdd 0 core
 vinject vbp_v vota_v dc 0 ac 1
 
 * CURRENT INJECTION
 * an identical copy, so one AC run gives both injections
 xtuning_i vctrl_i eni_i mirror_i vbn_i vdd 0 tuning
-xenable_i en_i eni_i enb_i mirror_i vbn_i vbp_i s1n_i vboost_i vdd 0 enable
+xenable_i en_i eni_i enb_i mirror_i vbn_i vbp_i s1n_i vboost_i vrep_i vref_i vdd 0 enable
 xcore_i s1p_i s1n_i s2p_i s2n_i s3p_i s3n_i s4p_i s4n_i vbn_i vboost_i vref_i vbp_i vota_i vrep_i enb_i vdd 0 core
 vsense vota_i vbp_i dc 0
 iinject 0 vbp_i dc 0 ac 1
@@ -40,19 +40,36 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let index = 0
+let least_margin = 10
 while index < 10
   let vc_try = 0.3 + 0.1 * index
   let millivolts = 300 + 100 * index
   alterparam vc = $&vc_try
   reset
 
-  * OTA pair headroom at this point
+  * OTA headroom and compensation at this point
   op
-  let pair_vds = v(xcore_v.xbias.d2) - v(xcore_v.xbias.ota_tail)
-  let pair_margin = pair_vds - @m.xcore_v.xbias.xn2.msky130_fd_pr__nfet_01v8[vdsat]
   let vbp_op = v(vbp_v)
   let swing = v(vdd) - v(vrep_v)
-  echo "point $&millivolts mV: vbp $&vbp_op V, swing $&swing V, ota pair vds $&pair_vds V, margin $&pair_margin V"
+  let pair_vds = v(xcore_v.xbias.d2) - v(xcore_v.xbias.ota_tail)
+  let pair_margin = pair_vds - @m.xcore_v.xbias.xn2.msky130_fd_pr__nfet_01v8[vdsat]
+  let pair_margin_rep = v(xcore_v.xbias.d1) - v(xcore_v.xbias.ota_tail) - @m.xcore_v.xbias.xn1.msky130_fd_pr__nfet_01v8[vdsat]
+  let boost_margin_up = v(xcore_v.xbias.d1) - v(xcore_v.xbias.boost_up) - @m.xcore_v.xbias.xbu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let boost_margin_down = v(xcore_v.xbias.d2) - v(xcore_v.xbias.boost_down) - @m.xcore_v.xbias.xbd2.msky130_fd_pr__nfet_01v8[vdsat]
+  let comp_pf = 1e12 * @m.xcore_v.xbias.xcc.msky130_fd_pr__pfet_01v8[cgg]
+  echo "point $&millivolts mV: vbp $&vbp_op V, swing $&swing V, ota pair vds $&pair_vds V"
+  let margins = vector(4)
+  let margins[0] = pair_margin_rep
+  let margins[1] = pair_margin
+  let margins[2] = boost_margin_up
+  let margins[3] = boost_margin_down
+  if vecmin(margins) < least_margin
+    let least_margin = vecmin(margins)
+  end
+  if index = 4
+    echo "vbp_comp_pf = $&comp_pf"
+  end
+  echo "point $&millivolts mV: saturation margins pair $&pair_margin_rep $&pair_margin V, boost $&boost_margin_up $&boost_margin_down V, compensation $&comp_pf pF"
   destroy
 
   ac dec 40 10k 10g
@@ -63,5 +80,6 @@ while index < 10
   destroy
   let index = index + 1
 end
+echo "ota_margin_v = $&least_margin"
 .endc
 .end

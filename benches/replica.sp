@@ -7,7 +7,7 @@ ven en 0 {vdd}
 vrefsrc vref 0 {vdd-0.4}
 
 xtuning vctrl eni mirror vbn vdd 0 tuning
-xenable en eni enb mirror vbn vbp s1n vboost vdd 0 enable
+xenable en eni enb mirror vbn vbp s1n vboost vrep vref vdd 0 enable
 xcore s1p s1n s2p s2n s3p s3n s4p s4n vbn vboost vref vbp vbp vrep enb vdd 0 core
 
 .control

@@ -14,7 +14,7 @@ rctrl ctrl_source vctrl 10k
 cctrl vctrl 0 10p
 
 xtuning vctrl eni mirror vbn vdd 0 tuning
-xenable en eni enb mirror vbn vbp s1n vboost vdd 0 enable
+xenable en eni enb mirror vbn vbp s1n vboost vrep vref vdd 0 enable
 xcore s1p s1n s2p s2n s3p s3n s4p s4n vbn vboost vref vbp vbp vrep enb vdd 0 core
 
 .control

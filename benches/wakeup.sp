@@ -10,7 +10,7 @@ ven en_source 0 pwl(0 0 2n 0 2.1n {vdd} 202n {vdd} 202.1n 0 252n 0 252.1n {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) v(en) v(xvco.vbp) v(vctrl)
+save v(clk) v(vdd) v(en) v(xvco.vbp) v(vctrl) v(xvco.s4p) v(xvco.s4n)
 * loop variables live in the constant plot, so that destroy keeps them
 let half = 0
 let t1 = 0
@@ -123,7 +123,7 @@ if done = 1
   alterparam vc = $&vc_try
   reset
   tran 5p 652.1n
-  wrdata wakeup.txt v(clk) v(en) v(xvco.vbp) v(vctrl)
+  wrdata wakeup.txt v(clk) v(en) v(xvco.vbp) v(vctrl) v(xvco.s4p) v(xvco.s4n)
   destroy
 end
 echo "search_done = $&done"

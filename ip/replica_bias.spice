@@ -9,8 +9,7 @@ xlf vrep enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 p
 xlc vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OTA INPUT PAIR
-* narrow and long: strong inversion keeps gm low for the slew current, and the
-* large Vgs keeps the pair saturated below the PMOS diodes
+* narrow and long: strong inversion keeps gm low for the current it carries
 xn1 d1 vrep ota_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 d2 vref ota_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -19,26 +18,38 @@ xn2 d2 vref ota_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xnt ota_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SLEW BOOST
-* an 80:1 pair steers its tail into the pull-up diode once the replica node is
-* more than about 0.2 V above VREF, as it is at wake-up. The linear pair alone
-* gives about 5 mV/ns there, because that error can never exceed 0.4 V.
-xbu1 d1 vrep boost_up vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbu2 vdd vref boost_up vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* tails from the floor reference, about 100 uA whatever the control voltage
-xbut boost_up vboost vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
-* the same pair with both gates on VREF puts an equal leak into the other diode
-xbd1 vdd vref boost_down vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xbd2 d2 vref boost_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbdt boost_down vboost vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* A 40:1 pair steers its tail into the pull-up side once the replica node is
+* more than about 0.15 V above VREF, as it is at wake-up, and the mirrored pair
+* steers into the pull-down side once it is as far below, as after a control
+* step up. Near balance both leak the same 1/41 of their tails, so the
+* offsets cancel. The pull-down pair is the smaller because xbd1's gate sits on
+* the replica node, where 80 um2 of gate put a pole near 15 MHz at ss_cold.
+xbu1 d1 vrep boost_up vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbu2 vdd vref boost_up vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* tails from the boost reference, about 100 uA whatever the control voltage
+xbut boost_up vboost vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xbd1 vdd vrep boost_down vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbd2 d2 vref boost_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdt boost_down vboost vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
+
+* LEVEL-SHIFTED LOADS
+* The PMOS load gates hang a follower Vgs below the drains, so the pair and
+* boost drains sit about 0.3 to 0.45 V below VDD. A plain PMOS diode holds
+* them a Vsg below VDD, which leaves the pair no drain voltage at sf, -40 C,
+* 1.71 V. The follower Vgs stays below abs(Vtp), so the loads stay saturated.
+xp1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 d2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide and long followers near weak inversion, for the smallest Vgs
+xf1 vdd d1 g1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf2 vdd d2 g2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* follower sinks of about 7 uA from the boost reference
+xfs1 g1 vboost vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfs2 g2 vboost vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OTA MIRRORS
-* wide diodes near weak inversion keep the pair drains up, so the pair still
-* steers while the replica node sits near VDD at wake-up
-xp1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xp2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * output mirrors of 2, for the slew VBP needs at wake-up
-xp3 vota d1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xp4 d4 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp3 vota g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp4 d4 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn4 d4 d4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn3 vota d4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -49,9 +60,4 @@ xcc vdd vbp_comp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.5
 * about 600 ohm in series places a zero near 55 MHz, which takes back the phase
 * of the replica pole at ss_cold, where the crossover is highest
 xrz vbp vbp_comp vss sky130_fd_pr__res_high_po w=2.85 l=4
-
-* WIRE LOAD
-* estimated wire load of the VBP line along the ring and of the replica node
-cwbp vbp vss 20f
-cwrep vrep vss 3f
 .ends replica_bias

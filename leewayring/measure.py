@@ -289,6 +289,72 @@ def settle_time(t, v, level, t_enable, final_window=100e-9, tolerance=0.01,
     return ends[np.flatnonzero(off)[-1]] - t_enable
 
 
+def slew_rate(t, v, t_start, final, low=0.2, high=0.8):
+    """Mean rate of a step from t_start, between two fractions of its final value.
+
+    The step starts from the value at t_start and heads for final. The rate
+    is the change between the low and high fractions of that step over the
+    time between their first crossings after t_start, in units a second, and
+    is negative for a falling step. A step that never reaches either level
+    raises.
+    """
+    t, v = _waveform(t, v)
+    if not 0 <= low < high <= 1:
+        raise ValueError(f"fractions must satisfy 0 <= low < high <= 1, not {low}, {high}")
+    after = t >= t_start
+    if np.count_nonzero(after) < 2:
+        raise ValueError("fewer than two samples after the start")
+    t, v = t[after], v[after]
+    start = v[0]
+    step = final - start
+    if step == 0:
+        raise ValueError("the final value equals the starting value, no step")
+
+    times = []
+    for fraction in (low, high):
+        level = start + fraction * step
+        reached = (v >= level) if step > 0 else (v <= level)
+        index = np.argmax(reached)
+        if not reached[index]:
+            raise ValueError(f"the step never reaches {fraction:.0%} of its final value")
+        if index == 0:
+            times.append(t[0])
+            continue
+        fraction_time = (level - v[index - 1]) / (v[index] - v[index - 1])
+        times.append(t[index - 1] + fraction_time * (t[index] - t[index - 1]))
+    if times[1] <= times[0]:
+        raise ValueError("the step jumps past both levels at once")
+    return (high - low) * step / (times[1] - times[0])
+
+
+def ring_start(t, differential, t_enable, final_window=100e-9, fraction=0.9):
+    """Time from enable to the first ring cycle at full swing.
+
+    differential is a stage's differential output. Cycles run between its
+    rising zero crossings after t_enable, and each cycle's swing is its
+    maximum less its minimum. Full swing is fraction of the mean swing of the
+    cycles that lie wholly in the last final_window of the record. The result
+    is the start of the first cycle that reaches it, less t_enable.
+    """
+    t, differential = _waveform(t, differential)
+    edges = crossings(t, differential, 0.0, "rise")
+    edges = edges[edges >= t_enable]
+    if len(edges) < 2:
+        raise NotOscillatingError(f"{len(edges)} rising zero crossing(s) after "
+                                  "enable, the ring does not oscillate")
+    first = np.searchsorted(t, edges[:-1], side="left")
+    last = np.searchsorted(t, edges[1:], side="right")
+    swings = np.array([differential[a:b].max() - differential[a:b].min()
+                       for a, b in zip(first, last)])
+
+    final = swings[edges[:-1] >= t[-1] - final_window]
+    if len(final) < 2:
+        raise NotOscillatingError(f"{len(final)} cycle(s) in the final window, "
+                                  "two needed")
+    full = np.flatnonzero(swings >= fraction * final.mean())
+    return edges[full[0]] - t_enable
+
+
 # TUNING CURVE
 
 def band_crossing(vctrl, freq, target):

@@ -14,6 +14,8 @@ PERIOD_TOLERANCE = 0.01
 VBP_TOLERANCE = 1.5e-3
 SEARCH_TOLERANCE = 0.005
 SUPPLIES = (1.71, 1.8, 1.89)
+START_SPREAD = 2e-9    # ring start, either sign of a bench pulse
+LOOP_POINTS = list(range(300, 1201, 100))  # mV, the loop bench's steps
 
 
 def emit(name, value):
@@ -144,7 +146,8 @@ def supply(folder, vdd):
 
 def wakeup(folder, vdd):
     record = measure.read_wrdata(folder / "wakeup.txt",
-                                 ["v(clk)", "v(en)", "v(xvco.vbp)", "v(vctrl)"])
+                                 ["v(clk)", "v(en)", "v(xvco.vbp)", "v(vctrl)",
+                                  "v(xvco.s4p)", "v(xvco.s4n)"])
     t, clk = record["time"], record["v(clk)"]
     enable = measure.crossings(t, record["v(en)"], vdd / 2, "rise")
     if len(enable) != 2:
@@ -165,11 +168,66 @@ def wakeup(folder, vdd):
     off = np.flatnonzero(np.abs(vbp - final) > VBP_TOLERANCE)
     vbp_settle = (edges[1:][off[-1]] if len(off) else edges[1]) - t_enable
 
+    # VBP slew from its power-down clamp, 20 to 80 % of the final value
+    slew = measure.slew_rate(t, record["v(xvco.vbp)"], t_enable, final)
+
+    # ring start on the stage 4 differential
+    differential = record["v(xvco.s4p)"] - record["v(xvco.s4n)"]
+    start = measure.ring_start(t, differential, t_enable, final_window=FINAL_WINDOW)
+
     before = record["v(vctrl)"][t <= t_enable]
     after = record["v(vctrl)"][t >= t_enable]
     emit("settle_ns", settle * 1e9)
     emit("vbp_settle_ns", vbp_settle * 1e9)
+    emit("vbp_slew_mv_per_ns", slew * 1e-6)
+    emit("ring_start_ns", start * 1e9)
     emit("vctrl_step_mv", 1e3 * np.abs(after - before[-1]).max())
+
+
+def start_kick(folder, vdd):
+    """Ring start after enable with a small bench pulse on either ring node."""
+    starts = {}
+    for side in ("p", "n"):
+        record = measure.read_wrdata(folder / f"start_kick_{side}.txt",
+                                     ["v(en)", "v(xvco.s4p)", "v(xvco.s4n)"])
+        t = record["time"]
+        enable = measure.crossings(t, record["v(en)"], vdd / 2, "rise")
+        if len(enable) != 1:
+            raise ValueError(f"EN rises {len(enable)} times in the {side} run, "
+                             "1 expected")
+        differential = record["v(xvco.s4p)"] - record["v(xvco.s4n)"]
+        starts[side] = measure.ring_start(t, differential, enable[0],
+                                          final_window=FINAL_WINDOW)
+        emit(f"ring_start_{side}_ns", starts[side] * 1e9)
+    spread = abs(starts["p"] - starts["n"])
+    emit("start_spread_ns", spread * 1e9)
+    if spread > START_SPREAD:
+        raise ValueError(f"ring start moves {spread * 1e9:.2f} ns with the sign "
+                         f"of a 1 uA pulse, more than {START_SPREAD * 1e9:g} ns")
+
+
+def lockin(folder, vdd):
+    """Period settling after a control step from 0.3 V to mid-band while running."""
+    record = measure.read_wrdata(folder / "lockin.txt", ["v(clk)", "v(vctrl)"])
+    t, clk, vctrl = record["time"], record["v(clk)"], record["v(vctrl)"]
+    low, high = vctrl[0], vctrl[-1]
+    if high - low < 0.3:
+        raise ValueError(f"control moves from {low:.3f} to {high:.3f} V, "
+                         "no step to mid-band")
+    steps = measure.crossings(t, vctrl, (low + high) / 2, "rise")
+    if len(steps) != 1:
+        raise ValueError(f"control crosses mid-step {len(steps)} times, 1 expected")
+    t_step = steps[0]
+    if t[-1] < t_step + WAKE_RECORD * 0.99:
+        raise ValueError("record ends before 400 ns after the step")
+    before = measure.frequency(t[t < t_step], clk[t < t_step], vdd / 2, periods=10)
+    settle = measure.settle_time(t, clk, vdd / 2, t_step,
+                                 final_window=FINAL_WINDOW,
+                                 tolerance=PERIOD_TOLERANCE)
+    emit("f_low_mhz", before / 1e6)
+    emit("f_final_mhz", measure.frequency(t, clk, vdd / 2,
+                                          t_start=t[-1] - FINAL_WINDOW) / 1e6)
+    emit("settle_ns", settle * 1e9)
 
 
 def powerdown(folder, vdd):
@@ -187,23 +245,26 @@ def powerdown(folder, vdd):
 
 
 def loop(folder, vdd):
+    # the floor current keeps the loop regulating from 0.3 V, so every step
+    # of the sweep must cross 0 dB, the band's included
+    paths = numbered(folder, "loop")
+    points = [int(re.search(r"_(\d+)\.txt$", path.name).group(1)) for path in paths]
+    if points != LOOP_POINTS:
+        raise ValueError(f"loop points {points} mV, {LOOP_POINTS} expected")
     margins = []
-    for path in numbered(folder, "loop"):
+    for path, millivolts in zip(paths, points):
         record = measure.read_wrdata(path, ["tv", "ti"])
         voltage, current = record["tv"], record["ti"]
         # Middlebrook's double injection
         gain = (voltage * current - 1) / (voltage + current + 2)
-        vctrl = int(re.search(r"_(\d+)\.txt$", path.name).group(1)) / 1000
+        vctrl = millivolts / 1000
         magnitude = np.abs(gain)
         if np.all(magnitude < 1) or np.all(magnitude > 1):
-            print(f"vctrl {vctrl:.2f} V: no 0 dB crossing, |T| from "
-                  f"{magnitude.min():.3g} to {magnitude.max():.3g}")
-            continue
+            raise ValueError(f"vctrl {vctrl:.2f} V: no 0 dB crossing, |T| from "
+                             f"{magnitude.min():.3g} to {magnitude.max():.3g}")
         pm, ugb = measure.phase_margin(record["scale"], gain)
         print(f"vctrl {vctrl:.2f} V: pm {pm:.1f} deg, ugb {ugb / 1e6:.1f} MHz")
         margins.append((pm, ugb, vctrl))
-    if not margins:
-        raise ValueError("the loop gain crosses 0 dB at no control voltage")
     pm, ugb, vctrl = min(margins)
     emit("pm_deg", pm)
     emit("ugb_mhz", ugb / 1e6)
@@ -218,7 +279,8 @@ def startup(folder, vdd):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (clock, clk700, tune, supply, wakeup, powerdown, loop, startup)}
+           (clock, clk700, tune, supply, wakeup, powerdown, loop, startup,
+            start_kick, lockin)}
 
 
 def main(argv):

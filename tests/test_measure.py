@@ -15,7 +15,9 @@ from leewayring.measure import (
     periods,
     phase_margin,
     read_wrdata,
+    ring_start,
     settle_time,
+    slew_rate,
     swing_pct,
 )
 
@@ -434,6 +436,80 @@ def test_settle_of_ring_that_stops_fails():
     v = np.where(t < edges[-1], phase_wave(t, edges), -1.0)
     with pytest.raises(NotOscillatingError):
         settle_time(t, v, 0.0, T_ENABLE)
+
+
+
+# SLEW RATE
+
+def test_slew_of_ramp_then_settle():
+    # 0 V until 10 ns, a 40 mV/ns ramp to 0.8 V at 30 ns, then flat
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.interp(t, [0, 10e-9, 30e-9, 100e-9], [0, 0, 0.8, 0.8])
+    assert slew_rate(t, v, 5e-9, 0.8) == pytest.approx(40e6, rel=1e-6)
+
+
+def test_slew_reads_the_step_after_start_only():
+    # a fast edge before the start must not count, nor a slow tail after 80 %
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.interp(t, [0, 2e-9, 3e-9, 10e-9, 20e-9, 50e-9, 100e-9],
+                  [0, 0.8, 0, 0, 0.6, 0.8, 0.8])
+    # 20 % (0.16 V) at 12.67 ns, 80 % (0.64 V) at 26 ns
+    expected = 0.48 / (26e-9 - 10e-9 - 0.16 / 0.06e9)
+    assert slew_rate(t, v, 5e-9, 0.8) == pytest.approx(expected, rel=1e-6)
+
+
+def test_slew_of_falling_step_is_negative():
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.interp(t, [0, 10e-9, 30e-9, 100e-9], [1.8, 1.8, 1.0, 1.0])
+    assert slew_rate(t, v, 5e-9, 1.0) == pytest.approx(-40e6, rel=1e-6)
+
+
+def test_slew_that_never_arrives_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.interp(t, [0, 10e-9, 100e-9], [0, 0, 0.3])
+    with pytest.raises(ValueError, match="never reaches 80%"):
+        slew_rate(t, v, 5e-9, 0.8)
+    with pytest.raises(ValueError, match="no step"):
+        slew_rate(t, np.zeros_like(t), 5e-9, 0.0)
+
+
+# RING START
+
+def growing_ring(t, t_grow, period=PERIOD_550, amplitude=0.4, tau=5e-9):
+    """A differential that grows from 1 uV at t_grow and saturates at amplitude."""
+    envelope = amplitude / (1 + (amplitude / 1e-6 - 1)
+                            * np.exp(-np.maximum(t - t_grow, 0) / tau))
+    return envelope * np.sin(2 * np.pi * (t - t_grow) / period)
+
+
+@pytest.mark.parametrize("t_grow", [20e-9, 60e-9])
+def test_ring_start_of_growing_ring(t_grow):
+    t = np.arange(0, 300e-9, 2e-12)
+    measured = ring_start(t, growing_ring(t, t_grow), T_ENABLE - 30e-9)
+    # cycles start at t_grow + k P, peak a quarter period later and dip three
+    # quarters later; the first whose envelope there sums to 0.72 V is full
+    def envelope(x):
+        return 0.4 / (1 + (0.4 / 1e-6 - 1) * np.exp(-(x - t_grow) / 5e-9))
+    starts = t_grow + PERIOD_550 * np.arange(200)
+    full = envelope(starts + PERIOD_550 / 4) + envelope(starts + 3 * PERIOD_550 / 4)
+    expected = starts[np.argmax(full >= 0.9 * 0.8)] - (T_ENABLE - 30e-9)
+    assert expected > t_grow + 60e-9 - T_ENABLE
+    assert measured == pytest.approx(expected, abs=5e-12)
+
+
+def test_ring_start_counts_from_enable():
+    t = np.arange(0, 300e-9, 2e-12)
+    v = growing_ring(t, 20e-9)
+    assert ring_start(t, v, 0.0) - ring_start(t, v, 10e-9) == pytest.approx(10e-9, abs=1e-15)
+
+
+def test_ring_start_of_stalled_ring_fails():
+    t = np.arange(0, 300e-9, 10e-12)
+    with pytest.raises(NotOscillatingError):
+        ring_start(t, np.full_like(t, -0.3), 0.0)
+    short = growing_ring(t, 20e-9)
+    with pytest.raises(NotOscillatingError, match="final window"):
+        ring_start(t[t < 100e-9], short[t < 100e-9], 0.0, final_window=1.5 * PERIOD_550)
 
 
 # BAND CROSSING

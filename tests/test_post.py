@@ -303,11 +303,28 @@ def wakeup_clock(stop):
     return join(clock(running[running < 150e-9]), clock(np.concatenate([long, nominal])))
 
 
+def ring(start, stop, offset=-0.01, amplitude=0.4, period=PERIOD_550):
+    """Stage-4 differential: a small offset, then a triangle wave at full swing.
+
+    Its rising zero crossings fall exactly on start + k period.
+    """
+    quarters = start + period / 4 * np.arange(int((stop - start) / period * 4) + 5)
+    values = np.tile([0.0, amplitude, 0.0, -amplitude], len(quarters))[:len(quarters)]
+    return (np.concatenate([[0, start - 0.1e-9], quarters]),
+            np.concatenate([[offset, offset], values]))
+
+
+def stage4(differential, common=1.6):
+    times, values = differential
+    return {"v(xvco.s4p)": (times, common + values / 2),
+            "v(xvco.s4n)": (times, common - values / 2)}
+
+
 def write_wakeup(folder, en=EN_TWICE, stop=ENABLE + 400.05e-9,
-                 vbp=None, vctrl_bump=12e-3):
+                 vbp=None, vctrl_bump=12e-3, ring_start=20e-9):
     if vbp is None:
-        # 20 mV high until 85 ns after enable
-        vbp = pwl((0, VDD), (ENABLE, VDD), (ENABLE + 0.1e-9, 1.02),
+        # rises at 40 mV/ns from its clamp at 0 V, 20 mV high until 85 ns
+        vbp = pwl((0, 0), (ENABLE, 0), (ENABLE + 25.5e-9, 1.02),
                   (ENABLE + 85e-9, 1.02), (ENABLE + 85.1e-9, 1.0))
     # a 50 mV bump in the first run, which the figure must not see
     vctrl = pwl((0, 0.75), (20e-9, 0.8), (95e-9, 0.8), (100e-9, 0.85), (105e-9, 0.8),
@@ -318,6 +335,7 @@ def write_wakeup(folder, en=EN_TWICE, stop=ENABLE + 400.05e-9,
         "v(en)": en,
         "v(xvco.vbp)": vbp,
         "v(vctrl)": vctrl,
+        **stage4(ring(ENABLE + ring_start, stop)),
     })
 
 
@@ -334,11 +352,30 @@ def test_wakeup_figures(tmp_path, capsys, vctrl_bump):
     assert abs(result["vbp_settle_ns"] - 85) < period_ns
     assert result["vctrl_step_mv"] == pytest.approx(12, abs=0.01)
 
+    # 20 to 80 % of the final 1.0 V at 40 mV/ns
+    assert result["vbp_slew_mv_per_ns"] == pytest.approx(40, rel=1e-3)
+    assert result["ring_start_ns"] == pytest.approx(20, abs=1e-3)
+
 
 def test_wakeup_settled_vbp_reads_first_period(tmp_path, capsys):
-    write_wakeup(tmp_path, vbp=pwl((0, VDD), (ENABLE, VDD), (ENABLE + 0.1e-9, 1.0)))
+    write_wakeup(tmp_path, vbp=pwl((0, 0), (ENABLE, 0), (ENABLE + 10e-9, 1.0)))
     post.wakeup(tmp_path, VDD)
-    assert figures(capsys)["vbp_settle_ns"] == pytest.approx(12, abs=0.01)
+    result = figures(capsys)
+    assert result["vbp_settle_ns"] == pytest.approx(12, abs=0.01)
+    assert result["vbp_slew_mv_per_ns"] == pytest.approx(100, rel=1e-3)
+
+
+@pytest.mark.parametrize("ring_start", [15e-9, 45e-9])
+def test_wakeup_ring_start(tmp_path, capsys, ring_start):
+    write_wakeup(tmp_path, ring_start=ring_start)
+    post.wakeup(tmp_path, VDD)
+    assert figures(capsys)["ring_start_ns"] == pytest.approx(ring_start * 1e9, abs=1e-3)
+
+
+def test_wakeup_stalled_ring_raises(tmp_path):
+    write_wakeup(tmp_path, ring_start=500e-9)
+    with pytest.raises(ValueError, match="does not oscillate"):
+        post.wakeup(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("en", [
@@ -356,6 +393,85 @@ def test_wakeup_short_record_raises(tmp_path):
     write_wakeup(tmp_path, stop=ENABLE + 300e-9)
     with pytest.raises(ValueError, match="400 ns"):
         post.wakeup(tmp_path, VDD)
+
+
+
+# START KICK
+
+KICK_ENABLE = 10.05e-9
+
+
+def write_start_kick(folder, side, ring_start, stop=260e-9):
+    en = pwl((0, 0), (10e-9, 0), (10.1e-9, VDD))
+    write_transient(folder / f"start_kick_{side}.txt", stop, {
+        "v(en)": en, **stage4(ring(KICK_ENABLE + ring_start, stop))})
+
+
+@pytest.mark.parametrize("p_start, n_start", [(60e-9, 61.5e-9), (61.5e-9, 60e-9)])
+def test_start_kick_spread(tmp_path, capsys, p_start, n_start):
+    write_start_kick(tmp_path, "p", p_start)
+    write_start_kick(tmp_path, "n", n_start)
+    post.start_kick(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["ring_start_p_ns"] == pytest.approx(p_start * 1e9, abs=1e-3)
+    assert result["ring_start_n_ns"] == pytest.approx(n_start * 1e9, abs=1e-3)
+    assert result["start_spread_ns"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("p_start, n_start", [(60e-9, 63e-9), (63e-9, 60e-9)])
+def test_start_kick_wide_spread_raises(tmp_path, capsys, p_start, n_start):
+    write_start_kick(tmp_path, "p", p_start)
+    write_start_kick(tmp_path, "n", n_start)
+    with pytest.raises(ValueError, match="ring start moves 3.00 ns"):
+        post.start_kick(tmp_path, VDD)
+    assert figures(capsys)["start_spread_ns"] == pytest.approx(3, abs=1e-3)
+
+
+def test_start_kick_missing_run_raises(tmp_path):
+    write_start_kick(tmp_path, "p", 60e-9)
+    with pytest.raises(FileNotFoundError):
+        post.start_kick(tmp_path, VDD)
+
+
+# LOCK-IN
+
+STEP = 250.5e-9
+
+
+def write_lockin(folder, vctrl=None, stop=STEP + 401e-9):
+    if vctrl is None:
+        vctrl = pwl((0, 0.3), (250e-9, 0.3), (251e-9, 0.75))
+    # 300 MHz before the step, then 30 periods 5 % long from 10 ns after it,
+    # then 550 MHz
+    before = regular(5e-9, 1 / 300e6, STEP)
+    before = before[before < STEP]
+    late = STEP + 10e-9 + 1.05 * PERIOD_550 * np.arange(31)
+    nominal = regular(late[-1], PERIOD_550, stop)[1:]
+    write_transient(folder / "lockin.txt", stop, {
+        "v(clk)": clock(np.concatenate([before, late, nominal])),
+        "v(vctrl)": vctrl,
+    })
+
+
+def test_lockin_figures(tmp_path, capsys):
+    write_lockin(tmp_path)
+    post.lockin(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["f_low_mhz"] == pytest.approx(300, abs=0.01)
+    assert result["f_final_mhz"] == pytest.approx(550, abs=0.01)
+    assert result["settle_ns"] == pytest.approx(10 + 30 * 1.05 * PERIOD_550 * 1e9, abs=0.01)
+
+
+def test_lockin_without_step_raises(tmp_path):
+    write_lockin(tmp_path, vctrl=constant(0.75))
+    with pytest.raises(ValueError, match="no step"):
+        post.lockin(tmp_path, VDD)
+
+
+def test_lockin_short_record_raises(tmp_path):
+    write_lockin(tmp_path, stop=STEP + 300e-9)
+    with pytest.raises(ValueError, match="400 ns"):
+        post.lockin(tmp_path, VDD)
 
 
 # POWERDOWN
@@ -426,16 +542,19 @@ def write_loop(folder, millivolts, loop_gain, kind="unequal"):
                         {"tv": voltage, "ti": current})
 
 
+def write_sweep(folder, gains, kind="unequal"):
+    """One loop record at every step from 300 to 1200 mV."""
+    return [write_loop(folder, 300 + 100 * index, gain, kind)
+            for index, gain in enumerate(gains)]
+
+
 @pytest.mark.parametrize("kind", ["equal", "unequal"])
-@pytest.mark.parametrize("margins, worst", [
-    ((45, 60, 70), 0),
-    ((70, 60, 45), 2),
-    ((60, 45, 70), 1),
-])
-def test_loop_least_margin(tmp_path, capsys, kind, margins, worst):
-    ugbs = [20e6, 30e6, 40e6]
-    for index, (pm, ugb) in enumerate(zip(margins, ugbs)):
-        write_loop(tmp_path, 300 + 100 * index, two_pole(pm, ugb), kind)
+@pytest.mark.parametrize("worst", [0, 4, 9])
+def test_loop_least_margin(tmp_path, capsys, kind, worst):
+    margins = [70, 60, 75, 65, 80, 62, 72, 68, 61, 77]
+    margins[worst] = 45
+    ugbs = [20e6 + 2e6 * index for index in range(10)]
+    write_sweep(tmp_path, [two_pole(pm, ugb) for pm, ugb in zip(margins, ugbs)], kind)
     post.loop(tmp_path, VDD)
     result = figures(capsys)
     assert result["pm_deg"] == pytest.approx(45, abs=0.2)
@@ -443,24 +562,24 @@ def test_loop_least_margin(tmp_path, capsys, kind, margins, worst):
     assert result["pm_vctrl_v"] == pytest.approx(0.3 + 0.1 * worst, abs=1e-9)
 
 
-def test_loop_skips_point_without_crossing(tmp_path, capsys):
-    write_loop(tmp_path, 300, 0.5 / (1 + 1j * FREQ / 1e6))
-    write_loop(tmp_path, 1200, two_pole(65, 30e6))
-    post.loop(tmp_path, VDD)
-    out = capsys.readouterr().out
-    assert "vctrl 0.30 V: no 0 dB crossing" in out
-    assert parse(out)["pm_deg"] == pytest.approx(65, abs=0.2)
-    assert parse(out)["pm_vctrl_v"] == pytest.approx(1.2, abs=1e-9)
+@pytest.mark.parametrize("index", [0, 9])
+def test_loop_point_without_crossing_raises(tmp_path, index):
+    gains = [two_pole(65, 30e6)] * 10
+    gains[index] = 0.5 / (1 + 1j * FREQ / 1e6)
+    write_sweep(tmp_path, gains)
+    with pytest.raises(ValueError, match="no 0 dB crossing"):
+        post.loop(tmp_path, VDD)
 
 
-def test_loop_no_crossing_raises(tmp_path):
-    write_loop(tmp_path, 300, 0.5 / (1 + 1j * FREQ / 1e6))
-    write_loop(tmp_path, 400, 0.8 / (1 + 1j * FREQ / 1e6))
-    with pytest.raises(ValueError, match="no control voltage"):
+def test_loop_missing_point_raises(tmp_path):
+    paths = write_sweep(tmp_path, [two_pole(65, 30e6)] * 10)
+    paths[3].unlink()
+    with pytest.raises(ValueError, match="loop points"):
         post.loop(tmp_path, VDD)
 
 
 def test_loop_header_mismatch_raises(tmp_path):
+    write_sweep(tmp_path, [two_pole(65, 30e6)] * 10)
     voltage, current = injections(two_pole(60, 30e6), "unequal")
     write_wrdata(tmp_path / "loop_300.txt", "frequency", FREQ,
                  {"ti": current, "tv": voltage})
@@ -470,8 +589,9 @@ def test_loop_header_mismatch_raises(tmp_path):
 
 def test_loop_garbled_point_raises(tmp_path):
     # the least margin sits in a record that repeats one row
-    write_loop(tmp_path, 300, two_pole(70, 30e6))
-    path = write_loop(tmp_path, 400, two_pole(40, 30e6))
+    gains = [two_pole(70, 30e6)] * 10
+    gains[1] = two_pole(40, 30e6)
+    path = write_sweep(tmp_path, gains)[1]
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:100] + lines[99:]) + "\n")
     with pytest.raises(ValueError):
