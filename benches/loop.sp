@@ -40,36 +40,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let index = 0
-let least_margin = 10
 while index < 10
   let vc_try = 0.3 + 0.1 * index
   let millivolts = 300 + 100 * index
   alterparam vc = $&vc_try
   reset
 
-  * OTA headroom and compensation at this point
+  * operating point, from the core's ports alone so that the extracted core serves
   op
   let vbp_op = v(vbp_v)
   let swing = v(vdd) - v(vrep_v)
-  let pair_vds = v(xcore_v.xbias.d2) - v(xcore_v.xbias.ota_tail)
-  let pair_margin = pair_vds - @m.xcore_v.xbias.xn2.msky130_fd_pr__nfet_01v8[vdsat]
-  let pair_margin_rep = v(xcore_v.xbias.d1) - v(xcore_v.xbias.ota_tail) - @m.xcore_v.xbias.xn1.msky130_fd_pr__nfet_01v8[vdsat]
-  let boost_margin_up = v(xcore_v.xbias.d1) - v(xcore_v.xbias.boost_up) - @m.xcore_v.xbias.xbu1.msky130_fd_pr__nfet_01v8[vdsat]
-  let boost_margin_down = v(xcore_v.xbias.d2) - v(xcore_v.xbias.boost_down) - @m.xcore_v.xbias.xbd2.msky130_fd_pr__nfet_01v8[vdsat]
-  let comp_pf = 1e12 * @m.xcore_v.xbias.xcc.msky130_fd_pr__pfet_01v8[cgg]
-  echo "point $&millivolts mV: vbp $&vbp_op V, swing $&swing V, ota pair vds $&pair_vds V"
-  let margins = vector(4)
-  let margins[0] = pair_margin_rep
-  let margins[1] = pair_margin
-  let margins[2] = boost_margin_up
-  let margins[3] = boost_margin_down
-  if vecmin(margins) < least_margin
-    let least_margin = vecmin(margins)
-  end
-  if index = 4
-    echo "vbp_comp_pf = $&comp_pf"
-  end
-  echo "point $&millivolts mV: saturation margins pair $&pair_margin_rep $&pair_margin V, boost $&boost_margin_up $&boost_margin_down V, compensation $&comp_pf pF"
+  echo "point $&millivolts mV: vbp $&vbp_op V, swing $&swing V"
   destroy
 
   ac dec 40 10k 10g
@@ -80,6 +61,5 @@ while index < 10
   destroy
   let index = index + 1
 end
-echo "ota_margin_v = $&least_margin"
 .endc
 .end

@@ -410,13 +410,13 @@ def ring_slot(index, kind, rows):
 # Each entry is one device group: name, gate nets, source/drain nets, finger
 # width and length, gate sides. Dummies sit at the ends of each matched group.
 OTA_PMOS = [
-    ("dummy", ["vdd"], ["vdd", "vdd"], 6.0, 0.5, "b"),
+    ("dummy", ["vdd"], ["vdd", "vdd"], 2.0, 0.5, "b"),
     # xp1 A, xp2 B, xp3 C, xp4 D: D C A B C D D C B A C D, two fingers each
-    ("mirrors", "DCABCDDCBACD", None, 6.0, 0.5, None),
-    ("dummy", ["vdd"], ["vdd", "vdd"], 6.0, 0.5, "b"),
+    ("mirrors", "DCABCDDCBACD", None, 2.0, 0.5, None),
+    ("dummy", ["vdd"], ["vdd", "vdd"], 2.0, 0.5, "b"),
     ("xcc", ["vbp_comp"] * 4, ["vdd"] * 5, 7.5, 20.0, "t"),
 ]
-MIRROR = {"A": ("d1", "d1"), "B": ("d2", "d2"), "C": ("d1", "vota"), "D": ("d2", "d4")}
+MIRROR = {"A": ("g1", "d1"), "B": ("g2", "d2"), "C": ("g1", "vota"), "D": ("g2", "d4")}
 
 OTA_NMOS = [
     ("dummy", ["vss"], ["vss", "vss"], 0.5, 2.0, "t"),
@@ -424,18 +424,26 @@ OTA_NMOS = [
      ["d1", "ota_tail", "d2", "ota_tail", "d1"], 0.5, 2.0, "tbbt"),
     ("dummy", ["vss"], ["vss", "vss"], 0.5, 2.0, "t"),
     ("xnt", ["vbn"], ["ota_tail", "vss"], 3.0, 1.5, "b"),
-    ("dummy", ["vss"], ["vss", "vss"], 8.0, 0.5, "t"),
-    ("xbu2", ["vref"] * 10, ["boost_up", "vdd"] * 5 + ["boost_up"], 8.0, 0.5, "b"),
-    ("xbu1", ["vrep"], ["d1", "boost_up"], 2.0, 0.5, "b"),
-    ("xbu2", ["vref"] * 10, ["boost_up", "vdd"] * 5 + ["boost_up"], 8.0, 0.5, "b"),
-    ("dummy", ["vss"], ["vss", "vss"], 8.0, 0.5, "t"),
-    ("dummy", ["vss"], ["vss", "vss"], 8.0, 0.5, "t"),
-    ("xbd1", ["vref"] * 10, ["boost_down", "vdd"] * 5 + ["boost_down"], 8.0, 0.5, "b"),
-    ("xbd2", ["vref"], ["d2", "boost_down"], 2.0, 0.5, "b"),
-    ("xbd1", ["vref"] * 10, ["boost_down", "vdd"] * 5 + ["boost_down"], 8.0, 0.5, "b"),
-    ("dummy", ["vss"], ["vss", "vss"], 8.0, 0.5, "t"),
-    ("xbut", ["vboost"] * 4, ["boost_up", "vss"] * 2 + ["boost_up"], 8.5, 2.0, "b"),
-    ("xbdt", ["vboost"] * 4, ["boost_down", "vss"] * 2 + ["boost_down"], 8.5, 2.0, "b"),
+    ("dummy", ["vss"], ["vss", "vss"], 8.0, 0.15, "t"),
+    ("xbu2", ["vref"] * 10, ["boost_up", "vdd"] * 5 + ["boost_up"], 8.0, 0.15, "b"),
+    ("xbu1", ["vrep"], ["d1", "boost_up"], 4.0, 0.15, "b"),
+    ("xbu2", ["vref"] * 10, ["boost_up", "vdd"] * 5 + ["boost_up"], 8.0, 0.15, "b"),
+    ("dummy", ["vss"], ["vss", "vss"], 8.0, 0.15, "t"),
+    ("dummy", ["vss"], ["vss", "vss"], 5.0, 0.15, "t"),
+    ("xbd1", ["vrep"] * 4, ["boost_down", "vdd"] * 2 + ["boost_down"], 5.0, 0.15, "b"),
+    ("xbd2", ["vref"], ["d2", "boost_down"], 1.0, 0.15, "b"),
+    ("xbd1", ["vrep"] * 4, ["boost_down", "vdd"] * 2 + ["boost_down"], 5.0, 0.15, "b"),
+    ("dummy", ["vss"], ["vss", "vss"], 5.0, 0.15, "t"),
+    ("dummy", ["vss"], ["vss", "vss"], 8.5, 1.0, "t"),
+    ("xbut xbdt", ["vboost"] * 4, ["boost_up", "vss", "boost_down", "vss", "boost_up"],
+     8.5, 1.0, "b"),
+    ("dummy", ["vss"], ["vss", "vss"], 8.5, 1.0, "t"),
+    ("dummy", ["vss"], ["vss", "vss"], 5.0, 1.0, "t"),
+    ("xf1 xf2", ["d1", "d2", "d2", "d1"], ["g1", "vdd", "g2", "vdd", "g1"], 5.0, 1.0, "tbbt"),
+    ("dummy", ["vss"], ["vss", "vss"], 5.0, 1.0, "t"),
+    ("dummy", ["vss"], ["vss", "vss"], 2.0, 1.0, "t"),
+    ("xfs1 xfs2", ["vboost"] * 4, ["g1", "vss", "g2", "vss", "g1"], 2.0, 1.0, "b"),
+    ("dummy", ["vss"], ["vss", "vss"], 2.0, 1.0, "t"),
     ("dummy", ["vss"], ["vss", "vss"], 4.0, 1.0, "t"),
     ("xn4 xn3", ["d4"] * 4, ["d4", "vss", "vota", "vss", "d4"], 4.0, 1.0, "b"),
     ("dummy", ["vss"], ["vss", "vss"], 4.0, 1.0, "t"),
@@ -472,8 +480,8 @@ def build():
         "s4p", "s1p s3p", "s2p vrep", "s1n s3n", "s2n", "s4n",
         "s1p s3p", "s2p s4p", "s1n s3n vrep", "s2n s4n", "vbp", "enb"])
     chan_c = Channel(sheet, [
-        "d1", "d2", "d4", "vota", "vbp_comp",
-        "d1", "d2", "d4", "vota", "vbp_comp", "vbp", "ota_tail",
+        "g1", "g2", "d1", "d2", "d4", "vota", "vbp_comp",
+        "g1", "g2", "d1", "d2", "d4", "vota", "vbp_comp", "vbp", "ota_tail",
         "boost_up", "boost_down", "vrep", "vref", "vboost", "vbn", "vdd"])
 
     # RING
