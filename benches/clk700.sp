@@ -10,7 +10,7 @@ ven en_source 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) v(vctrl) i(vsup)
+save v(clk) v(vdd) v(en) v(vctrl) i(vsup)
 * loop variables live in the constant plot, so that destroy keeps them
 let half = 0
 let t1 = 0
@@ -40,15 +40,15 @@ while vc_try > 0.25
   end
   alterparam vc = $&vc_try
   reset
-  tran 5p 200n
+  tran 5p 175n
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(clk)=$&half rise=2 from=150n
-  meas tran t2 when v(clk)=$&half rise=12 from=150n
+  meas tran t2 when v(clk)=$&half rise=8 from=150n
   let f = 0
   if t2 > t1
-    let f = 10 / (t2 - t1)
+    let f = 6 / (t2 - t1)
   end
   destroy
   if f >= target
@@ -92,22 +92,21 @@ while iteration < 10
   end
   alterparam vc = $&vc_try
   reset
-  tran 5p 200n
+  tran 5p 175n
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(clk)=$&half rise=2 from=150n
-  meas tran t2 when v(clk)=$&half rise=12 from=150n
+  meas tran t2 when v(clk)=$&half rise=8 from=150n
   let f = 0
   if t2 > t1
-    let f = 10 / (t2 - t1)
+    let f = 6 / (t2 - t1)
   end
+  destroy
   if abs(f / target - 1) < 0.005
-    wrdata clk700.txt v(clk) v(vctrl) i(vsup)
     let done = 1
     break
   end
-  destroy
   if f >= target
     let vc_hi = vc_try
     let f_hi = f
@@ -116,6 +115,15 @@ while iteration < 10
     let f_lo = f
   end
   let iteration = iteration + 1
+end
+
+* FINAL RECORD
+* the trials stop once the ring has settled, and only this run lasts 400 ns after EN
+if done = 1
+  alterparam vc = $&vc_try
+  reset
+  tran 5p 402n
+  wrdata clk700.txt v(clk) v(en) v(vctrl) i(vsup)
 end
 echo "search_done = $&done"
 .endc

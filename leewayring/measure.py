@@ -229,6 +229,16 @@ def duty_cycle_pct(t, v, level, periods=None, t_start=None):
     return 100 * high.sum() / period.sum()
 
 
+def worst_duty_pct(t, v, level, periods=None, t_start=None):
+    """Duty cycle of the whole cycle farthest from 50 %, in percent.
+
+    Cycles are chosen as in frequency(), so one ringing cycle sets the
+    figure where a mean would hide it.
+    """
+    duty = duty_cycles(t, v, level, periods, t_start)
+    return float(duty[np.argmax(np.abs(duty - 50))])
+
+
 def swing_pct(t, v, vdd, level=None, periods=None, t_start=None):
     """Worst-cycle swing as a share of the supply, in percent.
 
@@ -287,6 +297,45 @@ def settle_time(t, v, level, t_enable, final_window=100e-9, tolerance=0.01,
     if not off.any():
         return ends[0] - t_enable
     return ends[np.flatnonzero(off)[-1]] - t_enable
+
+
+def pulse_widths(t, v, level, t_start):
+    """Widths of every whole high and low pulse that begins at or after t_start.
+
+    A pulse runs from one crossing of level to the next, in either
+    direction. The level held before the first crossing after t_start and
+    after the last crossing of the record are not whole pulses and are left
+    out.
+    """
+    t, v = _waveform(t, v)
+    if not t[0] <= t_start <= t[-1]:
+        raise ValueError(f"t_start {t_start:.4g} s lies outside the record")
+    edges = crossings(t, v, level, "both")
+    edges = edges[edges >= t_start]
+    return np.diff(edges)
+
+
+def runt_count(t, v, level, t_start, min_width, max_gap=None):
+    """Number of runt pulses after t_start.
+
+    A runt is a whole high or low pulse narrower than min_width. With
+    max_gap, a high pulse that is followed by a low stretch longer than
+    max_gap also counts, since the clock then started and stopped again.
+    """
+    if not min_width > 0:
+        raise ValueError(f"min_width must be positive, not {min_width}")
+    if max_gap is not None and not max_gap > min_width:
+        raise ValueError(f"max_gap must exceed min_width, not {max_gap}")
+    t, v = _waveform(t, v)
+    widths = pulse_widths(t, v, level, t_start)
+    count = np.count_nonzero(widths < min_width)
+    if max_gap is not None:
+        edges = crossings(t, v, level, "both")
+        edges = edges[edges >= t_start]
+        high = v[np.searchsorted(t, edges[:-1], side="right")] >= level
+        stray = high[:-1] & ~high[1:] & (widths[1:] > max_gap) & (widths[:-1] >= min_width)
+        count += np.count_nonzero(stray)
+    return int(count)
 
 
 # TUNING CURVE

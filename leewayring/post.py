@@ -10,6 +10,9 @@ from leewayring import measure
 SETTLED = 150e-9      # every run is settled from here, the wake-up limit
 WAKE_RECORD = 400e-9  # record after EN rises in the wake-up bench
 FINAL_WINDOW = 100e-9
+FINAL_RECORD = 400e-9  # record after EN rises in clock and clk700
+RUNT_SHARE = 0.4       # a CLK pulse narrower than this share of the final period is a runt
+STRAY_GAP = 4          # final periods of low CLK that make the pulse before it a stray
 PERIOD_TOLERANCE = 0.01
 VBP_TOLERANCE = 1.5e-3
 SEARCH_TOLERANCE = 0.005
@@ -49,9 +52,28 @@ def settled_frequency(record, vdd):
 
 # BENCHES
 
+def enable_time(t, en, vdd):
+    """The one instant at which EN rises through VDD/2."""
+    rises = measure.crossings(t, en, vdd / 2, "rise")
+    if len(rises) != 1:
+        raise ValueError(f"EN rises {len(rises)} times, 1 expected")
+    return rises[0]
+
+
+def final_record(record, vdd):
+    """Time of EN rising, after a check that the record runs 400 ns past it."""
+    t = record["time"]
+    t_enable = enable_time(t, record["v(en)"], vdd)
+    if t[-1] < t_enable + FINAL_RECORD * 0.99:
+        raise ValueError(f"record ends {(t[-1] - t_enable) * 1e9:.1f} ns after "
+                         f"EN, {FINAL_RECORD * 1e9:.0f} ns needed")
+    return t_enable
+
+
 def clock(folder, vdd):
     record = measure.read_wrdata(folder / "clock.txt", ["v(clk)", "v(en)"])
     t, clk = record["time"], record["v(clk)"]
+    t_enable = final_record(record, vdd)
     start = t[-1] - FINAL_WINDOW
     try:
         f = measure.frequency(t, clk, vdd / 2, t_start=start)
@@ -62,22 +84,26 @@ def clock(folder, vdd):
         return
     emit("f_mhz", f / 1e6)
     emit("swing_pct", measure.swing_pct(t, clk, vdd, t_start=start))
-    emit("duty_pct", measure.duty_cycle_pct(t, clk, vdd / 2, t_start=start))
+    emit("duty_pct", measure.worst_duty_pct(t, clk, vdd / 2, t_start=start))
+    emit("runt_count", measure.runt_count(t, clk, vdd / 2, t_enable,
+                                          RUNT_SHARE / f, STRAY_GAP / f))
 
 
 def clk700(folder, vdd):
     record = measure.read_wrdata(folder / "clk700.txt",
-                                 ["v(clk)", "v(vctrl)", "i(vsup)"])
+                                 ["v(clk)", "v(en)", "v(vctrl)", "i(vsup)"])
     t, clk = record["time"], record["v(clk)"]
-    f = settled_frequency(record, vdd)
+    final_record(record, vdd)
+    start = t[-1] - FINAL_WINDOW
+    f = measure.frequency(t, clk, vdd / 2, t_start=start)
     if abs(f / 700e6 - 1) > 2 * SEARCH_TOLERANCE:
         raise ValueError(f"search ended at {f / 1e6:.1f} MHz, not 700 MHz")
     edges = measure.crossings(t, clk, vdd / 2, "rise")
-    edges = edges[edges >= SETTLED]
+    edges = edges[edges >= start]
     supply_current = -mean_between(t, record["i(vsup)"], edges[0], edges[-1])
     emit("f_mhz", f / 1e6)
     emit("vctrl_v", mean_between(t, record["v(vctrl)"], SETTLED, t[-1]))
-    emit("duty_pct", measure.duty_cycle_pct(t, clk, vdd / 2, t_start=SETTLED))
+    emit("duty_pct", measure.worst_duty_pct(t, clk, vdd / 2, t_start=start))
     emit("swing_pct", measure.swing_pct(t, clk, vdd, t_start=SETTLED))
     emit("power_mw", 1e3 * vdd * supply_current)
 

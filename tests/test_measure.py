@@ -14,9 +14,12 @@ from leewayring.measure import (
     line_fit_error_pct,
     periods,
     phase_margin,
+    pulse_widths,
     read_wrdata,
+    runt_count,
     settle_time,
     swing_pct,
+    worst_duty_pct,
 )
 
 VDD = 1.8
@@ -301,6 +304,43 @@ def test_duty_per_cycle_in_time_order(order):
     v = np.interp(t, corners, values)
     np.testing.assert_allclose(duty_cycles(t, v, VDD / 2), 100 * np.array(widths), atol=1e-6)
     assert duty_cycle_pct(t, v, VDD / 2) == pytest.approx(100 * np.mean(widths), abs=1e-6)
+
+
+def cycles_of_widths(t, widths, period=2e-9, first=1e-9):
+    """One pulse a period with the given high shares, then one at 50 %."""
+    corners, values = [], []
+    for k, width in enumerate(list(widths) + [0.5]):
+        rise = first + k * period
+        corners += [rise - 50e-12, rise + 50e-12, rise + width * period - 50e-12,
+                    rise + width * period + 50e-12]
+        values += [0, VDD, VDD, 0]
+    return np.interp(t, corners, values)
+
+
+@pytest.mark.parametrize("widths, worst", [
+    ([0.46, 0.5, 0.57, 0.52], 57),
+    ([0.52, 0.57, 0.5, 0.46], 57),
+    ([0.44, 0.5, 0.53, 0.52], 44),
+    ([0.52, 0.53, 0.5, 0.44], 44),
+])
+def test_worst_duty_is_cycle_farthest_from_half(widths, worst):
+    # the mean of each set lies within 1.5 % of 50 %, so a mean would pass
+    t = np.arange(0, 9.5e-9, 5e-12)
+    v = cycles_of_widths(t, widths)
+    assert worst_duty_pct(t, v, VDD / 2) == pytest.approx(worst, abs=1e-6)
+
+
+def test_worst_duty_keeps_to_start():
+    # the 30 % cycle before t_start is left out
+    t = np.arange(0, 9.5e-9, 5e-12)
+    v = cycles_of_widths(t, [0.3, 0.48, 0.53, 0.5])
+    assert worst_duty_pct(t, v, VDD / 2, t_start=2.5e-9) == pytest.approx(53, abs=1e-6)
+
+
+def test_worst_duty_of_stalled_ring_fails():
+    t = np.arange(0, 50e-9, 10e-12)
+    with pytest.raises(NotOscillatingError):
+        worst_duty_pct(t, np.full_like(t, VDD), VDD / 2)
 
 
 def test_duty_of_stalled_ring_fails():

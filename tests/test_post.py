@@ -84,26 +84,80 @@ def figures(capsys):
 
 # CLOCK
 
+EN_ONCE = pwl((0, 0), (2e-9, 0), (2.1e-9, VDD))
+FINAL_STOP = 2.05e-9 + post.FINAL_RECORD
+
+
+def with_odd_cycle(signal, at, duty, period=PERIOD_550):
+    """Move the falling edge of the cycle that rises at ``at`` to the given duty."""
+    times, values = signal
+    times = times.copy()
+    rise = np.flatnonzero(np.isclose(times, at - EDGE / 2, rtol=0, atol=1e-15))[0]
+    times[rise + 2:rise + 4] = at + duty * period + np.array([-EDGE / 2, EDGE / 2])
+    return times, values
+
+
 @pytest.mark.parametrize("duty", [0.45, 0.55])
 def test_clock_reads_final_window(tmp_path, capsys, duty):
     # 0.1 to 1.7 V is 88.9 % of the supply
-    stop = 250e-9
-    write_transient(tmp_path / "clock.txt", stop, {
-        "v(clk)": settled_clock(550e6, stop, settle=150e-9, duty=duty, low=0.1, high=1.7),
-        "v(en)": pwl((0, 0), (2e-9, 0), (2.1e-9, VDD)),
-    })
+    write_transient(tmp_path / "clock.txt", FINAL_STOP, {
+        "v(clk)": settled_clock(550e6, FINAL_STOP, settle=150e-9, duty=duty,
+                                low=0.1, high=1.7),
+        "v(en)": EN_ONCE,
+    }, samples=2001)
     post.clock(tmp_path, VDD)
     result = figures(capsys)
     assert result["f_mhz"] == pytest.approx(550, abs=0.5)
     assert result["duty_pct"] == pytest.approx(100 * duty, abs=0.2)
     assert result["swing_pct"] == pytest.approx(100 * 1.6 / 1.8, abs=0.1)
+    assert result["runt_count"] == 0
+
+
+@pytest.mark.parametrize("odd", [0.42, 0.58])
+def test_clock_duty_is_worst_cycle(tmp_path, capsys, odd):
+    rises = regular(150.2e-9, PERIOD_550, FINAL_STOP)
+    late = rises[np.argmin(np.abs(rises - 380e-9))]
+    signal = with_odd_cycle(clock(rises), late, odd)
+    write_transient(tmp_path / "clock.txt", FINAL_STOP,
+                    {"v(clk)": signal, "v(en)": EN_ONCE}, samples=2001)
+    post.clock(tmp_path, VDD)
+    assert figures(capsys)["duty_pct"] == pytest.approx(100 * odd, abs=0.2)
+
+
+def test_clock_counts_runt_after_enable(tmp_path, capsys):
+    # a 2 ns pulse 8 ns after EN, then the ring from 100 ns
+    runt = pwl((0, 0), (10e-9, 0), (10.01e-9, VDD), (12e-9, VDD), (12.01e-9, 0),
+               (99e-9, 0))
+    ring = clock(regular(100.2e-9, PERIOD_550, FINAL_STOP))
+    write_transient(tmp_path / "clock.txt", FINAL_STOP,
+                    {"v(clk)": join(runt, ring), "v(en)": EN_ONCE}, samples=2001)
+    post.clock(tmp_path, VDD)
+    assert figures(capsys)["runt_count"] == 1
+
+
+def test_clock_short_record_raises(tmp_path):
+    stop = 250e-9
+    write_transient(tmp_path / "clock.txt", stop, {
+        "v(clk)": clock(regular(5e-9, PERIOD_550, stop)),
+        "v(en)": EN_ONCE,
+    })
+    with pytest.raises(ValueError, match="ns needed"):
+        post.clock(tmp_path, VDD)
+
+
+def test_clock_without_enable_raises(tmp_path):
+    write_transient(tmp_path / "clock.txt", FINAL_STOP, {
+        "v(clk)": clock(regular(5e-9, PERIOD_550, FINAL_STOP)),
+        "v(en)": constant(VDD),
+    })
+    with pytest.raises(ValueError, match="EN rises 0 times"):
+        post.clock(tmp_path, VDD)
 
 
 def test_clock_stalled_prints_zero(tmp_path, capsys):
-    stop = 250e-9
-    write_transient(tmp_path / "clock.txt", stop, {
+    write_transient(tmp_path / "clock.txt", FINAL_STOP, {
         "v(clk)": clock(regular(5e-9, PERIOD_550, 120e-9)),
-        "v(en)": constant(VDD),
+        "v(en)": EN_ONCE,
     })
     post.clock(tmp_path, VDD)
     out = capsys.readouterr().out
@@ -117,10 +171,9 @@ def test_clock_missing_file_raises(tmp_path):
 
 
 def test_clock_header_mismatch_raises(tmp_path):
-    stop = 250e-9
-    write_transient(tmp_path / "clock.txt", stop, {
-        "v(en)": constant(VDD),
-        "v(clk)": clock(regular(5e-9, PERIOD_550, stop)),
+    write_transient(tmp_path / "clock.txt", FINAL_STOP, {
+        "v(en)": EN_ONCE,
+        "v(clk)": clock(regular(5e-9, PERIOD_550, FINAL_STOP)),
     })
     with pytest.raises(ValueError, match="does not match"):
         post.clock(tmp_path, VDD)
@@ -128,13 +181,15 @@ def test_clock_header_mismatch_raises(tmp_path):
 
 # CLK700
 
-def write_clk700(folder, freq, duty, vdd, current):
-    stop = post.SETTLED + 50e-9
+def write_clk700(folder, freq, duty, vdd, current, stop=FINAL_STOP, clk=None):
+    if clk is None:
+        clk = settled_clock(freq, stop, duty=duty, high=vdd)
     return write_transient(folder / "clk700.txt", stop, {
-        "v(clk)": settled_clock(freq, stop, duty=duty, high=vdd),
+        "v(clk)": clk,
+        "v(en)": pwl((0, 0), (2e-9, 0), (2.1e-9, vdd)),
         "v(vctrl)": pwl((0, 0.9), (99e-9, 0.9), (99.5e-9, 0.8)),
         "i(vsup)": pwl((0, -5e-3), (99e-9, -5e-3), (99.5e-9, current)),
-    })
+    }, samples=2001)
 
 
 @pytest.mark.parametrize("duty, vdd, current, power", [
@@ -152,6 +207,20 @@ def test_clk700_figures(tmp_path, capsys, duty, vdd, current, power):
     assert result["power_mw"] == pytest.approx(power, abs=0.01)
 
 
+@pytest.mark.parametrize("odd", [0.43, 0.57])
+def test_clk700_duty_is_worst_cycle_of_final_window(tmp_path, capsys, odd):
+    # a 30 % cycle before the final window is left out
+    period = 1 / 700e6
+    rises = regular(150.2e-9, period, FINAL_STOP)
+    early = rises[np.argmin(np.abs(rises - 200e-9))]
+    late = rises[np.argmin(np.abs(rises - 350e-9))]
+    signal = with_odd_cycle(clock(rises), early, 0.3, period)
+    signal = with_odd_cycle(signal, late, odd, period)
+    write_clk700(tmp_path, 700e6, 0.5, VDD, -1e-3, clk=signal)
+    post.clk700(tmp_path, VDD)
+    assert figures(capsys)["duty_pct"] == pytest.approx(100 * odd, abs=0.3)
+
+
 def test_clk700_accepts_search_within_one_percent(tmp_path, capsys):
     write_clk700(tmp_path, 705e6, 0.5, VDD, -1e-3)
     post.clk700(tmp_path, VDD)
@@ -162,6 +231,12 @@ def test_clk700_accepts_search_within_one_percent(tmp_path, capsys):
 def test_clk700_off_target_raises(tmp_path, freq):
     write_clk700(tmp_path, freq, 0.5, VDD, -1e-3)
     with pytest.raises(ValueError, match="not 700 MHz"):
+        post.clk700(tmp_path, VDD)
+
+
+def test_clk700_short_record_raises(tmp_path):
+    write_clk700(tmp_path, 700e6, 0.5, VDD, -1e-3, stop=post.SETTLED + 50e-9)
+    with pytest.raises(ValueError, match="ns needed"):
         post.clk700(tmp_path, VDD)
 
 
@@ -523,11 +598,10 @@ def test_main_without_supply_raises(tmp_path, monkeypatch):
 
 def test_main_runs_bench_at_corner_supply(tmp_path, monkeypatch, capsys):
     # a 1.2 V clock has full swing only when the corner's supply is read
-    stop = 250e-9
-    write_transient(tmp_path / "clock.txt", stop, {
-        "v(clk)": clock(regular(5e-9, PERIOD_550, stop), high=1.2),
-        "v(en)": constant(1.2),
-    })
+    write_transient(tmp_path / "clock.txt", FINAL_STOP, {
+        "v(clk)": clock(regular(5e-9, PERIOD_550, FINAL_STOP), high=1.2),
+        "v(en)": pwl((0, 0), (2e-9, 0), (2.1e-9, 1.2)),
+    }, samples=2001)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["post", "clock"]) == 0
