@@ -25,7 +25,7 @@ let direction = 0
 let target = 700e6
 
 * COARSE PASS
-* steps of 0.1 V from 0.8 V, towards the target, until two points bracket it
+* steps of 0.1 V from 0.85 V, towards the target, until two points bracket it or one is on it
 let vc_lo = 0
 let f_lo = 0
 let vc_hi = 0
@@ -33,7 +33,7 @@ let f_hi = 0
 let have_lo = 0
 let have_hi = 0
 let direction = 0
-let vc_try = 0.8
+let vc_try = 0.85
 while vc_try > 0.25
   if vc_try > 1.25
     break
@@ -51,6 +51,10 @@ while vc_try > 0.25
     let f = 6 / (t2 - t1)
   end
   destroy
+  if abs(f / target - 1) < 0.005
+    let done = 1
+    break
+  end
   if f >= target
     let vc_hi = vc_try
     let f_hi = f
@@ -76,9 +80,11 @@ end
 
 * REFINE
 * regula falsi between oscillating points, bisection while the low end is stalled
-let done = 0
 let iteration = 0
 while iteration < 10
+  if done = 1
+    break
+  end
   if have_hi = 0
     break
   end

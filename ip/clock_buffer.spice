@@ -1,5 +1,10 @@
 * Stage-4 preamplifier, comparators, cross-coupled inverter chains and duty-cycle loop that square the ring into CLK
 .subckt clock_buffer s1p s1n s2p s2n s3p s3n s4p s4n vbn en enb clk vdd vss
+xopen s1p s1n s2p s2n s3p s3n s4p s4n vbn en enb clk clk vdd vss clock_buffer_open
+.ends clock_buffer
+
+* The duty sense has its own input (SENSEIN), so that the duty-loop bench can open the loop there
+.subckt clock_buffer_open s1p s1n s2p s2n s3p s3n s4p s4n vbn en enb clk sensein vdd vss
 
 * MIRROR RAIL
 * l=0.15 PMOS mirrors leak about 50 nA/um at ff_hot when off, so their sources sit on a gated rail
@@ -72,9 +77,13 @@ xa2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xa2p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xa3n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xa3p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* CLK driver, 10-90 % edges of 116 ps rising and 72 ps falling into 100 fF at tt
+* CLK driver, a NOR of A3 and the gate latch GATE, so CLK stays low until the ring runs.
+* The header is twice the signal PMOS, so the pair pulls up as a single w=9 device.
 xa4n clk a3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xa4p clk a3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xa4p clk a3 a4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xa4h a4top gate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* carries no current while GATE is high, since the header is then off
+xa4g clk gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CHAIN B
 xb1n b1 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,9 +92,12 @@ xb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xb2p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xb3p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* copy of the CLK driver, left unloaded: B3 must see the same gates as A3, but CLK itself is not cross-coupled
+* copy of the CLK driver with its header always on, left unloaded: B3 must see the same gates
+* as A3, but CLK itself is not cross-coupled. CLKB runs from the first ring edge.
 xb4n clkb b3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xb4p clkb b3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xb4p clkb b3 b4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xb4h b4top vss vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xb4g clkb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CROSS-COUPLED KEEPERS
 * each about a third of the stage that drives its node, long at node 1 where the drive is weakest
@@ -105,7 +117,7 @@ xk3bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.
 * DUTY SENSE
 * CLK averaged against VDD through two 120 kohm resistors, so SENSE1 sits at VDD(1 + D)/2 and the
 * error pair below has headroom at ss_cold. The pull-up opens with EN low.
-xrsense1 clk sense1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xrsense1 sensein sense1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xspull pull enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpull pull sense1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xcsense1 vss sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,20 +125,21 @@ xrsense2 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=110
 * the second pole is cut off and SENSE parked on REF while the loop holds, so it starts from
 * balance; the PMOS carries the signal, since these nodes sit near 0.75 VDD
 xgsn sense2 run sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgsp sense2 idle sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpn sense idle ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgsp sense2 hold sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpn sense hold ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgpp sense run ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcsense2 vss sense vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * DUTY REFERENCE
-* 0.744 VDD rather than 0.75 VDD: the averaging resistor and the error amplifier together read
-* about 1.3 % of duty high at tt, and this ratio takes it out
+* 0.741 VDD rather than 0.75 VDD: the averaging resistor, the error amplifier and the slower
+* rising edge of the gated CLK driver together read about 1.9 % of duty high at tt, and this
+* ratio takes it out
 xsreft reftop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrref1 reftop ref vss sky130_fd_pr__res_high_po w=0.35 l=103.4
+xrref1 reftop ref vss sky130_fd_pr__res_high_po w=0.35 l=105
 xrref2 ref refbot vss sky130_fd_pr__res_high_po w=0.35 l=300
 xsrefb refbot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.3 pF keeps the switching of the sense gates off REF
-xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 80 fF, which settles REF within 30 ns of EN and still keeps the sense switches off it
+xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ERROR AMPLIFIER
 * TRIM rises when the duty is high
@@ -149,30 +162,72 @@ xtrimb mb trim trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xtrimt trimtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * TRIM REFERENCE
-* two diodes on 2.5 uA put TRIMREF at 1.27 V (tt) to 1.36 V (ss_cold), high enough for the PMOS of the hold switch
-xtrb1 trimbias vbn vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xtrb2 trimbias trimbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrb3 trimref trimbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrd1 trimref trimref trimstack vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtrd2 trimstack trimstack trimfoot vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* two diodes on 25 uA put TRIMREF at 1.27 V (tt) to 1.36 V (ss_cold), high enough for the PMOS of the hold
+* switch. The current is ten times the error amplifier's offset current, so the hold does not pull TRIMREF.
+xtrb1 trimbias vbn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1.5 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xtrb2 trimbias trimbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrb3 trimref trimbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrd1 trimref trimref trimstack vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xtrd2 trimstack trimstack trimfoot vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * with EN low the stack opens and TRIMREF goes to VDD, so at wake-up it settles from above through the diodes
-xtrs trimfoot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrs trimfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* TRIM CLAMP
+* PMOS diodes both ways between TRIM and TRIMREF, each in its own well tied to its source,
+* bound TRIM to about one PMOS threshold either side of TRIMREF, which the error amplifier can
+* otherwise pass upwards. They are off within the 0.1 V trim range.
+xclu trim trim trimref trimref sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcld trimref trimref trim trim sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * HOLD
-* The ring starts 90 to 125 ns after EN rises and CLK is static until then. The loop holds, with
-* TRIM on TRIMREF, until both CLK and CLKB average above an NMOS threshold through 10 ns filters.
-xract clk activea vss sky130_fd_pr__res_high_po w=0.35 l=184
-xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until both
+* A2 and CLKB average above an NMOS threshold through 20 ns filters. Neither is gated, and A2
+* is CLK before the gate. A single stray edge at enable then stays below the threshold.
+xract a2 activea vss sky130_fd_pr__res_high_po w=0.35 l=184
+xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xractb clkb activeb vss sky130_fd_pr__res_high_po w=0.35 l=184
-xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* weak pull-up
+xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* weak pull-up, and a reset while EN is low
 xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidlea idle activea idlemid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xidleb idlemid activeb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrunn run idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrunp run idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdn trim idle trimref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* once released the hold stays released until EN falls, so a dip in either filter does not re-arm it
+xidlel idle ready idlelatch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidlee idlelatch en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdyn ready idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyp ready idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* GATE FLIP-FLOP
+* READY passes the master while A3 is low and the slave while A3 is high, so GATE changes
+* only early in a low phase of CLK and the first CLK pulse is whole
+xmln master a2 ready vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp master a3 ready vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cleared while EN is low, so every wake-up starts with CLK gated
+xmlr master enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the master's inverter drives the 50 fF of the header gate through the slave
+xmbn masterb master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keepers at l=4, about a twentieth of the switches that write them
+xmfn master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfp master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsln gate a3 masterb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp gate a2 masterb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgkn gatekeep gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgkp gatekeep gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgfn gate gatekeep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgfp gate gatekeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* LOOP RELEASE
+* the loop follows READY about 15 ns later, once the sense filter has settled on the running CLK
+xrlate ready readylate vss sky130_fd_pr__res_high_po w=0.35 l=184
+xclate vss readylate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdin hold readylate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdip hold readylate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunn run hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunp run hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdn trim hold trimref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdp trim run trimref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMMY PREAMPLIFIERS, STAGES 1 TO 3
@@ -201,4 +256,4 @@ xr3n vdd q3n vss sky130_fd_pr__res_high_po w=0.35 l=15
 xr3p vdd q3p vss sky130_fd_pr__res_high_po w=0.35 l=15
 xc3n vss q3n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc3p vss q3p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends clock_buffer
+.ends clock_buffer_open

@@ -407,6 +407,38 @@ def line_fit_error_pct(vctrl, freq):
 
 # LOOP STABILITY
 
+def tone_phasors(t, v, freqs, t_start, t_stop, points=20000):
+    """Complex amplitude of v at each tone over [t_start, t_stop].
+
+    Every tone must make a whole number of cycles in the window. v is
+    resampled on a uniform grid and fitted by least squares with an offset,
+    a straight line and a cosine and sine at every tone, so that a slow
+    drift of the operating point does not leak into the low tones. A tone
+    a cos(2 pi f t + p), with t the simulation time, gives a exp(j p).
+    """
+    t, v = _waveform(t, v)
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or len(freqs) == 0 or np.any(freqs <= 0):
+        raise ValueError("freqs must be a list of positive frequencies")
+    if len(np.unique(freqs)) != len(freqs):
+        raise ValueError("a tone is listed twice")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:.4g} to {t_stop:.4g} s lies outside "
+                         f"the record {t[0]:.4g} to {t[-1]:.4g} s")
+    span = t_stop - t_start
+    cycles = freqs * span
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * np.maximum(cycles, 1)):
+        raise ValueError(f"tones {freqs} make no whole number of cycles in {span:.4g} s")
+
+    grid = t_start + span * (np.arange(points) + 0.5) / points
+    angle = 2 * np.pi * np.outer(grid, freqs)
+    basis = np.column_stack([np.ones(points), (grid - t_start) / span - 0.5,
+                             np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)[0]
+    cosine, sine = fit[2:2 + len(freqs)], fit[2 + len(freqs):]
+    return cosine - 1j * sine
+
+
 def phase_margin(freq, loop_gain):
     """Least phase margin over every unity-gain crossing of a loop.
 

@@ -13,6 +13,8 @@ FINAL_WINDOW = 100e-9
 FINAL_RECORD = 400e-9  # record after EN rises in clock and clk700
 RUNT_SHARE = 0.4       # a CLK pulse narrower than this share of the final period is a runt
 STRAY_GAP = 4          # final periods of low CLK that make the pulse before it a stray
+DUTY_LOOP_WINDOW = 200e-9
+DUTY_LOOP_TONES = 5e6 * np.arange(1, 11)  # the sources of benches/duty_loop.sp
 PERIOD_TOLERANCE = 0.01
 VBP_TOLERANCE = 1.5e-3
 SEARCH_TOLERANCE = 0.005
@@ -236,6 +238,34 @@ def loop(folder, vdd):
     emit("pm_vctrl_v", vctrl)
 
 
+def duty_loop(folder, vdd):
+    record = measure.read_wrdata(folder / "duty_loop.txt",
+                                 ["v(clk)", "v(en)", "v(ret)", "v(fwd)"])
+    t = record["time"]
+    t_enable = enable_time(t, record["v(en)"], vdd)
+    start, stop = t[-1] - DUTY_LOOP_WINDOW, t[-1]
+    if start < t_enable + SETTLED:
+        raise ValueError(f"tone window opens {(start - t_enable) * 1e9:.1f} ns "
+                         f"after EN, before the ring has settled")
+    f = measure.frequency(t, record["v(clk)"], vdd / 2, t_start=start)
+
+    # Middlebrook's voltage injection, sense side forward and CLK side returned
+    returned = measure.tone_phasors(t, record["v(ret)"], DUTY_LOOP_TONES, start, stop)
+    forward = measure.tone_phasors(t, record["v(fwd)"], DUTY_LOOP_TONES, start, stop)
+    gain = -returned / forward
+    for tone, value in zip(DUTY_LOOP_TONES, gain):
+        print(f"{tone / 1e6:4.0f} MHz: |T| {20 * np.log10(abs(value)):6.1f} dB, "
+              f"phase {np.degrees(np.angle(value)):7.1f} deg")
+    # an integrator of the wrong sign would read about 270 degrees
+    if np.angle(gain[0]) > 0:
+        raise ValueError("the loop gain leads at the lowest tone, so the loop "
+                         "feeds back with the wrong sign")
+    pm, ugb = measure.phase_margin(DUTY_LOOP_TONES, gain)
+    emit("f_mhz", f / 1e6)
+    emit("pm_deg", pm)
+    emit("ugb_mhz", ugb / 1e6)
+
+
 def startup(folder, vdd):
     record = measure.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vrep)"])
     t = record["time"]
@@ -244,7 +274,7 @@ def startup(folder, vdd):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (clock, clk700, tune, supply, wakeup, powerdown, loop, startup)}
+           (clock, clk700, tune, supply, wakeup, powerdown, loop, startup, duty_loop)}
 
 
 def main(argv):

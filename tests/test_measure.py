@@ -19,6 +19,7 @@ from leewayring.measure import (
     runt_count,
     settle_time,
     swing_pct,
+    tone_phasors,
     worst_duty_pct,
 )
 
@@ -549,6 +550,54 @@ def test_line_fit_rejects_bad_points():
 # PHASE MARGIN
 
 FREQ = np.logspace(2, 10, 8 * 40 + 1)
+
+
+# TONES
+
+def tones(t, amplitudes, freqs, phases):
+    return sum(a * np.cos(2 * np.pi * f * t + p) for a, f, p in zip(amplitudes, freqs, phases))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tone_phasors_of_known_tones(order):
+    # a slow ramp and an offset beside the tones, which start out of phase with the window
+    freqs = [5e6, 10e6, 25e6][::order]
+    amplitudes = [0.3, 0.02, 0.1][::order]
+    phases = [0.7, -2.0, 3.0][::order]
+    t = np.linspace(0, 300e-9, 30001)
+    v = 0.9 + 2e6 * t + tones(t, amplitudes, freqs, phases)
+    result = tone_phasors(t, v, freqs, 100e-9, 300e-9)
+    np.testing.assert_allclose(result, np.array(amplitudes) * np.exp(1j * np.array(phases)),
+                               atol=1e-5)
+
+
+def test_tone_phasors_reads_no_absent_tone():
+    t = np.linspace(0, 300e-9, 30001)
+    v = tones(t, [0.3], [5e6], [0.0])
+    result = tone_phasors(t, v, [5e6, 15e6], 100e-9, 300e-9)
+    assert abs(result[0]) == pytest.approx(0.3, abs=1e-6)
+    assert abs(result[1]) < 1e-6
+
+
+@pytest.mark.parametrize("freqs, start, stop", [
+    ([7e6], 100e-9, 300e-9),
+    ([5e6, 5e6], 100e-9, 300e-9),
+    ([5e6], -10e-9, 190e-9),
+    ([5e6], 150e-9, 350e-9),
+    ([], 100e-9, 300e-9),
+])
+def test_tone_phasors_rejects_bad_window(freqs, start, stop):
+    t = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(ValueError):
+        tone_phasors(t, np.sin(2 * np.pi * 5e6 * t), freqs, start, stop)
+
+
+def test_tone_phasors_of_garbled_record_fails():
+    t = np.linspace(0, 300e-9, 3001)
+    v = np.sin(2 * np.pi * 5e6 * t)
+    v[10] = np.inf
+    with pytest.raises(ValueError):
+        tone_phasors(t, v, [5e6], 100e-9, 300e-9)
 
 
 def test_phase_margin_of_integrator():

@@ -245,6 +245,68 @@ def test_clk700_missing_file_raises(tmp_path):
         post.clk700(tmp_path, VDD)
 
 
+# DUTY LOOP
+
+def write_duty_loop(folder, gain, stop=442e-9, en=EN_ONCE):
+    """Tones of 8 mV on the forward side and -T times them on the return side."""
+    t = np.union1d(np.linspace(0, stop, 8001), clock(regular(150.2e-9, 1 / 700e6, stop))[0])
+    t = t[(t >= 0) & (t <= stop)]
+    forward = np.zeros_like(t)
+    returned = np.zeros_like(t)
+    for k, tone in enumerate(post.DUTY_LOOP_TONES):
+        phasor = 8e-3 * np.exp(1j * 0.3 * k)
+        forward += np.real(phasor * np.exp(2j * np.pi * tone * t))
+        returned += np.real(-gain(tone) * phasor * np.exp(2j * np.pi * tone * t))
+    clk = np.interp(t, *clock(regular(150.2e-9, 1 / 700e6, stop)))
+    return write_wrdata(folder / "duty_loop.txt", "time", t, {
+        "v(clk)": clk,
+        "v(en)": np.interp(t, *en),
+        "v(ret)": 1.3 + returned,
+        "v(fwd)": 1.3 + forward,
+    })
+
+
+def integrator_with_pole(pole, crossing=20e6):
+    """T = K / (j f (1 + j f / pole)) with |T| = 1 at the crossing."""
+    k = crossing * abs(1 + 1j * crossing / pole)
+    return lambda f: k / (1j * f * (1 + 1j * f / pole))
+
+
+@pytest.mark.parametrize("pole, margin", [(20e6, 45.0), (60e6, 71.57)])
+def test_duty_loop_margin(tmp_path, capsys, pole, margin):
+    write_duty_loop(tmp_path, integrator_with_pole(pole))
+    post.duty_loop(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["ugb_mhz"] == pytest.approx(20, abs=0.5)
+    assert result["f_mhz"] == pytest.approx(700, abs=1)
+
+
+def test_duty_loop_of_wrong_sign_fails(tmp_path):
+    loop = integrator_with_pole(60e6)
+    write_duty_loop(tmp_path, lambda f: -loop(f))
+    with pytest.raises(ValueError, match="wrong sign"):
+        post.duty_loop(tmp_path, VDD)
+
+
+def test_duty_loop_without_crossing_fails(tmp_path):
+    loop = integrator_with_pole(60e6)
+    write_duty_loop(tmp_path, lambda f: 0.01 * loop(f))
+    with pytest.raises(ValueError, match="never crosses"):
+        post.duty_loop(tmp_path, VDD)
+
+
+def test_duty_loop_short_record_fails(tmp_path):
+    write_duty_loop(tmp_path, integrator_with_pole(60e6), stop=300e-9)
+    with pytest.raises(ValueError, match="before the ring has settled"):
+        post.duty_loop(tmp_path, VDD)
+
+
+def test_duty_loop_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.duty_loop(tmp_path, VDD)
+
+
 # TUNE
 
 def tuning_curve(vctrl, bump_at=0.62, bump_hz=11e6):
