@@ -173,13 +173,6 @@ xtrd2 trimstack trimstack trimfoot vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 a
 xtrs trimfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* TRIM CLAMP
-* PMOS diodes both ways between TRIM and TRIMREF, each in its own well tied to its source,
-* bound TRIM to about one PMOS threshold either side of TRIMREF, which the error amplifier can
-* otherwise pass upwards. They are off within the 0.1 V trim range.
-xclu trim trim trimref trimref sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcld trimref trimref trim trim sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * HOLD
 * The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until both
 * A2 and CLKB average above an NMOS threshold through 20 ns filters. Neither is gated, and A2
