@@ -25,7 +25,9 @@ let direction = 0
 let target = 700e6
 
 * COARSE PASS
-* steps of 0.1 V from 0.85 V, towards the target, until two points bracket it or one is on it
+* steps of 0.1 V from 0.85 V, towards the target, until two points bracket it or one is on it.
+* The trials run at a 10 ps step to save time. The post reads only the final record, at 5 ps,
+* and checks its frequency again.
 let vc_lo = 0
 let f_lo = 0
 let vc_hi = 0
@@ -40,7 +42,7 @@ while vc_try > 0.25
   end
   alterparam vc = $&vc_try
   reset
-  tran 5p 175n
+  tran 10p 175n
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
@@ -98,7 +100,7 @@ while iteration < 10
   end
   alterparam vc = $&vc_try
   reset
-  tran 5p 175n
+  tran 10p 175n
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
