@@ -25,7 +25,7 @@ let direction = 0
 let target = 700e6
 
 * COARSE PASS
-* steps of 0.1 V from 0.85 V, towards the target, until two points bracket it or one is on it.
+* steps of 0.1 V from 0.845 V, towards the target, until two points bracket it or one is on it.
 * The trials run at a 10 ps step to save time. The post reads only the final record, at 5 ps,
 * and checks its frequency again.
 let vc_lo = 0
@@ -35,7 +35,7 @@ let f_hi = 0
 let have_lo = 0
 let have_hi = 0
 let direction = 0
-let vc_try = 0.85
+let vc_try = 0.845
 while vc_try > 0.25
   if vc_try > 1.25
     break
