@@ -229,6 +229,16 @@ def duty_cycle_pct(t, v, level, periods=None, t_start=None):
     return 100 * high.sum() / period.sum()
 
 
+def worst_duty_pct(t, v, level, periods=None, t_start=None):
+    """Duty cycle of the whole cycle farthest from 50 %, in percent.
+
+    Cycles are chosen as in frequency(), so one ringing cycle sets the
+    figure where a mean would hide it.
+    """
+    duty = duty_cycles(t, v, level, periods, t_start)
+    return float(duty[np.argmax(np.abs(duty - 50))])
+
+
 def swing_pct(t, v, vdd, level=None, periods=None, t_start=None):
     """Worst-cycle swing as a share of the supply, in percent.
 
@@ -355,6 +365,45 @@ def ring_start(t, differential, t_enable, final_window=100e-9, fraction=0.9):
     return edges[full[0]] - t_enable
 
 
+def pulse_widths(t, v, level, t_start):
+    """Widths of every whole high and low pulse that begins at or after t_start.
+
+    A pulse runs from one crossing of level to the next, in either
+    direction. The level held before the first crossing after t_start and
+    after the last crossing of the record are not whole pulses and are left
+    out.
+    """
+    t, v = _waveform(t, v)
+    if not t[0] <= t_start <= t[-1]:
+        raise ValueError(f"t_start {t_start:.4g} s lies outside the record")
+    edges = crossings(t, v, level, "both")
+    edges = edges[edges >= t_start]
+    return np.diff(edges)
+
+
+def runt_count(t, v, level, t_start, min_width, max_gap=None):
+    """Number of runt pulses after t_start.
+
+    A runt is a whole high or low pulse narrower than min_width. With
+    max_gap, a high pulse that is followed by a low stretch longer than
+    max_gap also counts, since the clock then started and stopped again.
+    """
+    if not min_width > 0:
+        raise ValueError(f"min_width must be positive, not {min_width}")
+    if max_gap is not None and not max_gap > min_width:
+        raise ValueError(f"max_gap must exceed min_width, not {max_gap}")
+    t, v = _waveform(t, v)
+    widths = pulse_widths(t, v, level, t_start)
+    count = np.count_nonzero(widths < min_width)
+    if max_gap is not None:
+        edges = crossings(t, v, level, "both")
+        edges = edges[edges >= t_start]
+        high = v[np.searchsorted(t, edges[:-1], side="right")] >= level
+        stray = high[:-1] & ~high[1:] & (widths[1:] > max_gap) & (widths[:-1] >= min_width)
+        count += np.count_nonzero(stray)
+    return int(count)
+
+
 # TUNING CURVE
 
 def band_crossing(vctrl, freq, target):
@@ -423,6 +472,38 @@ def line_fit_error_pct(vctrl, freq):
 
 
 # LOOP STABILITY
+
+def tone_phasors(t, v, freqs, t_start, t_stop, points=20000):
+    """Complex amplitude of v at each tone over [t_start, t_stop].
+
+    Every tone must make a whole number of cycles in the window. v is
+    resampled on a uniform grid and fitted by least squares with an offset,
+    a straight line and a cosine and sine at every tone, so that a slow
+    drift of the operating point does not leak into the low tones. A tone
+    a cos(2 pi f t + p), with t the simulation time, gives a exp(j p).
+    """
+    t, v = _waveform(t, v)
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or len(freqs) == 0 or np.any(freqs <= 0):
+        raise ValueError("freqs must be a list of positive frequencies")
+    if len(np.unique(freqs)) != len(freqs):
+        raise ValueError("a tone is listed twice")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:.4g} to {t_stop:.4g} s lies outside "
+                         f"the record {t[0]:.4g} to {t[-1]:.4g} s")
+    span = t_stop - t_start
+    cycles = freqs * span
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * np.maximum(cycles, 1)):
+        raise ValueError(f"tones {freqs} make no whole number of cycles in {span:.4g} s")
+
+    grid = t_start + span * (np.arange(points) + 0.5) / points
+    angle = 2 * np.pi * np.outer(grid, freqs)
+    basis = np.column_stack([np.ones(points), (grid - t_start) / span - 0.5,
+                             np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)[0]
+    cosine, sine = fit[2:2 + len(freqs)], fit[2 + len(freqs):]
+    return cosine - 1j * sine
+
 
 def phase_margin(freq, loop_gain):
     """Least phase margin over every unity-gain crossing of a loop.

@@ -14,11 +14,17 @@ from leewayring.measure import (
     line_fit_error_pct,
     periods,
     phase_margin,
+    pulse_widths,
     read_wrdata,
     ring_start,
+
+
+    runt_count,
     settle_time,
     slew_rate,
     swing_pct,
+    tone_phasors,
+    worst_duty_pct,
 )
 
 VDD = 1.8
@@ -305,6 +311,43 @@ def test_duty_per_cycle_in_time_order(order):
     assert duty_cycle_pct(t, v, VDD / 2) == pytest.approx(100 * np.mean(widths), abs=1e-6)
 
 
+def cycles_of_widths(t, widths, period=2e-9, first=1e-9):
+    """One pulse a period with the given high shares, then one at 50 %."""
+    corners, values = [], []
+    for k, width in enumerate(list(widths) + [0.5]):
+        rise = first + k * period
+        corners += [rise - 50e-12, rise + 50e-12, rise + width * period - 50e-12,
+                    rise + width * period + 50e-12]
+        values += [0, VDD, VDD, 0]
+    return np.interp(t, corners, values)
+
+
+@pytest.mark.parametrize("widths, worst", [
+    ([0.46, 0.5, 0.57, 0.52], 57),
+    ([0.52, 0.57, 0.5, 0.46], 57),
+    ([0.44, 0.5, 0.53, 0.52], 44),
+    ([0.52, 0.53, 0.5, 0.44], 44),
+])
+def test_worst_duty_is_cycle_farthest_from_half(widths, worst):
+    # the mean of each set lies within 1.5 % of 50 %, so a mean would pass
+    t = np.arange(0, 9.5e-9, 5e-12)
+    v = cycles_of_widths(t, widths)
+    assert worst_duty_pct(t, v, VDD / 2) == pytest.approx(worst, abs=1e-6)
+
+
+def test_worst_duty_keeps_to_start():
+    # the 30 % cycle before t_start is left out
+    t = np.arange(0, 9.5e-9, 5e-12)
+    v = cycles_of_widths(t, [0.3, 0.48, 0.53, 0.5])
+    assert worst_duty_pct(t, v, VDD / 2, t_start=2.5e-9) == pytest.approx(53, abs=1e-6)
+
+
+def test_worst_duty_of_stalled_ring_fails():
+    t = np.arange(0, 50e-9, 10e-12)
+    with pytest.raises(NotOscillatingError):
+        worst_duty_pct(t, np.full_like(t, VDD), VDD / 2)
+
+
 def test_duty_of_stalled_ring_fails():
     t = np.arange(0, 50e-9, 10e-12)
     with pytest.raises(NotOscillatingError):
@@ -585,6 +628,54 @@ def test_line_fit_rejects_bad_points():
 # PHASE MARGIN
 
 FREQ = np.logspace(2, 10, 8 * 40 + 1)
+
+
+# TONES
+
+def tones(t, amplitudes, freqs, phases):
+    return sum(a * np.cos(2 * np.pi * f * t + p) for a, f, p in zip(amplitudes, freqs, phases))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tone_phasors_of_known_tones(order):
+    # a slow ramp and an offset beside the tones, which start out of phase with the window
+    freqs = [5e6, 10e6, 25e6][::order]
+    amplitudes = [0.3, 0.02, 0.1][::order]
+    phases = [0.7, -2.0, 3.0][::order]
+    t = np.linspace(0, 300e-9, 30001)
+    v = 0.9 + 2e6 * t + tones(t, amplitudes, freqs, phases)
+    result = tone_phasors(t, v, freqs, 100e-9, 300e-9)
+    np.testing.assert_allclose(result, np.array(amplitudes) * np.exp(1j * np.array(phases)),
+                               atol=1e-5)
+
+
+def test_tone_phasors_reads_no_absent_tone():
+    t = np.linspace(0, 300e-9, 30001)
+    v = tones(t, [0.3], [5e6], [0.0])
+    result = tone_phasors(t, v, [5e6, 15e6], 100e-9, 300e-9)
+    assert abs(result[0]) == pytest.approx(0.3, abs=1e-6)
+    assert abs(result[1]) < 1e-6
+
+
+@pytest.mark.parametrize("freqs, start, stop", [
+    ([7e6], 100e-9, 300e-9),
+    ([5e6, 5e6], 100e-9, 300e-9),
+    ([5e6], -10e-9, 190e-9),
+    ([5e6], 150e-9, 350e-9),
+    ([], 100e-9, 300e-9),
+])
+def test_tone_phasors_rejects_bad_window(freqs, start, stop):
+    t = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(ValueError):
+        tone_phasors(t, np.sin(2 * np.pi * 5e6 * t), freqs, start, stop)
+
+
+def test_tone_phasors_of_garbled_record_fails():
+    t = np.linspace(0, 300e-9, 3001)
+    v = np.sin(2 * np.pi * 5e6 * t)
+    v[10] = np.inf
+    with pytest.raises(ValueError):
+        tone_phasors(t, v, [5e6], 100e-9, 300e-9)
 
 
 def test_phase_margin_of_integrator():
