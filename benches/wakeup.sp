@@ -11,115 +11,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vdd) v(en) v(xvco.vbp) v(vctrl) v(xvco.s4p) v(xvco.s4n)
-* loop variables live in the constant plot, so that destroy keeps them
-let half = 0
-let t1 = 0
-let t2 = 0
-let f = 0
-let vc_try = 0
-let done = 0
-let iteration = 0
-let have_lo = 0
-let have_hi = 0
-let direction = 0
 let target = 550e6
-
-* COARSE PASS
-* steps of 0.1 V from 0.8 V, towards the target, until two points bracket it
-let vc_lo = 0
-let f_lo = 0
-let vc_hi = 0
-let f_hi = 0
-let have_lo = 0
-let have_hi = 0
-let direction = 0
-let vc_try = 0.8
-while vc_try > 0.25
-  if vc_try > 1.25
-    break
-  end
-  alterparam vc = $&vc_try
-  reset
-  tran 5p 200n
-  let half = v(vdd)[0] / 2
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(clk)=$&half rise=2 from=150n
-  meas tran t2 when v(clk)=$&half rise=12 from=150n
-  let f = 0
-  if t2 > t1
-    let f = 10 / (t2 - t1)
-  end
-  destroy
-  if f >= target
-    let vc_hi = vc_try
-    let f_hi = f
-    let have_hi = 1
-    if direction = 0
-      let direction = -1
-    end
-  else
-    let vc_lo = vc_try
-    let f_lo = f
-    let have_lo = 1
-    if direction = 0
-      let direction = 1
-    end
-  end
-  if have_lo = 1
-    if have_hi = 1
-      break
-    end
-  end
-  let vc_try = vc_try + 0.1 * direction
-end
-
-* REFINE
-let done = 0
-let iteration = 0
-while iteration < 10
-  if have_hi = 0
-    break
-  end
-  if have_lo = 0
-    break
-  end
-  if f_lo > 0
-    let vc_try = vc_lo + (target - f_lo) * (vc_hi - vc_lo) / (f_hi - f_lo)
-  else
-    let vc_try = (vc_lo + vc_hi) / 2
-  end
-  alterparam vc = $&vc_try
-  reset
-  tran 5p 200n
-  let half = v(vdd)[0] / 2
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(clk)=$&half rise=2 from=150n
-  meas tran t2 when v(clk)=$&half rise=12 from=150n
-  let f = 0
-  if t2 > t1
-    let f = 10 / (t2 - t1)
-  end
-  if abs(f / target - 1) < 0.005
-    let done = 1
-    destroy
-    break
-  end
-  destroy
-  if f >= target
-    let vc_hi = vc_try
-    let f_hi = f
-  else
-    let vc_lo = vc_try
-    let f_lo = f
-  end
-  let iteration = iteration + 1
-end
+source $ROOT/benches/search.ngs
 
 * WAKE-UP RECORD
 * 200 ns running, 50 ns powered down, 400 ns after EN rises again
 if done = 1
+  destroy
   alterparam vc = $&vc_try
   reset
   tran 5p 652.1n

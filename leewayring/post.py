@@ -203,6 +203,10 @@ def wakeup(folder, vdd):
     differential = record["v(xvco.s4p)"] - record["v(xvco.s4n)"]
     start = measure.ring_start(t, differential, t_enable, final_window=FINAL_WINDOW)
 
+    # CLK pulses after EN that a clock tree must not see
+    f = measure.frequency(t, clk, vdd / 2, t_start=t[-1] - FINAL_WINDOW)
+    runts = measure.runt_count(t, clk, vdd / 2, t_enable, RUNT_SHARE / f, STRAY_GAP / f)
+
     before = record["v(vctrl)"][t <= t_enable]
     after = record["v(vctrl)"][t >= t_enable]
     emit("settle_ns", settle * 1e9)
@@ -210,6 +214,7 @@ def wakeup(folder, vdd):
     emit("vbp_slew_mv_per_ns", slew * 1e-6)
     emit("ring_start_ns", start * 1e9)
     emit("vctrl_step_mv", 1e3 * np.abs(after - before[-1]).max())
+    emit("runt_count", runts)
 
 
 def start_kick(folder, vdd):

@@ -458,7 +458,7 @@ def stage4(differential, common=1.6):
 
 
 def write_wakeup(folder, en=EN_TWICE, stop=ENABLE + 400.05e-9,
-                 vbp=None, vctrl_bump=12e-3, ring_start=20e-9):
+                 vbp=None, vctrl_bump=12e-3, ring_start=20e-9, runt_at=None):
     if vbp is None:
         # rises at 40 mV/ns from its clamp at 0 V, 20 mV high until 85 ns
         vbp = pwl((0, 0), (ENABLE, 0), (ENABLE + 25.5e-9, 1.02),
@@ -467,8 +467,14 @@ def write_wakeup(folder, en=EN_TWICE, stop=ENABLE + 400.05e-9,
     vctrl = pwl((0, 0.75), (20e-9, 0.8), (95e-9, 0.8), (100e-9, 0.85), (105e-9, 0.8),
                 (ENABLE + 25e-9, 0.8), (ENABLE + 30e-9, 0.8 + vctrl_bump),
                 (ENABLE + 35e-9, 0.8))
+    clk = wakeup_clock(stop)
+    if runt_at is not None:
+        # a 0.4 ns pulse before the clock starts
+        clk = join(pwl((0, 0), (runt_at, 0), (runt_at + 10e-12, VDD),
+                       (runt_at + 0.4e-9, VDD), (runt_at + 0.41e-9, 0)),
+                   (clk[0][clk[0] > runt_at + 1e-9], clk[1][clk[0] > runt_at + 1e-9]))
     write_transient(folder / "wakeup.txt", stop, {
-        "v(clk)": wakeup_clock(stop),
+        "v(clk)": clk,
         "v(en)": en,
         "v(xvco.vbp)": vbp,
         "v(vctrl)": vctrl,
@@ -492,6 +498,13 @@ def test_wakeup_figures(tmp_path, capsys, vctrl_bump):
     # 20 to 80 % of the final 1.0 V at 40 mV/ns
     assert result["vbp_slew_mv_per_ns"] == pytest.approx(40, rel=1e-3)
     assert result["ring_start_ns"] == pytest.approx(20, abs=1e-3)
+    assert result["runt_count"] == 0
+
+
+def test_wakeup_counts_a_runt_after_enable(tmp_path, capsys):
+    write_wakeup(tmp_path, runt_at=ENABLE + 4e-9)
+    post.wakeup(tmp_path, VDD)
+    assert figures(capsys)["runt_count"] == 1
 
 
 def test_wakeup_settled_vbp_reads_first_period(tmp_path, capsys):
