@@ -10,11 +10,16 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
-# The drawn core is the only built view; the netlists are read and checked by the tests
+# The drawn core and its extraction are the only built views. The benches simulate the
+# extraction with the fingers of each device merged, which runs twice as fast; a layout
+# that does not match its schematic leaves no merged netlist, and LVS reports it.
 build: deps
 	$(PYTHON) -c "import leewayring.measure, leewayring.post"
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
+	rm -f build/extracted/core.spice build/extracted/core_merged.spice
+	-signoff extract layout/extract.toml core
+	-$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -29,13 +34,16 @@ signoff: build
 
 check: test signoff
 
-# Shortest block benches and wakeup at the corners beyond the sign-off three;
-# outside CI, on the schematic, and every run is printed, failures too
+# Shortest block benches and wakeup at the corners beyond the sign-off three,
+# outside CI, with every figure and failure printed. The replica bench reads
+# inner devices, so it runs on the schematic, and the rest on the extracted core.
 CROSSINGS := sf_cold,ss_hot,ff_cold,ff_hot_low,sf,fs,ss_res_low,ff_res_high
-CROSSING_BENCHES := replica loop clock_buffer wakeup
 crossings: build
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+	mkdir -p build/crossings
+	-signoff sim benches/crossings.toml replica --schematic --corner $(CROSSINGS) \
+	  -j 4 --out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log
+	-signoff sim benches/crossings.toml loop clock_buffer wakeup clk700 --corner $(CROSSINGS) \
+	  -j 4 --out build/crossings/extracted 2>&1 | tee build/crossings/extracted.log
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ if done = 1
   destroy
   alterparam vc = $&vc_try
   reset
-  tran 5p 402n
+  tran 20p 402n
   wrdata clk700.txt v(clk) v(en) v(vctrl) i(vsup)
 end
 echo "search_done = $&done"

@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en)
-tran 5p 402n
+tran 20p 402n
 wrdata clock.txt v(clk) v(en)
 .endc
 .end

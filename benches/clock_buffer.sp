@@ -32,7 +32,7 @@ cload clk 0 100f
 .control
 set num_threads=1
 save v(clk) v(half) i(vbuf)
-tran 5p 340n
+tran 20p 340n
 
 * LEVELS AND WORST DUTY OVER 30 CYCLES
 * from 220 ns, once the ring and the duty-cycle loop have settled

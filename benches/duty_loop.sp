@@ -57,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(ret) v(fwd)
-tran 5p 442n
+tran 20p 442n
 wrdata duty_loop.txt v(clk) v(en) v(ret) v(fwd)
 .endc
 .end

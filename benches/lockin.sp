@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vctrl)
-tran 5p 652n
+tran 20p 652n
 wrdata lockin.txt v(clk) v(vctrl)
 .endc
 .end

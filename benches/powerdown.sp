@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) i(vsup)
-tran 5p 400n
+tran 20p 400n
 wrdata powerdown.txt v(clk) v(en) i(vsup)
 .endc
 .end

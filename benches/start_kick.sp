@@ -17,13 +17,13 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(xvco.s4p) v(xvco.s4n)
 
-tran 5p 260n
+tran 20p 260n
 wrdata start_kick_p.txt v(en) v(xvco.s4p) v(xvco.s4n)
 destroy
 
 alterparam side = 0
 reset
-tran 5p 260n
+tran 20p 260n
 wrdata start_kick_n.txt v(en) v(xvco.s4p) v(xvco.s4n)
 destroy
 .endc

@@ -20,7 +20,7 @@ if done = 1
   destroy
   alterparam vc = $&vc_try
   reset
-  tran 5p 652.1n
+  tran 20p 652.1n
   wrdata wakeup.txt v(clk) v(en) v(xvco.vbp) v(vctrl) v(xvco.s4p) v(xvco.s4n)
   destroy
 end

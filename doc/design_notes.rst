@@ -104,14 +104,65 @@ Phase margin at ss_cold
    5 pF. The least margin is then 65.6 degrees at ss_cold, 75.8 at tt and
    79.7 at ff_hot (loop).
 
-OTA pair in triode at sf, -40 C, 1.71 V
-   The pair's drain-to-source voltage is 0.4 V + Vtn - abs(Vtp) plus the
-   overdrive difference, whatever its sizes, since the inputs sit 0.4 V below
-   VDD and the loads are PMOS diodes. At sf cold the PMOS threshold is about
-   0.5 V above the NMOS one, and the pair runs 19 to 57 mV into triode
-   (loop on the crossings configuration). The loop still regulates, with a
-   68 degree margin. A level shift ahead of the pair would mend it, and the
-   case stays listed until then.
+OTA pair without drain voltage (review V1)
+   With PMOS diode loads the pair drains sit a Vsg below VDD, about 0.6 V at
+   sf, -40 C, 1.71 V whatever the sizes, while the pair and boost sources sit
+   a Vgs below VREF. The pair ran 19 to 57 mV into triode, the boost current
+   went to VDD instead of VBP, VBP rose at 1.2 mV/ns and wakeup read 356 ns.
+   The PMOS load gates now hang from NMOS source followers on the diode
+   nodes, so the drains sit 0.3 to 0.45 V below VDD. The follower Vgs stays
+   below abs(Vtp), so the loads stay saturated. The least saturation margin of
+   the pair and boost devices is 0.57 V at sf cold and 0.72 V at tt (replica,
+   schematic).
+
+Slow VBP after the level shift
+   The first level-shifted OTA slewed VBP at only 9 to 11 mV/ns. VBOOST
+   charged through 80 kohm into 1.4 pF of gates, the follower gates parked near
+   1.3 V at power-down with a weak sink, and the 80:1 boost steered only half
+   its tail at 0.3 V of error. A 20 kohm boost reference with short copies,
+   20 uA follower sinks and a 40:1 boost with a wider narrow device (w = 4,
+   L = 0.15 um) give 24 to 31 mV/ns (wakeup).
+
+Downward boost on the replica node (review V5)
+   The second boost pair now has its wide device on the replica node, so it
+   pulls VBP down after a control step up. At w = 160 um and L = 0.5 um its
+   80 um2 of gate put a pole near 15 MHz on the replica node, and the margin
+   at ss_cold fell to 46.8 degrees. At w = 40 and 1 um and L = 0.15 um the
+   margin is 72.4 degrees (loop, ss_cold, schematic).
+
+No regulation below Vctrl = 0.6 V (review V5)
+   The old floor of 2.3 to 5 uA sat far below the 17.6 to 24 uA that the fixed
+   load carries at 0.4 V, so the replica swung at most 0.11 V and VBP railed
+   at VDD. The floor is now made by two copies of the ring's fixed load in
+   series, mirrored into the tuning mirror. It puts 21 to 44 uA into every
+   tail and follows the load over corners. A resistor reference spread 2.2:1
+   over corners and one saturated copy 2.1:1, against about 2:1 between the
+   need at ss_cold and the 400 MHz current at ff_hot (about 49 uA). The loop
+   now crosses 0 dB at every step from 0.3 V, and loop fails on any step that
+   does not.
+
+Band moved by the floor and by the drawn core
+   The floor raised f(0.75 V) at tt from 473 to 677 MHz on the schematic.
+   The drawn core then lowered the frequency by about 22 %, because the ring
+   nodes carry 12 to 20 fF of wiring against the 3 to 5 fF estimated. The
+   converter resistor is set with the extracted core. At L = 22 um (about
+   5 kohm) the VCO runs at 552 MHz at 0.75 V (clock, tt, extracted core),
+   against 505 MHz at L = 29 um and 474 MHz at L = 36 um.
+
+Ring started from rounding (review V2)
+   The start pulse fired about 2 ns after EN while the tails were still off,
+   so the ring grew from the simulator's rounding. A 40:1 pair in the enable
+   block now pulls about 10 uA from s1n while the replica node is above VREF,
+   and fades as the loads regulate and the ring gains. start_kick, with 1 uA
+   drawn from either side of stage 1 from 11 to 21 ns, moves the start by
+   0.23 ns (tt, schematic). Note that this test does not separate the design
+   from one without the pair. With the pair's tail grounded the spread was
+   0.006 ns, because the clock buffer's own asymmetry seeds the ring the same
+   way every time. With 1 uA held on one node from 11 ns to the end of the
+   run the start moved by 3.0 ns with the pair and 4.7 ns without it, and a
+   pair that keeps 3 uA at balance gave the same 3.0 ns. The start is
+   repeatable in simulation, but a microampere held on a ring node while the
+   ring gains still sets its phase.
 
 Clock buffer
 ------------
@@ -190,15 +241,16 @@ The integrator is 0.2 pF with 20 kohm in series, which puts a zero near the
 pole of the sense filter. The trim pair is near weak inversion, so about
 0.1 V of TRIM covers the whole correction range.
 
-The ring starts 90 to 125 ns after EN rises, and CLK is static until then. A
-static CLK would wind TRIM to one end. The loop therefore holds, with TRIM
-tied to its reference and the sense node parked on the divider, until both CLK
-and CLKB average above an NMOS threshold through 10 ns filters. Once released
-it settles in about 30 ns at tt and 50 ns at ss_cold, where the ring starts
-last, so at ss_cold part of the settling still falls in the window from 150 ns
-that the benches measure. The hold switches that carry mid-rail levels rely
-on their PMOS, since the NMOS is nearly off there at ss_cold. For the same
-reason the trim reference sits at 1.27 V (tt) to 1.36 V (ss_cold).
+The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
+divider, and CLK stays low, until both A2 (CLK before its gate) and CLKB
+average above an NMOS threshold through 20 ns filters. The CLK driver is a
+NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
+chain A, so it changes only early in a low phase of CLK and the first pulse
+is whole. The release is latched until EN falls, and the loop itself follows
+about 15 ns later, once the sense filter has settled on the running CLK.
+TRIMREF runs on 25 uA, ten times the error amplifier's offset current, so
+the hold does not pull it. The hold switches that carry mid-rail levels rely
+on their PMOS, since the NMOS is nearly off there at ss_cold.
 
 Power-down
 ~~~~~~~~~~
@@ -212,88 +264,20 @@ reference is pulled to VDD with its diode stack open.
 Results
 ~~~~~~~
 
-``benches/clock_buffer.sp`` drives the block with 700 MHz trapezoids through
-7.5 kohm with 40 fF on each node, which leaves 0.17 V of swing near
-VDD - 0.13 V as the ring gives. VBN comes from 26.7 uA in a one-third VBN
-diode. The inputs run for 150 ns, the duty is measured over 20 cycles from
-110 ns and the power-down current from 190 to 250 ns.
-
-.. list-table:: Bench figures at 700 MHz into 100 fF
-   :header-rows: 1
-
-   * - Corner
-     - clk_high_v
-     - clk_low_v
-     - duty_pct
-     - idd_ua_run
-     - power_uw_run
-     - idd_ua_off
-   * - tt
-     - 1.854
-     - -0.023
-     - 50.29
-     - 726
-     - 1307
-     - 0.12
-   * - ss_cold
-     - 1.768
-     - -0.033
-     - 51.10
-     - 674
-     - 1152
-     - 0.13
-   * - ff_hot
-     - 1.937
-     - -0.019
-     - 49.68
-     - 791
-     - 1495
-     - 0.13
-
-The levels are the peaks of each cycle, so they include overshoot past the
-rails. The block draws 32 uA more than the previous design at tt (1307
-against 1249 uW), and 18 uA more at ff_hot.
-
-The clk700 bench of the whole VCO gave the figures below. CLK now toggles at
-ss_cold, where the comparators on the ring had stuck.
-
-.. list-table:: Whole VCO at 700 MHz (clk700)
-   :header-rows: 1
-
-   * - Corner
-     - vctrl_v
-     - duty_pct
-     - swing_pct
-     - power_mw
-   * - tt
-     - 0.844
-     - 50.24
-     - 104.2
-     - 2.75
-   * - ss_cold
-     - 0.903
-     - 51.09
-     - 105.2
-     - 2.33
-   * - ff_hot
-     - 0.775
-     - 49.94
-     - 103.3
-     - 3.13
-
-The wakeup bench settles in 111.5 ns at tt, 130.1 ns at ss_cold and 121.4 ns
-at ff_hot, 5 to 6 ns after VBP, while the loop is still trimming.
-
-With the same control voltage (0.84 V, tt) the whole VCO runs at 691 MHz
-instead of 679.5 MHz, so the new front loads the ring slightly less in large
-signal. At the balanced point a small-signal run puts the load on the stage 1
-to 3 nodes 1.7 % above that on the stage-4 nodes, and at 80 mV of
-differential input the two differ by up to 4 %.
+``benches/clock_buffer.sp`` drives the block from the ring's own stage 3 and
+4 delay cells, with tuning, enable and core at Vctrl = 0.85 V and the buffer on
+its own supply source. At tt it gave 713 MHz, a worst-cycle duty of 50.08 %,
+CLK levels of 1.867 and -0.025 V, 814 uA running and 1.16 uA with EN low
+(schematic). The duty-loop bench (``benches/duty_loop.sp``) opens the loop at
+the sense input of the whole VCO at Vctrl = 0.85 V and reads ten 8 mV tones
+from 5 to 50 MHz. It gave 71.4 degrees at 9.1 MHz (tt, 713 MHz), 51.0 degrees
+at 12.7 MHz (ss_cold, 574 MHz) and 68.6 degrees at 6.7 MHz (ff_hot, 860 MHz).
+The whole-VCO figures are in the README.
 
 Mismatch
 ~~~~~~~~
 
-We ran the whole VCO at Vctrl = 0.84 V (about 700 MHz at tt) with the 20
+The runs below led to the loop, and predate its present hold. We ran the whole VCO at Vctrl = 0.84 V (about 700 MHz at tt) with the 20
 fixed-seed samples and measured the duty from 150 to 200 ns.
 
 .. list-table:: Whole-VCO duty cycle over 20 samples at tt
@@ -362,10 +346,12 @@ Wind-up before the ring runs
    In the worst sample (47.7 %) CLK toggled slowly from 30 to 90 ns, before
    the ring reached full swing, which released the hold. TRIM wound to its
    upper end, and the error amplifier, limited to 4.4 uA into 0.2 pF, was
-   still bringing it back at 150 ns. A clamp of TRIM to the range of the
-   trim pair would shorten that, and is not in yet. A larger error amplifier
-   (w=16, l=1 mirrors) settled more slowly and widened the spread to
-   0.9 % rms.
+   still bringing it back at 150 ns. The hold now lasts until the ring runs
+   (see below). A clamp of TRIM was tried and removed: PMOS diodes between
+   TRIM and TRIMREF sat at the error amplifier's own floor below and above
+   VDD above, a tight clamp needs a window comparator, and a weak-inversion
+   current clamp cut the integrator's DC gain to 2 to 15. The trim range is
+   therefore bounded by the hold alone (listed as pending).
 
 Hold switch kicks
    Gating the error amplifier's tail at release kicked the sense node by
@@ -373,3 +359,71 @@ Hold switch kicks
    sense node slowed the filter fourfold at ss_cold. The error amplifier now
    runs all the time with its inputs tied together during the hold, and the
    signal switches are PMOS-led.
+
+Runt and stray CLK pulses at wake-up (review V6)
+   CLK followed the comparators from EN, which switched once at enable, and
+   the ring's first cycles ran fast, so clock at tt counted four runts: a
+   2.15 ns stray at 10.7 ns and pulses of 0.54 to 0.81 ns at ring start. The
+   gated NOR driver and its flip-flop hold CLK low until the ring runs, and
+   the narrowest pulse after EN is now 49 % of the final period. At 550 MHz
+   the stray pulse is wider than 40 % of the period, so runt_count also
+   counts a high pulse followed by more than four periods of low.
+
+Hold pulled TRIMREF (review V4)
+   The 2.5 uA diode stack was moved by the error amplifier's current through
+   the hold switch, so TRIM settled 8 mV off and CLK went from 51.0 to 57.9 %
+   after release. The stack now carries 25 uA, and TRIMREF moves 1.4 mV at
+   release against 19 mV before.
+
+Release before the sense filter settled
+   In the first cut of the gate the sense node was near VDD/2 at release,
+   TRIM dropped 55 mV and the duty overshot to 51.2 %. The loop now follows
+   the gate release through an RC and a latch, about 15 ns later.
+
+Gate flip-flop stuck
+   With keepers at L = 1 um the master reached only 0.63 V and CLK never
+   started. The keepers are now L = 4 um, about a twentieth of the switches
+   that write them, and the switches and the READY inverter are wider.
+
+Sense parked on REF pulled REF
+   Parking SENSE1 on the divider pulled REF to 1.107 V, and was dropped. REF's
+   capacitor went from 0.3 pF to 80 fF, so REF settles within about 30 ns of
+   EN.
+
+Offset from the gated driver
+   The header PMOS slows the rising edge of CLK, and the duty settled at
+   50.59 % (tt) and 51.05 % (ss_cold). The divider went from 0.744 to
+   0.741 VDD.
+
+Drawn core
+----------
+
+``layout/core.py`` draws the core with klayout.db: the four delay cells and
+the replica in one row, in one orientation, between dummies, each input pair
+interdigitated twice (ABBA), the tails in one line, and the stage 4 to stage 1
+return wires 49.2 um each. The OTA mirrors are common-centroid, the OTA pair
+and the NMOS mirror interdigitated, and each boost pair has its small device
+between the two halves of the large one, every group with dummies at its
+ends. The compensation resistor is the first drawn res_high_po of the
+project. ``layout/plot_core.py`` draws ``doc/core_layout.png``.
+
+.. image:: core_layout.png
+
+Ring node wiring
+   The schematic estimated 3 to 5 fF of wiring on each ring node, and the drawn
+   core has 12 to 20 fF, coupling included. Extraction lowered f(0.75 V) at tt
+   by 21.8 % (643 to 503 MHz), and the converter resistor was set again with
+   the extracted core (see above).
+
+Return wires side by side
+   s4p and s4n first ran on neighbouring lanes with 6.2 fF between them, which
+   counts twice because they swing in antiphase. Lanes at opposite ends of the
+   group brought it to 2.1 fF, and an order with no stage's two outputs side
+   by side took the same-stage coupling from 3.2 to 2.2 fF.
+
+Slips caught by the checks
+   - li1 cut off at the edge of narrow diffusion failed Magic's li.5 rule, so
+     li1 now runs past the diffusion.
+   - Two columns of one net meeting on a lane 50 nm apart drew overlapping
+     vias, which failed via.1a_b. They share one via now.
+   - The NMOS mirror of the OTA was drawn at half width, which LVS caught.
