@@ -18,8 +18,8 @@ def merge(lines):
 
     Fingers are parallel when they have the same model, gate, bulk, length
     and width and the same pair of drain and source nets in either order.
-    A merged instance carries the mean junction sizes of its fingers, so
-    m times them is the drawn total. A device whose four terminals are one
+    A merged instance carries the mean junction sizes of its fingers on each
+    of its two nets, so m times them is the drawn total there. A device whose four terminals are one
     net carries no current and no charge that any other node sees.
     """
     out, groups, order = [], defaultdict(list), []
@@ -45,8 +45,14 @@ def merge(lines):
         fingers = groups[key]
         name, nets, values = fingers[0]
         count = len(fingers)
-        sizes = " ".join(f"{size}={sum(f[2].get(size, 0.0) for f in fingers) / count:.6g}"
-                         for size in SIZES)
+        totals = dict.fromkeys(SIZES, 0.0)
+        for _, finger_nets, finger_values in fingers:
+            # a finger drawn the other way round has its drain on our source
+            swapped = finger_nets[0] != nets[0]
+            for size in SIZES:
+                other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[size] if swapped else size
+                totals[size] += finger_values.get(other, 0.0)
+        sizes = " ".join(f"{size}={totals[size] / count:.6g}" for size in SIZES)
         devices.append(f"{name} {' '.join(nets)} {key[0]} {sizes} w={key[4]:g} l={key[5]:g} m={count}")
     end = next(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
     return out[:end] + devices + out[end:]
