@@ -130,24 +130,29 @@ Downward boost on the replica node (review V5)
    at ss_cold fell to 46.8 degrees. At w = 40 and 1 um and L = 0.15 um the
    margin is 72.4 degrees (loop, ss_cold, schematic).
 
-No regulation below Vctrl = 0.6 V (review V5)
-   The old floor of 2.3 to 5 uA sat far below the 17.6 to 24 uA that the fixed
-   load carries at 0.4 V, so the replica swung at most 0.11 V and VBP railed
-   at VDD. The floor is now made by two copies of the ring's fixed load in
-   series, mirrored into the tuning mirror. It puts 21 to 44 uA into every
-   tail and follows the load over corners. A resistor reference spread 2.2:1
-   over corners and one saturated copy 2.1:1, against about 2:1 between the
-   need at ss_cold and the 400 MHz current at ff_hot (about 49 uA). The loop
-   now crosses 0 dB at every step from 0.3 V, and loop fails on any step that
-   does not.
+Regulation below the band (review V5)
+   The old floor of 2.3 to 5 uA sits far below the 17.6 to 24 uA that the
+   fixed load carries at 0.4 V, so below the band the replica swings less
+   than 0.4 V and VBP rails at VDD. A floor made by two copies of the ring's
+   fixed load in series put 21 to 44 uA into every tail and kept the loop
+   regulating from 0.3 V at every corner. It follows the supply as the fixed
+   load does, though, and the whole-VCO supply bench then moved by 11.1 to
+   11.5 % over 1.71 to 1.89 V against the 3 % limit. A floor device that
+   shared the converter's degeneration, so that it faded in the band, still
+   moved the tail current by 3.5 % at tt. The floor is now a twentieth of the
+   boost reference (about 7.5 uA in every tail). The replica regulates from
+   the step where the tails exceed the fixed load's current, below every
+   corner's 400 MHz crossing, and loop fails on any step above that one that
+   does not cross 0 dB. The downward boost brings VBP back after a step from
+   below the band (lockin).
 
-Band moved by the floor and by the drawn core
-   The floor raised f(0.75 V) at tt from 473 to 677 MHz on the schematic.
-   The drawn core then lowered the frequency by about 22 %, because the ring
-   nodes carry 12 to 20 fF of wiring against the 3 to 5 fF estimated. The
-   converter resistor is set with the extracted core. At L = 22 um (about
-   5 kohm) the VCO runs at 552 MHz at 0.75 V (clock, tt, extracted core),
-   against 505 MHz at L = 29 um and 474 MHz at L = 36 um.
+Compensation after extraction
+   With the extracted core the least margin fell from 72.4 to 50.6 degrees at
+   ss_cold (Vctrl = 0.7 V, crossover 37 MHz). A longer zero resistor raised
+   the crossover and cut the margin to 28 to 48 degrees, and a shorter one
+   gave 44 degrees. The compensation capacitor is now w = 45 um (about
+   5.6 pF), drawn as four fingers of 11.25 um, which gave 66 degrees at ss_cold
+   and 78 at tt (loop, extracted core).
 
 Ring started from rounding (review V2)
    The start pulse fired about 2 ns after EN while the tails were still off,

@@ -3,12 +3,14 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the
 requirements and the plan, and who worked concrete cases through it by hand.
-A second reading of the plan added S1 to S3, and D1 records a later change
-that has not had its own review yet. Each finding below has its
+A second reading of the plan added S1 to S3, D1 records a later change to
+the clock buffer, and V1 to V9 come from a review of the first whole
+circuit, which also covered D1. Each finding below has its
 failing case, its severity, the fix taken, and the test or run that covers
 it, with its result so far. Results name the bench and corner
-(``signoff sim signoff/vco.toml BENCH --corner CORNER``), all on the
-schematic, since the core is not drawn yet.
+(``signoff sim signoff/vco.toml BENCH --corner CORNER``). Since the core was
+drawn, every whole-VCO bench runs on its extraction and the other blocks on
+their schematics. Row figures are those of the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +110,9 @@ schematic, since the core is not drawn yet.
      - The OTA input pair has no saturation margin at sf, -40 C, 1.71 V
      - minor
      - PMOS diodes near weak inversion, a long narrow pair with a large Vgs
-     - loop prints the pair's margin above Vdsat: 79 to 200 mV at tt. At sf
-       cold (crossings configuration) the pair is 19 to 57 mV into triode where
-       the loop regulates. Open (design notes)
+     - The replica design bench prints the least saturation margin of the
+       OTA pair and boost pairs: 0.72 V at tt and 0.57 V at sf cold on the
+       schematic, after the level-shifted loads of V1
    * - R13
      - An NFET capacitor on VBP is depleted at 0.4 to 0.7 V
      - minor
@@ -121,12 +123,15 @@ schematic, since the core is not drawn yet.
      - minor
      - An inverted NMOS capacitor on every ring node, so most of C is in
        devices
-     - Core against its extraction: the core is not drawn yet (pending)
+     - clock at tt, Vctrl = 0.75 V: 643 MHz on the schematic and 503 MHz with
+       the extracted core (-21.8 %), since the drawn ring nodes carry 12 to
+       20 fF of wiring. The converter resistor is set with the extracted core
    * - R15
      - The drawn core's configuration needs locked limits of its own
      - minor
      - Lock core.limits.toml when the core is drawn
-     - Not built yet (pending)
+     - signoff/core.toml includes the locked file, and its lock check and
+       core_band_top pass (README)
    * - R16
      - The power sum did not add up and left out the dummy comparators
      - minor
@@ -162,8 +167,78 @@ schematic, since the core is not drawn yet.
        mismatch
      - serious
      - A resistor-loaded preamplifier ahead of the comparators and a
-       duty-cycle loop that integrates the CLK average against 0.744 VDD and
-       trims the comparator mirrors, held until CLK toggles
-     - The whole sign-off run: every built row met at three corners, duty
-       47.7 to 51.4 % over 20 samples. Not yet reviewed independently, and
-       the loop's stability is shown by transient settling only (pending)
+       duty-cycle loop that integrates the CLK average against a fraction of
+       VDD and trims the comparator mirrors, held until the ring runs
+     - Reviewed with the whole circuit (V3, V4, V6). duty and duty_mismatch
+       at three corners and 20 samples, judged per cycle (README)
+   * - V1
+     - The replica OTA's PMOS diode loads leave its pair no drain voltage at
+       sf, -40 C, 1.71 V: VBP slewed at 1.2 mV/ns and wakeup read 356 ns
+     - serious
+     - PMOS load gates driven by NMOS source followers, a faster boost
+       reference and a 40:1 boost pair (design notes)
+     - wakeup prints vbp_slew_mv_per_ns and ring_start_ns at three corners
+       (README) and at the crossings (crossings table below)
+   * - V2
+     - The start pulse fired while the tails were off, so the ring started
+       from the simulator's rounding
+     - serious
+     - A 40:1 pair in the enable block pulls about 10 uA from s1n while the
+       replica node is above VREF and fades as the ring gains
+     - start_kick at tt (schematic), 1 uA on either side from 11 to 21 ns:
+       starts 0.23 ns apart. The test does not separate the design from one
+       without the pair (0.006 ns apart), and 1 uA held to the end of the run
+       moved the start by 3.0 ns (design notes). Open as a weak test
+   * - V3
+     - Duty judged as a 50 ns mean right after the duty loop's release, so a
+       ringing loop passes
+     - serious
+     - clk700 and clock print the cycle farthest from 50 % over the last
+       100 ns of a 400 ns record. duty_loop opens the loop and prints its
+       phase margin
+     - duty and duty_mismatch per cycle (README). duty_loop on the schematic:
+       71.4 degrees at tt, 51.0 at ss_cold (at 574 MHz), 68.6 at ff_hot
+   * - V4
+     - The hold did not park the duty loop at balance, and the trim had no
+       clamp
+     - moderate
+     - TRIMREF on 25 uA, a latched release that follows the ring's start,
+       and the sense node parked on the reference until then. No clamp (a
+       diode clamp bounded nothing, design notes)
+     - TRIMREF moves 1.4 mV at release (clock_buffer, tt). The trim clamp
+       stays pending
+   * - V5
+     - The replica loop did not regulate below Vctrl = 0.6 V, and loop
+       skipped steps with no 0 dB crossing
+     - moderate
+     - A downward boost pair with its gate on the replica node. loop fails on
+       any step above the first regulating one that has no 0 dB crossing. A
+       floor that regulated from 0.3 V pushed the frequency by 11 % over the
+       supply and was taken out (design notes)
+     - loop prints regulates_from_v at three corners (README). lockin,
+       Vctrl stepped from 0.3 to 0.75 V while running, settles in 28 to 30 ns
+       (schematic, with the large floor)
+   * - V6
+     - CLK emitted a 2 ns runt pulse 8 to 10 ns after EN
+     - minor
+     - CLK gated by a flip-flop until the ring runs
+     - clock and wakeup print runt_count (README)
+   * - V7
+     - The clock_buffer design bench was driven by behavioural sources
+     - minor
+     - Driven by the ring's own stage 3 and 4 delay cells
+     - clock_buffer at tt (schematic): 50.08 % duty, CLK from -0.025 to
+       1.867 V
+   * - V8
+     - The README's results line was a placeholder, and its set-up listed a
+       package install
+     - minor
+     - The results name their run, and the set-up gives make sim and make
+       test, each installing what it imports
+     - README
+   * - V9
+     - Four decks repeated the same search block
+     - minor
+     - One control fragment, benches/search.ngs, sourced through $ROOT
+     - clk700, wakeup and supply source it under signoff sim and signoff run
+       (README). tune keeps its own sweep

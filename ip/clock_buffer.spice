@@ -175,12 +175,15 @@ xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.
 
 * HOLD
 * The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until both
-* A2 and CLKB average above an NMOS threshold through 20 ns filters. Neither is gated, and A2
+* A2 and CLKB average above an NMOS threshold through 40 ns filters. Neither is gated, and A2
 * is CLK before the gate. A single stray edge at enable then stays below the threshold.
 xract a2 activea vss sky130_fd_pr__res_high_po w=0.35 l=184
-xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xractb clkb activeb vss sky130_fd_pr__res_high_po w=0.35 l=184
-xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* filters emptied while EN is low, so a wake-up soon after power-down waits as long as the first
+xdisa activea enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdisb activeb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak pull-up, and a reset while EN is low
 xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

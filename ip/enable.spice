@@ -23,15 +23,12 @@ xfd vboost vboost vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xfc vboost enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLOOR CURRENT
-* Two copies of the ring's fixed load in series, mirrored into the tuning
-* mirror, give every tail 1.2 (ss_cold) to 1.8 (ff_hot) times what the fixed
-* load carries at 0.4 V, so the replica loop regulates down to Vctrl = 0.3 V.
-* The floor must also stay below the 400 MHz current at ff_hot (about 49 uA),
-* which one saturated copy or a resistor reference spreads too far to meet.
-xfl1 nstack enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xfl2 ncopy enb nstack vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xfn ncopy ncopy vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfo floor ncopy vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* A twentieth of the boost reference, about 2.5 uA into the tuning mirror and
+* 7.5 uA in every tail, keeps the OTA and its loop biased below the band. It
+* follows the supply as a resistor reference does, but it is too small a part
+* of the band current to push the frequency. A floor large enough to regulate
+* the replica at Vctrl = 0.3 V moved the frequency by 11 % over the supply.
+xfo floor vboost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ENB DELAY
 * ENB delayed by about 2 ns in an RC, for the mirror kick below

@@ -414,7 +414,7 @@ OTA_PMOS = [
     # xp1 A, xp2 B, xp3 C, xp4 D: D C A B C D D C B A C D, two fingers each
     ("mirrors", "DCABCDDCBACD", None, 2.0, 0.5, None),
     ("dummy", ["vdd"], ["vdd", "vdd"], 2.0, 0.5, "b"),
-    ("xcc", ["vbp_comp"] * 4, ["vdd"] * 5, 7.5, 20.0, "t"),
+    ("xcc", ["vbp_comp"] * 4, ["vdd"] * 5, 11.25, 20.0, "t"),
 ]
 MIRROR = {"A": ("g1", "d1"), "B": ("g2", "d2"), "C": ("g1", "vota"), "D": ("g2", "d4")}
 

@@ -278,8 +278,10 @@ def powerdown(folder, vdd):
 
 
 def loop(folder, vdd):
-    # the floor current keeps the loop regulating from 0.3 V, so every step
-    # of the sweep must cross 0 dB, the band's included
+    # Below the band the tails can carry less than the fixed load does at
+    # 0.4 V, and the replica cannot regulate there. From the first step that
+    # crosses 0 dB every step up to 1.2 V must cross too, so a loop that stops
+    # regulating anywhere above the band's bottom fails.
     paths = numbered(folder, "loop")
     points = [int(re.search(r"_(\d+)\.txt$", path.name).group(1)) for path in paths]
     if points != LOOP_POINTS:
@@ -293,11 +295,18 @@ def loop(folder, vdd):
         vctrl = millivolts / 1000
         magnitude = np.abs(gain)
         if np.all(magnitude < 1) or np.all(magnitude > 1):
-            raise ValueError(f"vctrl {vctrl:.2f} V: no 0 dB crossing, |T| from "
-                             f"{magnitude.min():.3g} to {magnitude.max():.3g}")
+            message = (f"vctrl {vctrl:.2f} V: no 0 dB crossing, |T| from "
+                       f"{magnitude.min():.3g} to {magnitude.max():.3g}")
+            if margins:
+                raise ValueError(message + ", above a step that regulates")
+            print(message)
+            continue
         pm, ugb = measure.phase_margin(record["scale"], gain)
         print(f"vctrl {vctrl:.2f} V: pm {pm:.1f} deg, ugb {ugb / 1e6:.1f} MHz")
         margins.append((pm, ugb, vctrl))
+    if not margins:
+        raise ValueError("the loop gain crosses 0 dB at no control voltage")
+    emit("regulates_from_v", margins[0][2])
     pm, ugb, vctrl = min(margins)
     emit("pm_deg", pm)
     emit("ugb_mhz", ugb / 1e6)

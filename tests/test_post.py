@@ -712,12 +712,30 @@ def test_loop_least_margin(tmp_path, capsys, kind, worst):
     assert result["pm_vctrl_v"] == pytest.approx(0.3 + 0.1 * worst, abs=1e-9)
 
 
-@pytest.mark.parametrize("index", [0, 9])
-def test_loop_point_without_crossing_raises(tmp_path, index):
+@pytest.mark.parametrize("index", [3, 9])
+def test_loop_point_without_crossing_above_regulation_raises(tmp_path, index):
     gains = [two_pole(65, 30e6)] * 10
     gains[index] = 0.5 / (1 + 1j * FREQ / 1e6)
     write_sweep(tmp_path, gains)
-    with pytest.raises(ValueError, match="no 0 dB crossing"):
+    with pytest.raises(ValueError, match="no 0 dB crossing, .* above a step that regulates"):
+        post.loop(tmp_path, VDD)
+
+
+def test_loop_regulates_from_first_crossing(tmp_path, capsys):
+    # no crossing at 0.3 and 0.4 V, then regulation with 45 degrees at 0.9 V
+    gains = [0.5 / (1 + 1j * FREQ / 1e6)] * 2 + [two_pole(65, 30e6)] * 8
+    gains[6] = two_pole(45, 30e6)
+    write_sweep(tmp_path, gains)
+    post.loop(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["regulates_from_v"] == pytest.approx(0.5, abs=1e-9)
+    assert result["pm_deg"] == pytest.approx(45, abs=0.2)
+    assert result["pm_vctrl_v"] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_loop_without_any_crossing_raises(tmp_path):
+    write_sweep(tmp_path, [0.5 / (1 + 1j * FREQ / 1e6)] * 10)
+    with pytest.raises(ValueError, match="at no control voltage"):
         post.loop(tmp_path, VDD)
 
 

@@ -51,26 +51,30 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Set-up
 
+On a fresh machine with ngspice, the SKY130A PDK, KLayout's Python module (`$PYTHON_EXE`) and `signoff`, two commands run the VCO and its tests. Each installs the Python packages it imports.
+
 ```
-python3 -m pip install pytest matplotlib numpy
-make test
+make sim    # draws and extracts the core, then runs the whole VCO at the typical corner
+make test   # runs the unit tests of the measurement code and the finger merge
 ```
 
-`make test` is the test command: it runs the unit tests of the measurement code. `make sim` runs the whole VCO at the typical corner and prints its frequency, swing and duty cycle, `make signoff` runs the sign-off, and `make check` runs both the tests and the sign-off. CI (`.ci/run`) installs the packages, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff/vco.toml` and `signoff/core.toml`), and `make crossings` runs the block benches and wakeup at the corners beyond the sign-off three. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
 - ngspice 45 and the SKY130A PDK under `$PDK_ROOT`
 - Python 3 with numpy, pytest and matplotlib
-- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of `signoff/vco.toml` at the corners and with the mismatch samples of the locked limits, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+- KLayout's Python module, which draws the core (`layout/core.py`)
+- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of `signoff/vco.toml` at the corners and with the mismatch samples of the locked limits, checks the drawn core with DRC, LVS and extraction in `signoff/core.toml`, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block; vco.spice connects them |
+| layout/ | the klayout.db script that draws the core, its picture, and the finger merge of its extraction |
 | benches/ | ngspice testbenches, one a figure group |
 | leewayring/ | measurement code that turns the bench waveforms into figures |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs and planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the layout picture |
