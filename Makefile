@@ -42,7 +42,7 @@ crossings: build
 	mkdir -p build/crossings
 	-signoff sim benches/crossings.toml replica --schematic --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log
-	-signoff sim benches/crossings.toml loop clock_buffer wakeup clk700 --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml loop clock_buffer wakeup --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/extracted 2>&1 | tee build/crossings/extracted.log
 
 clean:

@@ -3,9 +3,10 @@
 
 * CONVERTER
 * wide, near weak inversion, so that Vgs and its spread over corners stay small
-xmc mirror vctrl source vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* about 2.5 kohm at tt: 550 MHz lands at Vctrl = 0.75 V with the extracted core
-xrd source switch vss sky130_fd_pr__res_high_po w=1.41 l=11
+xmc mirror vctrl source vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* about 5 kohm at tt: 470 MHz at Vctrl = 0.75 V with the extracted core. A lower value
+* reaches 550 MHz there but starves the loads, and the ring stops, at Vctrl = 1.2 V
+xrd source switch vss sky130_fd_pr__res_high_po w=1.41 l=22
 * enable switch below the resistor, far from the VCTRL gate
 xmen switch en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
