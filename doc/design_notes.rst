@@ -154,6 +154,19 @@ Compensation after extraction
    5.6 pF), drawn as four fingers of 11.25 um, which gave 66 degrees at ss_cold
    and 78 at tt (loop, extracted core).
 
+Band moved by the floor and by the drawn core
+   The large floor raised f(0.75 V) at tt from 473 to 677 MHz on the
+   schematic, and the drawn core then lowered the frequency by about 22 %,
+   because the ring nodes carry 12 to 20 fF of wiring against the 3 to 5 fF
+   estimated. With the small floor back, a 2.5 kohm converter resistor gave
+   554 MHz at 0.75 V (clock, tt, extracted core), but the ring stopped at
+   Vctrl = 1.2 V at tt and ff_hot (band_top read 0 MHz), because the tails
+   then carry more than the loads regulate. The converter is now twice as
+   wide (w = 40 um) over 5 kohm. It gives 467 MHz at 0.75 V and 1043 MHz at
+   1.2 V at tt, and 1243 MHz at 1.2 V at ff_hot (clock and band_top,
+   extracted core). The band therefore sits above the plan's 550 MHz at
+   0.75 V, which osc_typ (400 to 700 MHz) allows.
+
 Ring started from rounding (review V2)
    The start pulse fired about 2 ns after EN while the tails were still off,
    so the ring grew from the simulator's rounding. A 40:1 pair in the enable
@@ -248,7 +261,8 @@ pole of the sense filter. The trim pair is near weak inversion, so about
 
 The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
 divider, and CLK stays low, until both A2 (CLK before its gate) and CLKB
-average above an NMOS threshold through 20 ns filters. The CLK driver is a
+average above an NMOS threshold through 40 ns filters. Filter A is emptied
+while EN is low. The CLK driver is a
 NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
 chain A, so it changes only early in a low phase of CLK and the first pulse
 is whole. The release is latched until EN falls, and the loop itself follows
@@ -394,6 +408,15 @@ Sense parked on REF pulled REF
    Parking SENSE1 on the divider pulled REF to 1.107 V, and was dropped. REF's
    capacitor went from 0.3 pF to 80 fF, so REF settles within about 30 ns of
    EN.
+
+Activity filters left charged
+   The wakeup bench enables twice, 50 ns apart, and the 20 ns activity
+   filters were still charged at the second enable. CLK then started before
+   the ring had settled, and its first pulses were 38 % of the final period
+   (runt_count 1 at tt and ss_cold). A switch now empties filter A while EN
+   is low, where A2 sits low, and the filters are 40 ns, so CLK waits longer
+   for the ring to settle. A second switch on filter B drew 10 uA in
+   power-down, because CLKB is held high there, and was taken out.
 
 Offset from the gated driver
    The header PMOS slows the rising edge of CLK, and the duty settled at

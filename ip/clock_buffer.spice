@@ -181,9 +181,9 @@ xract a2 activea vss sky130_fd_pr__res_high_po w=0.35 l=184
 xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xractb clkb activeb vss sky130_fd_pr__res_high_po w=0.35 l=184
 xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* filters emptied while EN is low, so a wake-up soon after power-down waits as long as the first
+* Filter A is emptied while EN is low, so a wake-up soon after power-down waits as long as the
+* first. A2 sits low then, so the switch draws nothing. CLKB is held high, so filter B is left alone.
 xdisa activea enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdisb activeb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak pull-up, and a reset while EN is low
 xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
