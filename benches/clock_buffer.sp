@@ -22,7 +22,7 @@ ren en_source en 1k
 * RING AND BIAS
 * the blocks of ip/vco.spice, so that stages 3 and 4 drive the clock buffer with their own edges
 xtuning vctrl eni mirror vbn vdd 0 tuning
-xenable en eni enb mirror vbn vbp s1n vboost vdd 0 enable
+xenable en eni enb mirror vbn vbp s1n vboost vrep vref vdd 0 enable
 xcore s1p s1n s2p s2n s3p s3n s4p s4n vbn vboost vref vbp vbp vrep enb vdd 0 core
 
 * DEVICE UNDER TEST

@@ -17,7 +17,7 @@ cload clk 0 100f
 * WHOLE VCO, DUTY SENSE OPENED
 * the blocks of ip/vco.spice, with the clock buffer's duty sense on its own input
 xtuning vctrl eni mirror vbn vdd 0 tuning
-xenable en eni enb mirror vbn vbp s1n vboost vdd 0 enable
+xenable en eni enb mirror vbn vbp s1n vboost vrep vref vdd 0 enable
 xcore s1p s1n s2p s2n s3p s3n s4p s4n vbn vboost vref vbp vbp vrep enb vdd 0 core
 xclock s1p s1n s2p s2n s3p s3n s4p s4n vbn eni enb clk sensein vdd 0 clock_buffer_open
 

@@ -21,12 +21,12 @@ if done = 1
   destroy
   alterparam supply = 1.71
   reset
-  tran 20p 125n
+  tran 20p 150n
   wrdata supply_171.txt v(clk)
   destroy
   alterparam supply = 1.89
   reset
-  tran 20p 125n
+  tran 20p 150n
   wrdata supply_189.txt v(clk)
   destroy
 end

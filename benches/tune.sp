@@ -43,17 +43,17 @@ while index < 10
   let vc_try = 0.3 + 0.1 * index
   alterparam vc = $&vc_try
   reset
-  tran 20p 150n
+  tran 20p 160n
   set suffix = "$&index"
   wrdata coarse_{$suffix}.txt v(clk) v(vctrl)
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
-  meas tran t1 when v(clk)=$&half rise=2 from=100n
-  meas tran t2 when v(clk)=$&half rise=8 from=100n
+  meas tran t1 when v(clk)=$&half rise=2 from=125n
+  meas tran t2 when v(clk)=$&half rise=5 from=125n
   let f = 0
   if t2 > t1
-    let f = 6 / (t2 - t1)
+    let f = 3 / (t2 - t1)
   end
   destroy
   if f_last > 0
@@ -108,17 +108,17 @@ while step < 6
   let vc_try = (stall_lo + stall_hi) / 2
   alterparam vc = $&vc_try
   reset
-  tran 20p 150n
+  tran 20p 160n
   set suffix = "$&step"
   wrdata bisect_{$suffix}.txt v(clk) v(vctrl)
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
-  meas tran t1 when v(clk)=$&half rise=2 from=100n
-  meas tran t2 when v(clk)=$&half rise=8 from=100n
+  meas tran t1 when v(clk)=$&half rise=2 from=125n
+  meas tran t2 when v(clk)=$&half rise=5 from=125n
   let f = 0
   if t2 > t1
-    let f = 6 / (t2 - t1)
+    let f = 3 / (t2 - t1)
   end
   destroy
   if f = 0
@@ -144,16 +144,16 @@ end
 if v400 > 0
   alterparam vc = $&v400
   reset
-  tran 20p 150n
+  tran 20p 160n
   wrdata refine_0.txt v(clk) v(vctrl)
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
-  meas tran t1 when v(clk)=$&half rise=2 from=100n
-  meas tran t2 when v(clk)=$&half rise=8 from=100n
+  meas tran t1 when v(clk)=$&half rise=2 from=125n
+  meas tran t2 when v(clk)=$&half rise=5 from=125n
   let f = 0
   if t2 > t1
-    let f = 6 / (t2 - t1)
+    let f = 3 / (t2 - t1)
   end
   destroy
   if f > 0
@@ -167,16 +167,16 @@ end
 if v700 > 0
   alterparam vc = $&v700
   reset
-  tran 20p 150n
+  tran 20p 160n
   wrdata refine_1.txt v(clk) v(vctrl)
   let half = v(vdd)[0] / 2
   let t1 = 0
   let t2 = 0
-  meas tran t1 when v(clk)=$&half rise=2 from=100n
-  meas tran t2 when v(clk)=$&half rise=8 from=100n
+  meas tran t1 when v(clk)=$&half rise=2 from=125n
+  meas tran t2 when v(clk)=$&half rise=5 from=125n
   let f = 0
   if t2 > t1
-    let f = 6 / (t2 - t1)
+    let f = 3 / (t2 - t1)
   end
   destroy
   if f > 0
@@ -197,7 +197,7 @@ if v700 > v400
       let vc_try = v400 + (v700 - v400) * index / 8
       alterparam vc = $&vc_try
       reset
-      tran 20p 150n
+      tran 20p 160n
       set suffix = "$&index"
       wrdata sweep_{$suffix}.txt v(clk) v(vctrl)
       destroy

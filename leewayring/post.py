@@ -7,7 +7,7 @@ import numpy as np
 
 from leewayring import measure
 
-SETTLED = 100e-9      # every run is settled from here
+SETTLED = 125e-9      # every run is settled from here
 WAKE_RECORD = 400e-9  # record after EN rises in the wake-up bench
 FINAL_WINDOW = 100e-9
 FINAL_RECORD = 400e-9  # record after EN rises in clock and clk700
