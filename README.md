@@ -25,29 +25,28 @@ leewayring is a linear-tuning differential ring VCO on SKY130 for the clock PLL 
 
 ## Results
 
-Every figure is from the transistor-level schematic with estimated wire loads, since the core is not drawn yet.
+The figures below come from the clean-clone run of `.ci/run` on commit 70dcd63 of 2026-12-25, which ran `signoff run signoff/vco.toml` and `signoff run signoff/core.toml`. Every whole-VCO figure is simulated with the core (ring and replica bias) as its drawn layout, extracted by Magic with its device fingers merged, and with tuning, enable and the clock buffer as their schematics. The sign-off table calls such figures "schematic" because those three blocks are. The model rows are not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| osc_typ: frequency at Vctrl = 0.75 V | 400 to 700 MHz, tt | 473.4 MHz | | | met |
-| rail_to_rail: CLK swing at 700 MHz | at least 95 % | 104.2 % | 105.2 % | 103.3 % | met |
-| band_low: Vctrl at 400 MHz | at least 0.3 V | 0.724 V | 0.787 V | 0.659 V | met |
-| band_high: Vctrl at 700 MHz | at most 1.2 V | 0.844 V | 0.902 V | 0.775 V | met |
-| linearity: deviation from the best-fit line | at most 6 % | 1.65 % | 1.63 % | 1.59 % | met |
-| duty: CLK duty at 700 MHz | 45 to 55 % | 50.24 % | 51.09 % | 49.94 % | met |
-| duty_mismatch: 20 samples at tt | 45 to 55 % | 47.7 to 51.4 % | | | met |
-| wakeup: settling after EN at 550 MHz | at most 150 ns | 111.5 ns | 130.1 ns | 121.4 ns | met |
-| supply: shift over 1.71 to 1.89 V at 600 MHz | at most 3 % | 0.02 % | 2.54 % | 1.27 % | met |
-| loop_pm: replica loop phase margin | at least 60 deg | 75.8 deg | 65.6 deg | 79.7 deg | met |
-| bias_start: replica swing after a supply ramp | 360 to 440 mV | 418.2 mV | 422.6 mV | 416.2 mV | met |
-| power: at 700 MHz into 100 fF | at most 5 mW, tt | 2.75 mW | | | met |
-| powerdown: supply current, EN low | at most 5 uA | 1.11 uA | 0.98 uA | 1.34 uA | met |
+| osc_typ: frequency at Vctrl = 0.75 V | 400 to 700 MHz, tt | 467.1 MHz |  |  | met |
+| rail_to_rail: CLK swing at 700 MHz | at least 95 % | 103.5 % | 104.7 % | 102.6 % | met |
+| band_low: Vctrl at 400 MHz | at least 0.3 V | 0.719 V | 0.794 V | 0.648 V | met |
+| band_high: Vctrl at 700 MHz | at most 1.2 V | 0.876 V | 0.949 V | 0.802 V | met |
+| linearity: deviation from the best-fit line | at most 6 % | 1.86 % | 1.98 % | 1.66 % | met |
+| duty: worst CLK cycle at 700 MHz | 45 to 55 % | 50.19 % | 50.96 % | 49.52 % | met |
+| duty_mismatch: 20 samples at tt | 45 to 55 % | 49.27 to 53.49 % | | | met |
+| wakeup: settling after EN at 550 MHz | at most 150 ns | 51.9 ns | 42.1 ns | 65.9 ns | met |
+| supply: shift over 1.71 to 1.89 V at 600 MHz | at most 3 % | 1.20 % | 0.53 % | 2.04 % | met |
+| loop_pm: replica loop phase margin | at least 60 deg | 79.8 deg | 66.9 deg | 84.0 deg | met |
+| bias_start: replica swing after a supply ramp | 360 to 440 mV | 411.6 mV | 414.2 mV | 415.5 mV | met |
+| power: at 700 MHz into 100 fF | at most 5 mW, tt | 3.36 mW |  |  | met |
+| powerdown: supply current, EN low | at most 5 uA | 1.14 uA | 1.09 uA | 1.45 uA | met |
+| core_band_top: f at Vctrl = 1.2 V (signoff/core.toml) | at least 700 MHz | 1043 MHz | 862 MHz | 1243 MHz | met |
 | model_agree: model against transistors | at most 3 % | not built | | | open |
 | jitter: period jitter at 700 MHz (stretch) | at most 3 ps | not built | | | stretch |
 
-RUN_LINE
-
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+The crossings beyond the three corners and the mismatch run are in `doc/design_review.rst`. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Set-up
 
