@@ -4,6 +4,7 @@ import sys
 from collections import defaultdict
 
 SIZES = ("ad", "as", "pd", "ps")
+OTHER_END = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def parse_device(line):
@@ -19,15 +20,13 @@ def merge(lines):
     Fingers are parallel when they have the same model, gate, bulk, length
     and width and the same pair of drain and source nets in either order.
     A merged instance carries the mean junction sizes of its fingers on each
-    of its two nets, so m times them is the drawn total there. A device whose four terminals are one
-    net carries no current and no charge that any other node sees.
+    of its two nets, so m times them is the drawn total there. A device whose
+    four terminals are one net carries no current and no charge that any
+    other node sees.
     """
     out, groups, order = [], defaultdict(list), []
     for line in lines:
-        if not re.match(r"^X\S*\s", line) or "sky130_fd_pr__" not in line or "=" not in line:
-            out.append(line)
-            continue
-        if not re.search(r"sky130_fd_pr__[np]fet", line):
+        if not re.match(r"^X\S*\s.*sky130_fd_pr__[np]fet", line):
             out.append(line)
             continue
         name, nets, model, values = parse_device(line)
@@ -50,8 +49,7 @@ def merge(lines):
             # a finger drawn the other way round has its drain on our source
             swapped = finger_nets[0] != nets[0]
             for size in SIZES:
-                other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[size] if swapped else size
-                totals[size] += finger_values.get(other, 0.0)
+                totals[size] += finger_values.get(OTHER_END[size] if swapped else size, 0.0)
         sizes = " ".join(f"{size}={totals[size] / count:.6g}" for size in SIZES)
         devices.append(f"{name} {' '.join(nets)} {key[0]} {sizes} w={key[4]:g} l={key[5]:g} m={count}")
     end = next(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
