@@ -131,3 +131,10 @@ def settle_time(bias_delay, vbp_final, slew, unity_gain, tolerance=VBP_TOLERANCE
     linear = min(slew / omega, vbp_final)
     return (bias_delay + (vbp_final - linear) / slew
             + max(np.log(linear / tolerance), 0) / omega)
+
+
+def wake_time(vbp_settle, ring_start):
+    """The clock settles once VBP has settled and the ring runs at full swing."""
+    if vbp_settle <= 0 or ring_start <= 0:
+        raise ValueError("settling and start times must be positive")
+    return max(vbp_settle, ring_start)

@@ -9,8 +9,9 @@ import numpy as np
 from leewayring import measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTLED = 150e-9
-RECORD = 200e-9
+SETTLED = 125e-9      # as the row benches: the ring has settled from here
+RECORD = 150e-9
+WAKE_RECORD = 200e-9
 NOISE_FREQUENCY = 700e6
 COMPARE_FREQUENCY = 550e6
 
@@ -114,7 +115,7 @@ def dc_sweep(sim):
 def ring_run(sim, name, vctrl):
     """Settled CLK frequency of the whole VCO at one control voltage."""
     body = tile(vctrl) + CONTROL.format(
-        lines=f"save v(clk) v(vctrl)\ntran 5p {RECORD}\nwrdata {name}.txt v(clk) v(vctrl)")
+        lines=f"save v(clk) v(vctrl)\ntran 20p {RECORD:g}\nwrdata {name}.txt v(clk) v(vctrl)")
     sim.run(name, body)
     record = measure.read_wrdata(sim.folder / f"{name}.txt", ["v(clk)", "v(vctrl)"])
     return measure.frequency(record["time"], record["v(clk)"], sim.vdd / 2, t_start=SETTLED)
@@ -178,10 +179,14 @@ def wake_run(sim, vctrl):
             "vref_source ref_source 0 {supply-0.4}\nrref ref_source vref 10k\ncref vref 0 1p\n"
             "ven en_source 0 pulse(0 {supply} 2n 100p 100p 1 2)\nren en_source en 1k\n"
             "xbias vctrl vref en vdd 0 vbp vbp bias_core\n"
-            + CONTROL.format(lines="save v(en) v(vbp)\ntran 10p 200n\nwrdata wake.txt v(en) v(vbp)"))
+            + CONTROL.format(lines="save v(en) v(vbp) v(xbias.s4p) v(xbias.s4n)\n"
+                                   f"tran 20p {WAKE_RECORD:g}\n"
+                                   "wrdata wake.txt v(en) v(vbp) v(xbias.s4p) v(xbias.s4n)"))
     sim.run("wake", body)
-    record = measure.read_wrdata(sim.folder / "wake.txt", ["v(en)", "v(vbp)"])
-    return record["time"], record["v(en)"], record["v(vbp)"]
+    record = measure.read_wrdata(sim.folder / "wake.txt",
+                                 ["v(en)", "v(vbp)", "v(xbias.s4p)", "v(xbias.s4n)"])
+    return (record["time"], record["v(en)"], record["v(vbp)"],
+            record["v(xbias.s4p)"] - record["v(xbias.s4n)"])
 
 
 def loop_unity_gain(sim, vctrl):
@@ -203,7 +208,11 @@ def loop_unity_gain(sim, vctrl):
 
 
 def wake_parameters(t, enable, vbp, vdd):
-    """Bias delay, final value and 10 to 90 % slew rate of VBP after EN."""
+    """Bias delay, final value and 10 to 90 % slew rate of VBP after EN.
+
+    The bias delay runs from EN at VDD/2 to where the 10 to 90 % line of
+    VBP's rise, extended, leaves zero.
+    """
     t_enable = measure.crossings(t, enable, vdd / 2, "rise")
     if len(t_enable) != 1:
         raise ValueError(f"EN rises {len(t_enable)} times, once expected")
@@ -215,7 +224,7 @@ def wake_parameters(t, enable, vbp, vdd):
     if not len(low) or not len(high) or high[0] <= low[0]:
         raise ValueError("VBP does not rise through 10 and 90 % of its final value")
     slew = 0.8 * final / (high[0] - low[0])
-    return low[0] - t_enable[0], final, slew
+    return low[0] - 0.1 * final / slew - t_enable[0], final, slew
 
 
 def corner_model(sim):
@@ -283,11 +292,18 @@ def main():
     emit("jitter_ps", 1e12 * model.period_jitter(noise, current, 700e6, k700))
 
     # WAKE-UP
-    bias_delay, vbp_final, slew = wake_parameters(*wake_run(sim, v550), vdd)
+    t, enable, vbp_wave, differential = wake_run(sim, v550)
+    bias_delay, vbp_final, slew = wake_parameters(t, enable, vbp_wave, vdd)
+    start = measure.ring_start(t, differential, measure.crossings(t, enable, vdd / 2, "rise")[0])
     margin, unity_gain = loop_unity_gain(sim, v550)
+    vbp_settle = model.settle_time(bias_delay, vbp_final, slew, unity_gain)
+    emit("bias_delay_ns", bias_delay * 1e9)
     emit("vbp_slew_mv_per_ns", slew * 1e-6)
     emit("loop_ugb_mhz", unity_gain / 1e6)
-    emit("settle_ns", 1e9 * model.settle_time(bias_delay, vbp_final, slew, unity_gain))
+    emit("loop_pm_deg", margin)
+    emit("vbp_settle_ns", vbp_settle * 1e9)
+    emit("ring_start_ns", start * 1e9)
+    emit("settle_ns", 1e9 * model.wake_time(vbp_settle, start))
     return 0
 
 

@@ -117,6 +117,17 @@ def test_settle_time_slower_slew_takes_longer():
     assert model.settle_time(5e-9, 0.8, 10e6, 80e6) > model.settle_time(5e-9, 0.8, 40e6, 80e6)
 
 
+def test_wake_time_is_the_later_of_bias_and_ring():
+    # unequal values in both orders
+    assert model.wake_time(60e-9, 20e-9) == 60e-9
+    assert model.wake_time(20e-9, 60e-9) == 60e-9
+
+
+def test_wake_time_rejects_a_missing_start():
+    with pytest.raises(ValueError):
+        model.wake_time(60e-9, 0.0)
+
+
 def test_settle_time_rejects_zero_slew():
     with pytest.raises(ValueError):
         model.settle_time(5e-9, 0.8, 0.0, 80e6)
@@ -132,7 +143,7 @@ def test_wake_parameters_of_a_ramp():
     delay, final, slew = model_bench.wake_parameters(t, enable, vbp, 1.8)
     assert final == pytest.approx(0.8)
     assert slew == pytest.approx(40e6, rel=1e-3)
-    assert delay == pytest.approx(12e-9 + 0.08 / 40e6 - 2e-9, abs=0.05e-9)
+    assert delay == pytest.approx(12e-9 - 2e-9, abs=0.05e-9)
 
 
 def test_wake_parameters_without_rise_raises():
