@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/vco.toml
 
-.PHONY: all deps build test sim check signoff crossings clean
+.PHONY: all deps build test sim check signoff crossings datasheet clean
 
 all: build
 
@@ -44,6 +44,10 @@ crossings: build
 	  -j 4 --out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log
 	-signoff sim benches/crossings.toml loop clock_buffer wakeup --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/extracted 2>&1 | tee build/crossings/extracted.log
+
+# The datasheet's plots and tables from the last sign-off run, which RUN names
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff "$(RUN)"
 
 clean:
 	rm -rf build

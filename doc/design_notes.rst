@@ -455,3 +455,35 @@ Slips caught by the checks
    - Two columns of one net meeting on a lane 50 nm apart drew overlapping
      vias, which failed via.1a_b. They share one via now.
    - The NMOS mirror of the OTA was drawn at half width, which LVS caught.
+
+Model
+-----
+
+``leewayring/model.py`` predicts f = I / (2 N k Vsw C) from a DC sweep of the
+tuning, enable and core blocks (tail current and replica swing) and two
+whole-VCO runs near 400 and 700 MHz, where C is read from a ring node's
+admittance at 20 GHz and k from the measured frequency. The clock buffer is
+left out of the admittance run, since its latches keep the operating point
+from converging, so its input load is counted in k.
+
+On the circuit of commit 34ddc7c (``signoff sim signoff/vco.toml model``):
+
+=============================  ===========  ===========  ===========
+Figure                         tt           ss_cold      ff_hot
+=============================  ===========  ===========  ===========
+C, extracted core (fF)         77.2 - 80.0  79.1 - 81.2  75.5 - 78.9
+C, schematic (fF)              63.6 - 66.9  66.2 - 68.4  61.2 - 65.5
+k, extracted core              0.58 - 0.59  0.52 - 0.54  0.61 - 0.62
+err_pct, extracted core        1.02         1.15         0.84
+err_pct, schematic             2.16         1.68         2.43
+=============================  ===========  ===========  ===========
+
+The drawn wiring adds 12 to 14 fF a node, so about 80 % of C stays in
+devices. The transistors run 1 to 2.5 % faster than the model at 550 MHz at
+every corner, within the 3 % of model_agree. The cause of that offset was
+not isolated.
+
+Fit runs too slow for CI
+   The first cut ran each fit and the comparison at a 5 ps step for 200 ns,
+   about 10 CPU-minutes a corner. At the benches' 20 ps step, read from
+   125 to 150 ns, the bench takes 1.3 to 1.7 CPU-minutes a corner.

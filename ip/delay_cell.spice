@@ -8,7 +8,7 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.6 as=2.4 pd=20.4 
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=2.4 as=2.4 pd=13.6 ps=13.6
 
 * TAIL
-* 3x the VBN diode, L = 1.5 um for low supply pushing
+* the size of the VBN diode, which carries three times the converter current; L = 1.5 um for low supply pushing
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.4 as=3.6 pd=29.4 ps=19.6
 
 * FIXED LOADS
