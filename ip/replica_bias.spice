@@ -55,9 +55,12 @@ xn3 vota d4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 
 * COMPENSATION
 * PMOS gate to VDD, inverted wherever the loads conduct, so its value holds over corners
-* about 5.6 pF at the operating point; 3.7 pF left 51 degrees at ss_cold once the core was extracted
-xcc vdd vbp_comp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=20 ad=5.625 as=5.625 pd=27.25 ps=27.25
-* about 600 ohm in series places a zero near 55 MHz, which takes back the phase
-* of the replica pole at ss_cold, where the crossover is highest
+* About 7 pF at the operating point. It sets the crossover only at the first
+* regulating steps, where the loop must cross well below the zero and the
+* replica pole (worst at sf, -40 C, 1.71 V). Above the zero the loop gain is
+* gm Rz times the replica gain, so the crossover at 1.2 V does not move with it.
+xcc vdd vbp_comp vdd vdd sky130_fd_pr__pfet_01v8 w=56.25 l=20 ad=7.03 as=7.03 pd=34.06 ps=34.06
+* about 600 ohm in series places a zero near 40 MHz, which takes back the phase
+* of the replica pole where the crossover is highest
 xrz vbp vbp_comp vss sky130_fd_pr__res_high_po w=2.85 l=4
 .ends replica_bias

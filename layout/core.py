@@ -61,7 +61,9 @@ class Sheet:
 def stack(start, stop, size, pitch):
     """Centres of as many cuts as fit between start and stop, centred."""
     count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    # The first centre is put on the 5 nm grid. Off the grid, snapping each edge
+    # alone left cuts 0.165 um wide or 0.165 um apart.
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2) / 1000
     return [first + i * pitch for i in range(count)]
 
 
@@ -414,7 +416,7 @@ OTA_PMOS = [
     # xp1 A, xp2 B, xp3 C, xp4 D: D C A B C D D C B A C D, two fingers each
     ("mirrors", "DCABCDDCBACD", None, 2.0, 0.5, None),
     ("dummy", ["vdd"], ["vdd", "vdd"], 2.0, 0.5, "b"),
-    ("xcc", ["vbp_comp"] * 4, ["vdd"] * 5, 11.25, 20.0, "t"),
+    ("xcc", ["vbp_comp"] * 5, ["vdd"] * 6, 11.25, 20.0, "t"),
 ]
 MIRROR = {"A": ("g1", "d1"), "B": ("g2", "d2"), "C": ("g1", "vota"), "D": ("g2", "d4")}
 
