@@ -1,4 +1,4 @@
-Start kick: ring start after enable with a 1 uA bench pulse on either side of stage 1
+Start kick: ring start after enable with 1 uA drawn from either side of stage 1
 .include ip/vco.spice
 .include benches/tile.spice
 .param supply={vdd} vc=0.75 side=1
@@ -6,10 +6,10 @@ Start kick: ring start after enable with a 1 uA bench pulse on either side of st
 * EN low from the start, so the run begins powered down, and rising at 10 ns
 ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
 
-* BENCH PULSE
-* 1 uA drawn from s1p or s1n while the tails come on, 11 to 21 ns
-ikick_p xvco.s1p 0 pwl(0 0 11n 0 11.1n {1u*side} 21n {1u*side} 21.1n 0)
-ikick_n xvco.s1n 0 pwl(0 0 11n 0 11.1n {1u*(1-side)} 21n {1u*(1-side)} 21.1n 0)
+* BENCH DISTURBANCE
+* 1 uA drawn from s1p or s1n from EN to the end, so that it acts while the tails come on
+ikick_p xvco.s1p 0 pwl(0 0 10n 0 10.1n {1u*side})
+ikick_n xvco.s1n 0 pwl(0 0 10n 0 10.1n {1u*(1-side)})
 
 .control
 set num_threads=1

@@ -347,6 +347,34 @@ def ring_start(t, differential, t_enable, final_window=100e-9, fraction=0.9):
     is the start of the first cycle that reaches it, less t_enable.
     """
     t, differential = _waveform(t, differential)
+    edges, swings, final = _ring_swings(t, differential, t_enable, final_window)
+    full = np.flatnonzero(swings >= fraction * final)
+    return edges[full[0]] - t_enable
+
+
+def first_swing(t, differential, t_enable, final_window=100e-9, fraction=0.5):
+    """Sign and time from enable of a ring's first large swing.
+
+    The swing is large once the differential's magnitude reaches fraction of
+    the final amplitude, which is half the mean swing of the cycles wholly in
+    the last final_window (as in ring_start). The time is interpolated
+    linearly between samples. Returns (sign, time), sign being +1 or -1.
+    """
+    t, differential = _waveform(t, differential)
+    _, _, final = _ring_swings(t, differential, t_enable, final_window)
+    threshold = fraction * final / 2
+    large = np.flatnonzero((t >= t_enable) & (np.abs(differential) >= threshold))
+    index = large[0]
+    sign = 1 if differential[index] > 0 else -1
+    if index == 0 or t[index - 1] < t_enable:
+        return sign, t[index] - t_enable
+    before, after = sign * differential[index - 1], sign * differential[index]
+    share = (threshold - before) / (after - before)
+    return sign, t[index - 1] + share * (t[index] - t[index - 1]) - t_enable
+
+
+def _ring_swings(t, differential, t_enable, final_window):
+    """Rising zero crossings after t_enable, each cycle's swing, and the final mean swing."""
     edges = crossings(t, differential, 0.0, "rise")
     edges = edges[edges >= t_enable]
     if len(edges) < 2:
@@ -361,8 +389,7 @@ def ring_start(t, differential, t_enable, final_window=100e-9, fraction=0.9):
     if len(final) < 2:
         raise NotOscillatingError(f"{len(final)} cycle(s) in the final window, "
                                   "two needed")
-    full = np.flatnonzero(swings >= fraction * final.mean())
-    return edges[full[0]] - t_enable
+    return edges, swings, final.mean()
 
 
 def pulse_widths(t, v, level, t_start):

@@ -551,35 +551,106 @@ def test_wakeup_short_record_raises(tmp_path):
 KICK_ENABLE = 10.05e-9
 
 
-def write_start_kick(folder, side, ring_start, stop=260e-9):
+def kick_ring(start, stop, sign=1, small=1, amplitude=0.4, period=PERIOD_550):
+    """Stage-4 differential: small cycles at 0.6 amplitude from start, then full swing.
+
+    The first large swing is towards sign, an eighth of a period after start
+    at full swing and 5/24 of a period after it at 0.6 amplitude.
+    """
+    quarters = start + period / 4 * np.arange(int((stop - start) / period * 4) + 5)
+    peaks = np.where(np.arange(len(quarters)) < 4 * small, 0.6, 1.0) * amplitude
+    shape = np.tile([0.0, 1.0, 0.0, -1.0], len(quarters))[:len(quarters)]
+    return (np.concatenate([[0, start - 0.1e-9], quarters]),
+            np.concatenate([[0.0, 0.0], sign * shape * peaks]))
+
+
+def write_start_kick(folder, side, ring_start, sign=1, small=1, stop=260e-9,
+                     names=("v(en)", "v(xvco.s4p)", "v(xvco.s4n)")):
     en = pwl((0, 0), (10e-9, 0), (10.1e-9, VDD))
-    write_transient(folder / f"start_kick_{side}.txt", stop, {
-        "v(en)": en, **stage4(ring(KICK_ENABLE + ring_start, stop))})
+    signals = {"v(en)": en, **stage4(kick_ring(KICK_ENABLE + ring_start, stop, sign, small))}
+    write_transient(folder / f"start_kick_{side}.txt", stop,
+                    dict(zip(names, signals.values())))
 
 
-@pytest.mark.parametrize("p_start, n_start", [(60e-9, 61.5e-9), (61.5e-9, 60e-9)])
-def test_start_kick_spread(tmp_path, capsys, p_start, n_start):
-    write_start_kick(tmp_path, "p", p_start)
-    write_start_kick(tmp_path, "n", n_start)
+def kick_figures(tmp_path, capsys, p_run, n_run):
+    write_start_kick(tmp_path, "p", *p_run)
+    write_start_kick(tmp_path, "n", *n_run)
     post.start_kick(tmp_path, VDD)
+    return figures(capsys)
+
+
+@pytest.mark.parametrize("p_start, n_start", [(60e-9, 60.3e-9), (60.3e-9, 60e-9)])
+def test_start_kick_figures(tmp_path, capsys, p_start, n_start):
+    result = kick_figures(tmp_path, capsys, (p_start,), (n_start,))
+    for side, start in (("p", p_start), ("n", n_start)):
+        assert result[f"first_swing_{side}"] == 1
+        assert result[f"first_swing_{side}_ns"] == pytest.approx(
+            (start + 5 / 24 * PERIOD_550) * 1e9, abs=2e-3)
+        # the first cycle holds 0.6 of the swing, so the second is the first at full swing
+        assert result[f"ring_start_{side}_ns"] == pytest.approx(
+            (start + PERIOD_550) * 1e9, abs=1e-3)
+    assert result["start_spread_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert result["swing_offset_ns"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_start_kick_negative_start_passes(tmp_path, capsys):
+    result = kick_figures(tmp_path, capsys, (60e-9, -1), (60.2e-9, -1))
+    assert result["first_swing_p"] == -1
+    assert result["first_swing_n"] == -1
+    # rising zero crossings fall half a period after the start
+    assert result["ring_start_p_ns"] == pytest.approx((60e-9 + 1.5 * PERIOD_550) * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("p_sign, n_sign", [(1, -1), (-1, 1)])
+def test_start_kick_swing_following_disturbance_raises(tmp_path, capsys, p_sign, n_sign):
+    write_start_kick(tmp_path, "p", 60e-9, p_sign)
+    write_start_kick(tmp_path, "n", 60e-9, n_sign)
+    message = f"follows the 1 uA disturbance ({p_sign:+d} with it on s1p, {n_sign:+d} on s1n)"
+    with pytest.raises(ValueError, match=re.escape(message)):
+        post.start_kick(tmp_path, VDD)
     result = figures(capsys)
-    assert result["ring_start_p_ns"] == pytest.approx(p_start * 1e9, abs=1e-3)
-    assert result["ring_start_n_ns"] == pytest.approx(n_start * 1e9, abs=1e-3)
-    assert result["start_spread_ns"] == pytest.approx(1.5, abs=1e-3)
+    assert (result["first_swing_p"], result["first_swing_n"]) == (p_sign, n_sign)
 
 
-@pytest.mark.parametrize("p_start, n_start", [(60e-9, 63e-9), (63e-9, 60e-9)])
-def test_start_kick_wide_spread_raises(tmp_path, capsys, p_start, n_start):
+@pytest.mark.parametrize("p_start, n_start", [(60e-9, 60.6e-9), (60.6e-9, 60e-9)])
+def test_start_kick_late_swing_raises(tmp_path, capsys, p_start, n_start):
+    # 0.6 ns is more than a quarter of the 1.82 ns period, and well inside 2 ns
     write_start_kick(tmp_path, "p", p_start)
     write_start_kick(tmp_path, "n", n_start)
-    with pytest.raises(ValueError, match="ring start moves 3.00 ns"):
+    with pytest.raises(ValueError, match="first swings 0.60 ns apart"):
         post.start_kick(tmp_path, VDD)
-    assert figures(capsys)["start_spread_ns"] == pytest.approx(3, abs=1e-3)
+    assert figures(capsys)["start_spread_ns"] == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("p_small, n_small", [(1, 3), (3, 1)])
+def test_start_kick_wide_spread_raises(tmp_path, capsys, p_small, n_small):
+    # first swings together, but one ring takes two more periods to reach full swing
+    write_start_kick(tmp_path, "p", 60e-9, 1, p_small)
+    write_start_kick(tmp_path, "n", 60e-9, 1, n_small)
+    with pytest.raises(ValueError, match="ring start moves 3.64 ns"):
+        post.start_kick(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["swing_offset_ns"] == pytest.approx(0, abs=1e-3)
+    assert result["start_spread_ns"] == pytest.approx(2e9 * PERIOD_550, abs=1e-3)
 
 
 def test_start_kick_missing_run_raises(tmp_path):
     write_start_kick(tmp_path, "p", 60e-9)
     with pytest.raises(FileNotFoundError):
+        post.start_kick(tmp_path, VDD)
+
+
+def test_start_kick_garbled_run_raises(tmp_path):
+    write_start_kick(tmp_path, "p", 60e-9)
+    write_start_kick(tmp_path, "n", 60e-9, names=("v(en)", "v(xvco.s4p)", "v(xvco.s1n)"))
+    with pytest.raises(ValueError):
+        post.start_kick(tmp_path, VDD)
+
+
+def test_start_kick_stalled_run_raises(tmp_path):
+    write_start_kick(tmp_path, "p", 60e-9)
+    write_start_kick(tmp_path, "n", 300e-9)
+    with pytest.raises(ValueError, match="does not oscillate"):
         post.start_kick(tmp_path, VDD)
 
 
