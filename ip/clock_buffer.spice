@@ -174,16 +174,26 @@ xtrs trimfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HOLD
-* The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until both
-* A2 and CLKB average above an NMOS threshold through 40 ns filters. Neither is gated, and A2
-* is CLK before the gate. A single stray edge at enable then stays below the threshold.
+* The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until A2
+* averages above an NMOS threshold through a 40 ns filter and filter B has counted about ten
+* cycles of chain B. A2 is CLK before the gate.
 xract a2 activea vss sky130_fd_pr__res_high_po w=0.35 l=184
 xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xractb clkb activeb vss sky130_fd_pr__res_high_po w=0.35 l=184
-xcactb vss activeb vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Filter A is emptied while EN is low, so a wake-up soon after power-down waits as long as the
-* first. A2 sits low then, so the switch draws nothing. CLKB is held high, so filter B is left alone.
+* Filter B counts cycles rather than averaging a level. The comparators sit static and
+* unbalanced until the ring runs, and level filters on A2 and CLKB were then both charged, one
+* before and one after the comparators settled, so CLK started in the ring's first fast cycles.
+* Each rise of B3 shares the pump, charged to VDD while B3 was low, with the count capacitor.
+xpump pump b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the share switch is a transmission gate, since an NMOS alone stops near the idle threshold at ss_cold
+xsharen pump b3 activeb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsharep pump clkb activeb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpump vss pump vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS to VDD, so the count capacitor is inverted over the whole count and stays linear
+xcactb vdd activeb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Both filters are emptied while EN is low, so a wake-up soon after power-down waits as long as
+* the first. A2 sits low then, and the share switch is off, so the switches draw nothing.
 xdisa activea enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdisb activeb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak pull-up, and a reset while EN is low
 xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
