@@ -151,7 +151,7 @@ Wake-up
 
 settle_ns counts from EN at VDD/2 to the end of the last CLK period that
 differs from the final period by more than 1 %. CLK stays low until the ring
-has run for the activity filters' 40 ns.
+has run about ten cycles, so that its first fast cycles never reach CLK.
 
 Model
 -----
@@ -211,7 +211,7 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 128.7 um by 65.6 um, made by ``layout/plot_core.py`` from
+   The drawn core, 135.2 um by 65.6 um, made by ``layout/plot_core.py`` from
    ``layout/core.py``.
 
 The four delay cells and the replica half-cell stand in one row in the same

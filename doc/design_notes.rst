@@ -154,6 +154,32 @@ Compensation after extraction
    5.6 pF), drawn as four fingers of 11.25 um, which gave 66 degrees at ss_cold
    and 78 at tt (loop, extracted core).
 
+Margin at the first regulating steps
+   At sf, -40 C, 1.71 V the loop crossed at 43 MHz at Vctrl = 0.7 V, on the
+   replica node pole (about 42 MHz at that current) and just below the zero
+   of Rz and Cc (46 MHz), and had 58.7 degrees. Steps of 20 mV found 58.5
+   degrees at 0.68 V there and 59.8 at 0.72 V for ss with low resistors,
+   which the 0.1 V steps of loop had hidden. Above the zero the loop gain is
+   the OTA gm times Rz times the replica gain, so the capacitor sets the
+   crossover only at the lowest steps. Three changes were tried at sf cold
+   (loop and wakeup, extracted core):
+
+   - Rz from l = 4 to 6 um (about 880 ohm): 59.9 degrees at 0.7 V, and the
+     higher steps fell to 50.8 degrees (53.8 at ss_cold).
+   - Boost pairs from 40:1 to 80:1, halving the gm of their leak: 64.3
+     degrees, but VBP slewed at 12 to 15 mV/ns and wakeup read 99.7 ns at
+     ff_hot.
+   - Cc from four to five fingers (about 7 pF): 67.5 degrees at sf cold and
+     68.4 with low resistors (67.4 and 68.3 at 20 mV steps from 0.58 to
+     0.88 V, and 74.9 at ss_cold), with wakeup 10 to 15 ns slower. Six fingers gave 74.5 degrees at a larger cost in
+     slew. Five fingers were kept.
+
+Contact stacks off the grid
+   When the core grew by one capacitor finger, the rail contact stacks were
+   centred between 5 nm grid points, and snapping each edge gave 0.165 um
+   cuts and spaces, which failed DRC. The first centre of a stack is now put
+   on the grid.
+
 Band moved by the floor and by the drawn core
    The large floor raised f(0.75 V) at tt from 473 to 677 MHz on the
    schematic, and the drawn core then lowered the frequency by about 22 %,
@@ -181,6 +207,34 @@ Ring started from rounding (review V2)
    pair that keeps 3 uA at balance gave the same 3.0 ns. The start is
    repeatable in simulation, but a microampere held on a ring node while the
    ring gains still sets its phase.
+
+Start imbalance left the phase to a disturbance (start_kick)
+   The 40:1 pair drew up to 9 uA from s1n and faded over about 10 ns as the
+   replica node came down to VREF. It gave only 0.8 uA when the ring began
+   to grow, and with 1 uA held on either ring node from EN the two runs
+   started 0.38 of a period apart at tt. The pair now drives a comparator
+   that cuts 10 uA from s1n in one step of about 0.1 ns. start_kick holds
+   1 uA on either side from EN and requires the two runs' stage 4 to be
+   within a quarter period of each other once both run at full swing. On the
+   merged circuit they are 1.3, 1.6 and 1.0 degrees apart at tt, ss_cold and
+   ff_hot, and a copy without the kick switch is 149 degrees apart at tt
+   (start_kick, extracted core).
+
+   - The first test of this kick compared the sign of the first stage 4
+     swing larger than half the final amplitude. At ff_hot the ring grows by
+     only about 10 % a half cycle near that level, so one run crossed it at
+     -91.6 mV and the other peaked at -89.2 mV and crossed on the next, positive
+     half cycle, although the two waveforms stayed within 3 mV of each other.
+     The test now compares the phase of the running rings.
+
+   - A first cut mirrored the pair's narrow side through a PMOS diode. At
+     ss_cold the diode sat at 0.58 V against a 0.56 V tail, xst1 was in
+     triode, and a 3.5 uA load never tripped. The narrow drain now carries a
+     PMOS current-source load directly.
+   - With a 2.5 uA load and a long first inverter the step came at 49 ns at
+     ss_cold, after the ring had begun to grow, and the runs were 30 degrees
+     apart. A 4 uA load and a first inverter at l = 1 um move the step to
+     44.9 ns, and the runs agree within 1 degree.
 
 Clock buffer
 ------------
@@ -260,10 +314,10 @@ pole of the sense filter. The trim pair is near weak inversion, so about
 0.1 V of TRIM covers the whole correction range.
 
 The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
-divider, and CLK stays low, until both A2 (CLK before its gate) and CLKB
-average above an NMOS threshold through 40 ns filters. Filter A is emptied
-while EN is low. The CLK driver is a
-NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
+divider, and CLK stays low, until A2 (CLK before its gate) averages above an
+NMOS threshold through a 40 ns filter and a switched-capacitor pump has
+counted about ten cycles of chain B. Both are emptied while EN is low. The
+CLK driver is a NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
 chain A, so it changes only early in a low phase of CLK and the first pulse
 is whole. The release is latched until EN falls, and the loop itself follows
 about 15 ns later, once the sense filter has settled on the running CLK.
@@ -422,6 +476,37 @@ Offset from the gated driver
    The header PMOS slows the rising edge of CLK, and the duty settled at
    50.59 % (tt) and 51.05 % (ss_cold). The divider went from 0.744 to
    0.741 VDD.
+
+CLK released in the ring's first cycles (review V6)
+   The comparators sit static and unbalanced until the ring runs, so the
+   level filters on A2 and CLKB were both charged, one before and one after
+   the comparators settled, and filter B was also left charged from
+   power-down. At ss_cold the hold released at 25 ns, and CLK started on the
+   ring's first cycles at 0.80 of the final period, with a first pulse of
+   38.9 % of it. Filter B now counts chain B cycles with a switched-capacitor
+   pump and is emptied while EN is low, so the hold releases after about 9 to
+   12 cycles.
+
+   - A NOR of B3 and ENB feeding the old filter emptied it, but CLKB stays
+     high for 20 to 30 ns after EN at ff_hot, and the release came only at
+     92 to 100 ns.
+   - An NMOS share switch alone stopped the count near 0.85 V at ss_cold,
+     against an IDLE threshold near 0.72 V. It is now a transmission gate.
+
+Trim clamp by offset pairs (review V4, third attempt)
+   Two source-coupled NMOS pairs referenced to TRIMREF, each on an 8.8 uA VBN
+   tail, one sinking current from TRIM above the window and one making the
+   error amplifier push current into TRIM below it. In a DC bench of the
+   error amplifier at tt with +/- 60 mV at its input, TRIM - TRIMREF spanned
+   -0.75 to +0.47 V at a peak gain of 65 without the clamp, -0.36 to +0.28 V
+   at a gain of 9.2 with it, and -0.54 to +0.40 V at a gain of 15.7 with
+   l = 8 um devices. At balance each pair leaks I exp(-window / n Vt), which
+   competes with the amplifier's own output conductance of about 0.4 uS, so
+   keeping even half the gain needs a window of 0.25 V or more. A series
+   clamp has no headroom: an NMOS would need its gate near 2.0 V, and a PMOS
+   for the lower bound about 0.1 V at ss_cold. With the diode clamp and the
+   weak-inversion current clamp above, this is the third attempt, and the
+   trim range stays bounded by the hold alone.
 
 Drawn core
 ----------

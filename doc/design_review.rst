@@ -28,9 +28,10 @@ their schematics. Row figures are those of the README's results table.
      - Split loads (fixed triode PMOS on ENB beside the VBP-controlled one),
        OTA tail copied from VBN, floor current from the enable block, PFET
        compensation sized at the worst point
-     - loop prints pm_deg and the margin at every 0.1 V step: see the results
-       table of the README (least margin 63 degrees, at ss_cold). The 20 mV
-       steps across each corner's converter knee are not run yet.
+     - loop prints pm_deg and the margin at every 0.1 V step (README).
+       Steps of 20 mV from 0.58 to 0.88 V ran at ss_cold, at sf, -40 C,
+       1.71 V and at ss with low resistors: least 74.9, 67.4 and 68.3 degrees
+       (design notes)
    * - R2
      - A single triode load cannot span the current range at ss_cold
      - serious
@@ -62,9 +63,11 @@ their schematics. Row figures are those of the README's results table.
      - The delay law lacks a waveform coefficient, so the model cannot agree
        within 3 %
      - serious
-     - f = I / (2 N k Vsw C), with k and C from core runs at the 400 and
-       700 MHz currents of each corner
-     - Belongs to the model, which is not built yet (pending)
+     - f = I / (2 N k Vsw C), with k and C from whole-VCO runs near the 400
+       and 700 MHz currents of each corner, interpolated in I
+     - model at three corners: model_agree met (README).
+       tests/test_model.py holds a known k and fails on k off by a factor of
+       2: pass
    * - R6
      - VBP parked at VDD cannot fall and settle within 150 ns
      - serious
@@ -118,15 +121,15 @@ their schematics. Row figures are those of the README's results table.
      - An NFET capacitor on VBP is depleted at 0.4 to 0.7 V
      - minor
      - PFET capacitor from VBP to VDD
-     - loop at three corners: margin of 63 degrees or more
+     - loop at three corners (README) and at the crossings
    * - R14
      - Minimum-length devices give about 20 fF a node, not 50 to 70 fF
      - minor
      - An inverted NMOS capacitor on every ring node, so most of C is in
        devices
-     - clock at tt, Vctrl = 0.75 V: 643 MHz on the schematic and 503 MHz with
-       the extracted core (-21.8 %), since the drawn ring nodes carry 12 to
-       20 fF of wiring. The converter resistor is set with the extracted core
+     - model at three corners on the schematic and the extracted core
+       (commit 34ddc7c): C of 61 to 68 fF and 75 to 81 fF, so the wiring adds
+       12 to 14 fF and about 80 % of C is in devices (design notes)
    * - R15
      - The drawn core's configuration needs locked limits of its own
      - minor
@@ -184,12 +187,14 @@ their schematics. Row figures are those of the README's results table.
      - The start pulse fired while the tails were off, so the ring started
        from the simulator's rounding
      - serious
-     - A 40:1 pair in the enable block pulls about 10 uA from s1n while the
-       replica node is above VREF and fades as the ring gains
-     - start_kick at tt (schematic), 1 uA on either side from 11 to 21 ns:
-       starts 0.23 ns apart. The test does not separate the design from one
-       without the pair (0.006 ns apart), and 1 uA held to the end of the run
-       moved the start by 3.0 ns (design notes). Open as a weak test
+     - A comparator on the replica node cuts 10 uA from s1n in one step of
+       about 0.1 ns once the replica node comes within about 0.2 V of VREF,
+       as the ring gains (design notes)
+     - start_kick holds 1 uA on either side of stage 1 from EN: the two runs
+       are 1.3, 1.6 and 1.0 degrees apart at tt, ss_cold and ff_hot once both
+       run at full swing, and start within 0.02 ns. A copy without the kick
+       switch is 149 degrees apart at tt, so the test separates the design
+       (extracted core)
    * - V3
      - Duty judged as a 50 ns mean right after the duty loop's release, so a
        ringing loop passes
@@ -204,10 +209,10 @@ their schematics. Row figures are those of the README's results table.
        clamp
      - moderate
      - TRIMREF on 25 uA, a latched release that follows the ring's start,
-       and the sense node parked on the reference until then. No clamp (a
-       diode clamp bounded nothing, design notes)
+       and the sense node parked on the reference until then. No clamp after
+       three recorded attempts (design notes)
      - TRIMREF moves 1.4 mV at release (clock_buffer, tt). The trim clamp
-       stays pending
+       stays listed in signoff/pending
    * - V5
      - The replica loop did not regulate below Vctrl = 0.6 V, and loop
        skipped steps with no 0 dB crossing
@@ -222,8 +227,11 @@ their schematics. Row figures are those of the README's results table.
    * - V6
      - CLK emitted a 2 ns runt pulse 8 to 10 ns after EN
      - minor
-     - CLK gated by a flip-flop until the ring runs
-     - clock and wakeup print runt_count (README)
+     - CLK gated by a flip-flop until the ring runs, released once a
+       switched-capacitor pump has counted about ten ring cycles, so the
+       first fast cycles never reach CLK
+     - clock and wakeup print runt_count: 0 at three corners (README) and at
+       the crossings
    * - V7
      - The clock_buffer design bench was driven by behavioural sources
      - minor

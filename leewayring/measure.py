@@ -352,25 +352,24 @@ def ring_start(t, differential, t_enable, final_window=100e-9, fraction=0.9):
     return edges[full[0]] - t_enable
 
 
-def first_swing(t, differential, t_enable, final_window=100e-9, fraction=0.5):
-    """Sign and time from enable of a ring's first large swing.
+def phase_offset(t_first, first, t_second, second, t_ref, period):
+    """Time by which a second ring lags a first, folded into one period.
 
-    The swing is large once the differential's magnitude reaches fraction of
-    the final amplitude, which is half the mean swing of the cycles wholly in
-    the last final_window (as in ring_start). The time is interpolated
-    linearly between samples. Returns (sign, time), sign being +1 or -1.
+    first and second are one stage's differential in two runs, each on its
+    own time axis. The first rising zero crossing of first at or after t_ref
+    is matched with the rising crossings of second, and the offset to the
+    nearest one is returned, within half a period either way.
     """
-    t, differential = _waveform(t, differential)
-    _, _, final = _ring_swings(t, differential, t_enable, final_window)
-    threshold = fraction * final / 2
-    large = np.flatnonzero((t >= t_enable) & (np.abs(differential) >= threshold))
-    index = large[0]
-    sign = 1 if differential[index] > 0 else -1
-    if index == 0 or t[index - 1] < t_enable:
-        return sign, t[index] - t_enable
-    before, after = sign * differential[index - 1], sign * differential[index]
-    share = (threshold - before) / (after - before)
-    return sign, t[index - 1] + share * (t[index] - t[index - 1]) - t_enable
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    edges_first = crossings(t_first, first, 0.0, "rise")
+    edges_first = edges_first[edges_first >= t_ref]
+    edges_second = crossings(t_second, second, 0.0, "rise")
+    if not len(edges_first) or not len(edges_second):
+        raise NotOscillatingError("a ring has no rising zero crossing to compare")
+    lag = edges_second - edges_first[0]
+    lag = lag[np.argmin(np.abs(lag))]
+    return (lag + period / 2) % period - period / 2
 
 
 def _ring_swings(t, differential, t_enable, final_window):

@@ -220,11 +220,12 @@ def wakeup(folder, vdd):
 def start_kick(folder, vdd):
     """Ring start after enable with 1 uA drawn from either side of stage 1.
 
-    The designed start must set the ring's phase: the first large swing of
-    stage 4 has one sign in both runs and comes within a quarter of the final
-    period, and the ring starts within START_SPREAD.
+    The designed start must set the ring's phase: once both runs are at full
+    swing, stage 4 of one lags the other by at most a quarter period, and the
+    rings start within START_SPREAD. A ring seeded by the disturbance starts
+    half a period apart.
     """
-    starts, swings = {}, {}
+    starts, waves = {}, {}
     for side in ("p", "n"):
         record = measure.read_wrdata(folder / f"start_kick_{side}.txt",
                                      ["v(en)", "v(xvco.s4p)", "v(xvco.s4n)"])
@@ -236,25 +237,20 @@ def start_kick(folder, vdd):
         differential = record["v(xvco.s4p)"] - record["v(xvco.s4n)"]
         starts[side] = measure.ring_start(t, differential, enable[0],
                                           final_window=FINAL_WINDOW)
-        swings[side] = measure.first_swing(t, differential, enable[0],
-                                           final_window=FINAL_WINDOW)
-        period = 1 / measure.frequency(t, differential, 0.0,
-                                       t_start=t[-1] - FINAL_WINDOW)
+        waves[side] = (t, differential, enable[0])
         emit(f"ring_start_{side}_ns", starts[side] * 1e9)
-        emit(f"first_swing_{side}", swings[side][0])
-        emit(f"first_swing_{side}_ns", swings[side][1] * 1e9)
-    spread = abs(starts["p"] - starts["n"])
-    offset = abs(swings["p"][1] - swings["n"][1])
-    emit("start_spread_ns", spread * 1e9)
-    emit("swing_offset_ns", offset * 1e9)
 
-    if swings["p"][0] != swings["n"][0]:
-        raise ValueError("the first swing follows the 1 uA disturbance "
-                         f"({swings['p'][0]:+d} with it on s1p, "
-                         f"{swings['n'][0]:+d} on s1n)")
-    if offset > period / 4:
-        raise ValueError(f"first swings {offset * 1e9:.2f} ns apart, more than "
-                         f"a quarter of the {period * 1e9:.2f} ns period")
+    t, differential, enable = waves["p"]
+    period = 1 / measure.frequency(t, differential, 0.0, t_start=t[-1] - FINAL_WINDOW)
+    offset = measure.phase_offset(t, differential, *waves["n"][:2],
+                                  enable + max(starts.values()), period)
+    spread = abs(starts["p"] - starts["n"])
+    emit("start_spread_ns", spread * 1e9)
+    emit("phase_offset_deg", 360 * offset / period)
+
+    if abs(offset) > period / 4:
+        raise ValueError(f"the two runs are {360 * abs(offset) / period:.0f} degrees apart, "
+                         "so the 1 uA disturbance sets the ring's phase")
     if spread > START_SPREAD:
         raise ValueError(f"ring start moves {spread * 1e9:.2f} ns with the side "
                          f"of a 1 uA disturbance, more than {START_SPREAD * 1e9:g} ns")

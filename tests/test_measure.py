@@ -9,12 +9,12 @@ from leewayring.measure import (
     crossings,
     duty_cycle_pct,
     duty_cycles,
-    first_swing,
     frequency,
     line_fit,
     line_fit_error_pct,
     periods,
     phase_margin,
+    phase_offset,
     pulse_widths,
     read_wrdata,
     ring_start,
@@ -556,52 +556,44 @@ def test_ring_start_of_stalled_ring_fails():
         ring_start(t[t < 100e-9], short[t < 100e-9], 0.0, final_window=1.5 * PERIOD_550)
 
 
-# FIRST SWING
+# PHASE OFFSET
 
-def triangle_ring(t, t_start, sign=1, period=PERIOD_550, amplitude=0.4, before=0.0):
-    """A differential at full swing from t_start, first towards sign; before it, a constant."""
-    phase = np.mod((t - t_start) / period, 1.0)
-    wave = amplitude * np.where(phase < 0.25, 4 * phase,
-                                np.where(phase < 0.75, 2 - 4 * phase, 4 * phase - 4))
-    return np.where(t < t_start, before, sign * wave)
+def running_ring(t, delay=0.0, period=PERIOD_550):
+    return 0.4 * np.sin(2 * np.pi * (t - delay) / period)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_first_swing_of_triangle(sign):
-    # half the 0.4 V amplitude is reached an eighth of a period after the start;
-    # the sampled peaks read the amplitude about 1 ps of slope low
-    t = np.arange(0, 300e-9, 7e-12)
-    swing, at = first_swing(t, triangle_ring(t, 60e-9, sign), T_ENABLE)
-    assert swing == sign
-    assert at == pytest.approx(60e-9 + PERIOD_550 / 8 - T_ENABLE, abs=2e-12)
+@pytest.mark.parametrize("delay", [0.3e-9, -0.3e-9])
+def test_phase_offset_of_delayed_ring(delay):
+    # each run on its own time axis
+    t_first = np.arange(0, 100e-9, 7e-12)
+    t_second = np.arange(0, 100e-9, 5e-12)
+    offset = phase_offset(t_first, running_ring(t_first), t_second,
+                          running_ring(t_second, delay), 50e-9, PERIOD_550)
+    assert offset == pytest.approx(delay, abs=2e-12)
 
 
-def test_first_swing_ignores_samples_before_enable():
-    t = np.arange(0, 300e-9, 5e-12)
-    v = triangle_ring(t, 60e-9, -1, before=0.01)
-    v[(t > 10e-9) & (t < 12e-9)] = 0.35
-    assert first_swing(t, v, T_ENABLE) == pytest.approx((-1, 60e-9 + PERIOD_550 / 8 - T_ENABLE),
-                                                        abs=2e-12)
-    assert first_swing(t, v, 5e-9)[0] == 1
+def test_phase_offset_folds_into_half_a_period():
+    t = np.arange(0, 100e-9, 5e-12)
+    # a lag of one period less 0.1 ns is a lead of 0.1 ns
+    offset = phase_offset(t, running_ring(t), t, running_ring(t, PERIOD_550 - 0.1e-9),
+                          50e-9, PERIOD_550)
+    assert offset == pytest.approx(-0.1e-9, abs=2e-12)
+    inverted = phase_offset(t, running_ring(t), t, -running_ring(t), 50e-9, PERIOD_550)
+    assert abs(inverted) == pytest.approx(PERIOD_550 / 2, abs=2e-12)
 
 
-def test_first_swing_threshold_follows_fraction():
-    t = np.arange(0, 300e-9, 5e-12)
-    v = triangle_ring(t, 60e-9)
-    assert first_swing(t, v, T_ENABLE, fraction=0.25)[1] == pytest.approx(
-        60e-9 + PERIOD_550 / 16 - T_ENABLE, abs=2e-12)
-
-
-def test_first_swing_of_stalled_or_garbled_ring_fails():
-    t = np.arange(0, 300e-9, 10e-12)
+def test_phase_offset_of_stalled_or_garbled_ring_fails():
+    t = np.arange(0, 100e-9, 5e-12)
     with pytest.raises(NotOscillatingError):
-        first_swing(t, np.full_like(t, 0.3), 0.0)
-    v = triangle_ring(t, 60e-9)
-    v[100] = np.nan
+        phase_offset(t, running_ring(t), t, np.full_like(t, 0.3), 50e-9, PERIOD_550)
+    with pytest.raises(NotOscillatingError):
+        phase_offset(t, running_ring(t), t, running_ring(t), 200e-9, PERIOD_550)
+    garbled = running_ring(t)
+    garbled[100] = np.nan
     with pytest.raises(ValueError, match="NaN"):
-        first_swing(t, v, 0.0)
-    with pytest.raises(ValueError, match="one length"):
-        first_swing(t, v[:-1], 0.0)
+        phase_offset(t, running_ring(t), t, garbled, 50e-9, PERIOD_550)
+    with pytest.raises(ValueError):
+        phase_offset(t, running_ring(t), t, running_ring(t), 50e-9, 0.0)
 
 
 # BAND CROSSING

@@ -554,8 +554,7 @@ KICK_ENABLE = 10.05e-9
 def kick_ring(start, stop, sign=1, small=1, amplitude=0.4, period=PERIOD_550):
     """Stage-4 differential: small cycles at 0.6 amplitude from start, then full swing.
 
-    The first large swing is towards sign, an eighth of a period after start
-    at full swing and 5/24 of a period after it at 0.6 amplitude.
+    The first half cycle after start is towards sign.
     """
     quarters = start + period / 4 * np.arange(int((stop - start) / period * 4) + 5)
     peaks = np.where(np.arange(len(quarters)) < 4 * small, 0.6, 1.0) * amplitude
@@ -583,54 +582,50 @@ def kick_figures(tmp_path, capsys, p_run, n_run):
 def test_start_kick_figures(tmp_path, capsys, p_start, n_start):
     result = kick_figures(tmp_path, capsys, (p_start,), (n_start,))
     for side, start in (("p", p_start), ("n", n_start)):
-        assert result[f"first_swing_{side}"] == 1
-        assert result[f"first_swing_{side}_ns"] == pytest.approx(
-            (start + 5 / 24 * PERIOD_550) * 1e9, abs=2e-3)
         # the first cycle holds 0.6 of the swing, so the second is the first at full swing
         assert result[f"ring_start_{side}_ns"] == pytest.approx(
             (start + PERIOD_550) * 1e9, abs=1e-3)
     assert result["start_spread_ns"] == pytest.approx(0.3, abs=1e-3)
-    assert result["swing_offset_ns"] == pytest.approx(0.3, abs=2e-3)
+    # n lags p by 0.3 ns, or leads it
+    assert result["phase_offset_deg"] == pytest.approx(
+        360 * (n_start - p_start) / PERIOD_550, abs=0.5)
 
 
 def test_start_kick_negative_start_passes(tmp_path, capsys):
     result = kick_figures(tmp_path, capsys, (60e-9, -1), (60.2e-9, -1))
-    assert result["first_swing_p"] == -1
-    assert result["first_swing_n"] == -1
     # rising zero crossings fall half a period after the start
     assert result["ring_start_p_ns"] == pytest.approx((60e-9 + 1.5 * PERIOD_550) * 1e9, abs=1e-3)
+    assert result["phase_offset_deg"] == pytest.approx(360 * 0.2e-9 / PERIOD_550, abs=0.5)
 
 
 @pytest.mark.parametrize("p_sign, n_sign", [(1, -1), (-1, 1)])
-def test_start_kick_swing_following_disturbance_raises(tmp_path, capsys, p_sign, n_sign):
+def test_start_kick_phase_following_disturbance_raises(tmp_path, capsys, p_sign, n_sign):
     write_start_kick(tmp_path, "p", 60e-9, p_sign)
     write_start_kick(tmp_path, "n", 60e-9, n_sign)
-    message = f"follows the 1 uA disturbance ({p_sign:+d} with it on s1p, {n_sign:+d} on s1n)"
-    with pytest.raises(ValueError, match=re.escape(message)):
+    with pytest.raises(ValueError, match="180 degrees apart"):
         post.start_kick(tmp_path, VDD)
-    result = figures(capsys)
-    assert (result["first_swing_p"], result["first_swing_n"]) == (p_sign, n_sign)
+    assert abs(figures(capsys)["phase_offset_deg"]) == pytest.approx(180, abs=0.5)
 
 
 @pytest.mark.parametrize("p_start, n_start", [(60e-9, 60.6e-9), (60.6e-9, 60e-9)])
-def test_start_kick_late_swing_raises(tmp_path, capsys, p_start, n_start):
+def test_start_kick_quarter_period_apart_raises(tmp_path, capsys, p_start, n_start):
     # 0.6 ns is more than a quarter of the 1.82 ns period, and well inside 2 ns
     write_start_kick(tmp_path, "p", p_start)
     write_start_kick(tmp_path, "n", n_start)
-    with pytest.raises(ValueError, match="first swings 0.60 ns apart"):
+    with pytest.raises(ValueError, match="119 degrees apart"):
         post.start_kick(tmp_path, VDD)
     assert figures(capsys)["start_spread_ns"] == pytest.approx(0.6, abs=1e-3)
 
 
 @pytest.mark.parametrize("p_small, n_small", [(1, 3), (3, 1)])
 def test_start_kick_wide_spread_raises(tmp_path, capsys, p_small, n_small):
-    # first swings together, but one ring takes two more periods to reach full swing
+    # in phase, but one ring takes two more periods to reach full swing
     write_start_kick(tmp_path, "p", 60e-9, 1, p_small)
     write_start_kick(tmp_path, "n", 60e-9, 1, n_small)
     with pytest.raises(ValueError, match="ring start moves 3.64 ns"):
         post.start_kick(tmp_path, VDD)
     result = figures(capsys)
-    assert result["swing_offset_ns"] == pytest.approx(0, abs=1e-3)
+    assert result["phase_offset_deg"] == pytest.approx(0, abs=0.5)
     assert result["start_spread_ns"] == pytest.approx(2e9 * PERIOD_550, abs=1e-3)
 
 
