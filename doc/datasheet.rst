@@ -111,9 +111,9 @@ the OTA drives the controlled PMOS loads (VBP) until the replica node sits at
 VREF. Every cell then swings 0.4 V below VDD, and each stage delay is
 k Vsw C / I. With EN low the tails, the converter and the OTA are off, VBP is
 parked at VSS and CLK is held low. At wake-up the OTA's boost pairs bring VBP
-up, a small imbalance from the enable block sets the direction of the ring's
-first swing, and the clock buffer releases CLK once the ring runs at full
-swing. The duty-cycle loop holds until then and trims the comparator mirrors
+up, 10 uA drawn from one ring node and cut in one step as the ring gains sets
+the ring's phase, and the clock buffer releases CLK once the ring has run
+about ten cycles. The duty-cycle loop holds until then and trims the comparator mirrors
 so that CLK stays within 45 to 55 %.
 
 Electrical characteristics
@@ -136,10 +136,15 @@ Tuning
 
 The tuning gain across the band is about 2 GHz/V, so the band occupies 0.15 V
 of VCTRL at each corner, and the corners move it between about 0.65 and
-0.95 V. Below about 0.6 V the replica cannot regulate (the tails carry less
-than the fixed loads do at 0.4 V), and the ring runs near 200 MHz. The model's
-f(VCTRL) in 20 mV steps from 0.3 to 1.2 V at the three corners is in
-``doc/tuning_model.csv``, made by the same script.
+0.95 V. Below 0.6 V at tt (0.7 V at ss_cold, 0.5 V at ff_hot) the tails
+carry less than the fixed loads do at 0.4 V, the replica cannot regulate, and
+the tune bench's ring did not run by the end of its record from power-down.
+The model assumes a regulated swing and does not apply there, so its flat
+curve below those points shows no frequency of the circuit. A PLL that starts
+with VCTRL that low sees no CLK edges, and its frequency detector raises
+VCTRL. The model's f(VCTRL) in 20 mV steps from 0.3 to 1.2 V at the three
+corners is in ``doc/tuning_model.csv``, made by the same script, with the
+same limit.
 
 Wake-up
 -------
@@ -163,8 +168,9 @@ delay law of a ring of N = 4 stages,
 
    f = \frac{I}{2 N k V_{sw} C}
 
-where I(VCTRL) is the tail current from a DC sweep of the tuning block and
-V_sw(VCTRL) the replica swing from the same sweep. The waveform coefficient k
+where I(VCTRL) is the tail current, read as the current of the VBN diode (a
+copy of each tail) in a DC sweep of tuning, enable and core, and V_sw(VCTRL)
+the replica swing from the same sweep. The waveform coefficient k
 and the node capacitance C come from two whole-VCO runs at the corner, near
 the 400 and 700 MHz currents. C is read at each of them as the imaginary
 part of a ring node's admittance at 20 GHz, and k follows from the measured
@@ -178,7 +184,10 @@ Wake-up is predicted from block runs of tuning, enable and core without the
 clock buffer. VBP rises after a bias delay at the boost's slew rate until its
 error falls to slew / (2 pi f_u), then settles with the replica loop's
 crossover f_u to 1.5 mV, which moves the period by about 1 %. The clock
-settles at the later of that time and the ring start. The model bench is
+settles at the later of that time and the ring start. This leaves out the
+clock buffer, which holds CLK until the ring has run about ten cycles, and
+the prediction reads 5 to 23 ns below the whole VCO's settle_ns (model table
+above). The model bench is
 ``leewayring/model_bench.py``, run by ``signoff run signoff/vco.toml`` at
 every corner.
 

@@ -104,12 +104,14 @@ their schematics. Row figures are those of the README's results table.
      - minor
      - Totals in the plan, tune points from their own operating point,
        faults only on short benches
-     - The clean-clone .ci/run of commit 70dcd63 on eight cores took 18 min
-       46 s of wall time and 132 CPU-minutes, with the extracted core. Magic's
-       extraction as drawn ran 2.2 times slower than with its fingers merged,
-       and a 5 ps step 2.5 times slower than 20 ps for the same frequency
-       within 0.04 %, so the benches use the merged netlist and a 20 ps step.
-       Per-bench CPU was not recorded
+     - The clean-clone .ci/run of commit f8b1777 on eight cores took 20 min
+       26 s of wall time. Its simulation run folders add up to 138 minutes
+       of single-thread run time, read from their file times (clk700 68,
+       tune 31, wakeup 10.5, supply 7.3, model 5.9, the rest under 4 each).
+       CPU time itself was not recorded. Magic's extraction as drawn ran 2.2
+       times slower than with its fingers merged, and a 5 ps step 2.5 times
+       slower than 20 ps for the same frequency within 0.04 %, so the benches
+       use the merged netlist and a 20 ps step
    * - R12
      - The OTA input pair has no saturation margin at sf, -40 C, 1.71 V
      - minor

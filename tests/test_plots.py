@@ -60,3 +60,18 @@ def test_pending_row_without_reason_raises(tmp_path):
     pending.write_text("datasheet\n")
     with pytest.raises(ValueError):
         plots.pending_rst(pending, tmp_path / "pending.rst")
+
+
+def test_stretch_row_status_from_its_values():
+    spec = {"name": "jitter", "max": 3, "stretch": True}
+    for values, word in (((0.5, 3.5), "missed"), ((3.5, 0.5), "missed"), ((0.5, 0.6), "met")):
+        table = {("jitter", corner): value for corner, value in zip(("tt", "ff_hot"), values)}
+        assert plots.status_text(spec, {}, table) == f"{word}, gates nothing"
+    assert plots.status_text(spec, {}, {}) == "not measured, gates nothing"
+
+
+def test_row_status_from_the_report():
+    spec = {"name": "wakeup", "max": 150}
+    assert plots.status_text(spec, {"wakeup": "pass"}, {}) == "met"
+    assert plots.status_text(spec, {"wakeup": "fail"}, {}) == "missed"
+    assert plots.status_text(spec, {}, {}) == "not judged"
