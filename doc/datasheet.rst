@@ -41,10 +41,11 @@ Block diagram
      - four delay cells (NMOS pair w = 12 um, tail w = 18 um at L = 1.5 um,
        fixed PMOS load on ENB, controlled PMOS load on VBP, NMOS gate
        capacitor), the replica half-cell, and the OTA with level-shifted
-       loads, up and down slew boosts and a 5.6 pF PMOS compensation capacitor
+       loads, up and down slew boosts and a PMOS compensation capacitor of
+       about 7 pF
    * - enable
      - EN buffers, power-down clamps, the boost and floor references, and the
-       start imbalance that sets the ring's first swing
+       start kick that sets the ring's phase at wake-up
    * - clock_buffer
      - stage 4 preamplifier, two current-mirror comparators, cross-coupled
        inverter chains, the gated CLK driver and the duty-cycle loop

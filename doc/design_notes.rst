@@ -150,9 +150,10 @@ Compensation after extraction
    With the extracted core the least margin fell from 72.4 to 50.6 degrees at
    ss_cold (Vctrl = 0.7 V, crossover 37 MHz). A longer zero resistor raised
    the crossover and cut the margin to 28 to 48 degrees, and a shorter one
-   gave 44 degrees. The compensation capacitor is now w = 45 um (about
+   gave 44 degrees. The compensation capacitor went to w = 45 um (about
    5.6 pF), drawn as four fingers of 11.25 um, which gave 66 degrees at ss_cold
-   and 78 at tt (loop, extracted core).
+   and 78 at tt (loop, extracted core). It later went to five fingers (see
+   below).
 
 Margin at the first regulating steps
    At sf, -40 C, 1.71 V the loop crossed at 43 MHz at Vctrl = 0.7 V, on the
