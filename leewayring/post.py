@@ -223,7 +223,7 @@ def start_kick(folder, vdd):
     The designed start must set the ring's phase: once both runs are at full
     swing, stage 4 of one lags the other by at most a quarter period, and the
     rings start within START_SPREAD. A ring seeded by the disturbance starts
-    half a period apart.
+    about half a period apart.
     """
     starts, waves = {}, {}
     for side in ("p", "n"):
