@@ -347,8 +347,21 @@ def ring_start(t, differential, t_enable, final_window=100e-9, fraction=0.9):
     is the start of the first cycle that reaches it, less t_enable.
     """
     t, differential = _waveform(t, differential)
-    edges, swings, final = _ring_swings(t, differential, t_enable, final_window)
-    full = np.flatnonzero(swings >= fraction * final)
+    edges = crossings(t, differential, 0.0, "rise")
+    edges = edges[edges >= t_enable]
+    if len(edges) < 2:
+        raise NotOscillatingError(f"{len(edges)} rising zero crossing(s) after "
+                                  "enable, the ring does not oscillate")
+    first = np.searchsorted(t, edges[:-1], side="left")
+    last = np.searchsorted(t, edges[1:], side="right")
+    swings = np.array([differential[a:b].max() - differential[a:b].min()
+                       for a, b in zip(first, last)])
+
+    final = swings[edges[:-1] >= t[-1] - final_window]
+    if len(final) < 2:
+        raise NotOscillatingError(f"{len(final)} cycle(s) in the final window, "
+                                  "two needed")
+    full = np.flatnonzero(swings >= fraction * final.mean())
     return edges[full[0]] - t_enable
 
 
@@ -370,25 +383,6 @@ def phase_offset(t_first, first, t_second, second, t_ref, period):
     lag = edges_second - edges_first[0]
     lag = lag[np.argmin(np.abs(lag))]
     return (lag + period / 2) % period - period / 2
-
-
-def _ring_swings(t, differential, t_enable, final_window):
-    """Rising zero crossings after t_enable, each cycle's swing, and the final mean swing."""
-    edges = crossings(t, differential, 0.0, "rise")
-    edges = edges[edges >= t_enable]
-    if len(edges) < 2:
-        raise NotOscillatingError(f"{len(edges)} rising zero crossing(s) after "
-                                  "enable, the ring does not oscillate")
-    first = np.searchsorted(t, edges[:-1], side="left")
-    last = np.searchsorted(t, edges[1:], side="right")
-    swings = np.array([differential[a:b].max() - differential[a:b].min()
-                       for a, b in zip(first, last)])
-
-    final = swings[edges[:-1] >= t[-1] - final_window]
-    if len(final) < 2:
-        raise NotOscillatingError(f"{len(final)} cycle(s) in the final window, "
-                                  "two needed")
-    return edges, swings, final.mean()
 
 
 def pulse_widths(t, v, level, t_start):
@@ -529,6 +523,11 @@ def tone_phasors(t, v, freqs, t_start, t_stop, points=20000):
     fit = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)[0]
     cosine, sine = fit[2:2 + len(freqs)], fit[2 + len(freqs):]
     return cosine - 1j * sine
+
+
+def double_injection(voltage, current):
+    """Loop gain from Middlebrook's voltage and current return ratios."""
+    return (voltage * current - 1) / (voltage + current + 2)
 
 
 def phase_margin(freq, loop_gain):

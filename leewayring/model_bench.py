@@ -6,18 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from leewayring import measure, model
+from leewayring import measure, model, post
+from leewayring.post import emit
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTLED = 125e-9      # as the row benches: the ring has settled from here
 RECORD = 150e-9
 WAKE_RECORD = 200e-9
 NOISE_FREQUENCY = 700e6
 COMPARE_FREQUENCY = 550e6
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 # NETLISTS
@@ -59,7 +55,8 @@ class Simulator:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.vdd = folder, vdd
         top = folder / "model_vco.spice"
-        top.write_text("\n".join(vco_lines()) + "\n" + bias_core(vco_lines()) + "\n")
+        lines = vco_lines()
+        top.write_text("\n".join(lines) + "\n" + bias_core(lines) + "\n")
         self.cells = f".include {header}\n.include {netlist}\n.include {top}\n"
         self.header = header
 
@@ -118,7 +115,7 @@ def ring_run(sim, name, vctrl):
         lines=f"save v(clk) v(vctrl)\ntran 20p {RECORD:g}\nwrdata {name}.txt v(clk) v(vctrl)")
     sim.run(name, body)
     record = measure.read_wrdata(sim.folder / f"{name}.txt", ["v(clk)", "v(vctrl)"])
-    return measure.frequency(record["time"], record["v(clk)"], sim.vdd / 2, t_start=SETTLED)
+    return post.settled_frequency(record, sim.vdd)
 
 
 def node_capacitance(sim, vctrl):
@@ -203,8 +200,8 @@ def loop_unity_gain(sim, vctrl):
                                    "wrdata loopgain.txt tv ti"))
     sim.run("loopgain", body)
     record = measure.read_wrdata(sim.folder / "loopgain.txt", ["tv", "ti"])
-    tv, ti = record["tv"], record["ti"]
-    return measure.phase_margin(record["scale"].real, (tv * ti - 1) / (tv + ti + 2))
+    return measure.phase_margin(record["scale"].real,
+                                measure.double_injection(record["tv"], record["ti"]))
 
 
 def wake_parameters(t, enable, vbp, vdd):
@@ -213,9 +210,7 @@ def wake_parameters(t, enable, vbp, vdd):
     The bias delay runs from EN at VDD/2 to where the 10 to 90 % line of
     VBP's rise, extended, leaves zero.
     """
-    t_enable = measure.crossings(t, enable, vdd / 2, "rise")
-    if len(t_enable) != 1:
-        raise ValueError(f"EN rises {len(t_enable)} times, once expected")
+    t_enable = post.enable_time(t, enable, vdd)
     final = float(np.mean(vbp[t >= t[-1] - 20e-9]))
     if final <= 0:
         raise ValueError("VBP does not rise after EN")
@@ -224,7 +219,7 @@ def wake_parameters(t, enable, vbp, vdd):
     if not len(low) or not len(high) or high[0] <= low[0]:
         raise ValueError("VBP does not rise through 10 and 90 % of its final value")
     slew = 0.8 * final / (high[0] - low[0])
-    return low[0] - 0.1 * final / slew - t_enable[0], final, slew
+    return low[0] - 0.1 * final / slew - t_enable, final, slew
 
 
 def corner_model(sim):
@@ -294,7 +289,7 @@ def main():
     # WAKE-UP
     t, enable, vbp_wave, differential = wake_run(sim, v550)
     bias_delay, vbp_final, slew = wake_parameters(t, enable, vbp_wave, vdd)
-    start = measure.ring_start(t, differential, measure.crossings(t, enable, vdd / 2, "rise")[0])
+    start = measure.ring_start(t, differential, post.enable_time(t, enable, vdd))
     margin, unity_gain = loop_unity_gain(sim, v550)
     vbp_settle = model.settle_time(bias_delay, vbp_final, slew, unity_gain)
     emit("bias_delay_ns", bias_delay * 1e9)

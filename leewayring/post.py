@@ -306,9 +306,7 @@ def loop(folder, vdd):
     margins = []
     for path, millivolts in zip(paths, points):
         record = measure.read_wrdata(path, ["tv", "ti"])
-        voltage, current = record["tv"], record["ti"]
-        # Middlebrook's double injection
-        gain = (voltage * current - 1) / (voltage + current + 2)
+        gain = measure.double_injection(record["tv"], record["ti"])
         vctrl = millivolts / 1000
         magnitude = np.abs(gain)
         if np.all(magnitude < 1) or np.all(magnitude > 1):
