@@ -257,6 +257,54 @@ def swing_pct(t, v, vdd, level=None, periods=None, t_start=None):
     return 100 * (maxima.min() - minima.max()) / vdd
 
 
+def period_spread(t, v, level, t_start=None):
+    """RMS deviation of the periods from their mean, and the number of periods.
+
+    Periods run between rising crossings of level after t_start. The spread
+    is the sample standard deviation, so that a short record does not read low.
+    """
+    edges = _cycle_edges(t, v, level, t_start=t_start)
+    period = np.diff(edges)
+    if len(period) < 2:
+        raise NotOscillatingError(f"{len(period)} full period(s), two needed for a spread")
+    return float(np.std(period, ddof=1)), len(period)
+
+
+# RING WAVEFORM
+
+def crossing_slope(t, v, level, t_start=None):
+    """Mean magnitude of the slope at every crossing of level, in units a second.
+
+    Both directions count. Each slope is taken between the two samples that
+    straddle the crossing, so the samples must be dense against the edge.
+    """
+    t, v = _waveform(t, v)
+    start = t[0] if t_start is None else t_start
+    high = v >= level
+    index = np.flatnonzero(high[:-1] != high[1:])
+    index = index[t[index] >= start]
+    if len(index) < 2:
+        raise NotOscillatingError(f"{len(index)} crossing(s) through {level:g}, two needed")
+    slopes = np.abs(v[index + 1] - v[index]) / (t[index + 1] - t[index])
+    return float(slopes.mean())
+
+
+def cycle_amplitude(t, v, level, t_start=None):
+    """Half the mean peak-to-peak of v over whole cycles, and its mean there.
+
+    Cycles run between rising crossings of level after t_start. The mean is
+    time-weighted over the same cycles.
+    """
+    t, v = _waveform(t, v)
+    edges = _cycle_edges(t, v, level, t_start=t_start)
+    first = np.searchsorted(t, edges[:-1], side="left")
+    last = np.searchsorted(t, edges[1:], side="right")
+    peak = np.mean([v[a:b].max() - v[a:b].min() for a, b in zip(first, last)])
+    inside = slice(first[0], last[-1])
+    mean = np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return float(peak / 2), float(mean)
+
+
 # WAKE-UP
 
 def settle_time(t, v, level, t_enable, final_window=100e-9, tolerance=0.01,

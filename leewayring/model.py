@@ -23,12 +23,13 @@ def waveform_coefficient(current, swing, capacitance, freq):
     return current / (2 * STAGES * swing * capacitance * freq)
 
 
-def _line_through(x, points):
-    """Straight line through two (x, y) points, evaluated at x."""
-    (x0, y0), (x1, y1) = points
-    if x0 == x1:
-        raise ValueError("two fit points at one current")
-    return y0 + (y1 - y0) * (np.asarray(x, dtype=float) - x0) / (x1 - x0)
+def _piecewise(x, xs, ys):
+    """Piecewise-linear interpolation through (xs, ys), the end segments extended."""
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    x = np.asarray(x, dtype=float)
+    segment = np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2)
+    fraction = (x - xs[segment]) / (xs[segment + 1] - xs[segment])
+    return ys[segment] + fraction * (ys[segment + 1] - ys[segment])
 
 
 @dataclass
@@ -36,9 +37,10 @@ class Tuning:
     """f(Vctrl) of one corner.
 
     vctrl, current and swing are the converter's tail current and the
-    replica's swing from a DC sweep. fit_current holds the two tail
-    currents of the core runs, with the waveform coefficient and the node
-    capacitance at each; both are interpolated linearly in I.
+    replica's swing from a DC sweep. fit_current holds the tail currents of
+    the core runs, rising, with the waveform coefficient and the node
+    capacitance at each; both are interpolated linearly in I between them
+    and extended along the end segments.
     """
     vctrl: np.ndarray
     current: np.ndarray
@@ -57,10 +59,16 @@ class Tuning:
             raise ValueError("vctrl must rise through two points or more")
         if np.any(self.current <= 0) or np.any(self.swing <= 0):
             raise ValueError("current and swing must be positive")
+        lengths = set()
         for name in ("fit_current", "coefficient", "capacitance"):
             values = getattr(self, name)
-            if len(values) != 2 or not all(value > 0 for value in values):
-                raise ValueError(f"{name} needs two positive values")
+            if len(values) < 2 or not all(value > 0 for value in values):
+                raise ValueError(f"{name} needs two positive values or more")
+            lengths.add(len(values))
+        if len(lengths) != 1:
+            raise ValueError("fit_current, coefficient and capacitance differ in length")
+        if np.any(np.diff(self.fit_current) <= 0):
+            raise ValueError("fit currents must rise")
 
     def current_at(self, vctrl):
         return np.interp(vctrl, self.vctrl, self.current)
@@ -70,8 +78,8 @@ class Tuning:
 
     def frequency(self, vctrl):
         current = self.current_at(vctrl)
-        k = _line_through(current, zip(self.fit_current, self.coefficient))
-        c = _line_through(current, zip(self.fit_current, self.capacitance))
+        k = _piecewise(current, self.fit_current, self.coefficient)
+        c = _piecewise(current, self.fit_current, self.capacitance)
         return ring_frequency(current, self.swing_at(vctrl), k, c)
 
     def curve(self, step=0.02):
@@ -87,28 +95,58 @@ class Tuning:
         """Tuning gain in Hz/V, by a central difference."""
         return (self.frequency(vctrl + delta) - self.frequency(vctrl - delta)) / (2 * delta)
 
-    def linearity_error_pct(self, step=0.002):
-        """Worst deviation from the least-squares line over the band, of reading."""
+    def band_fit(self, step=0.002):
+        """Least-squares line of f over the band: (slope in Hz/V, worst deviation in %)."""
         low, high = (self.vctrl_at(freq) for freq in BAND)
         vctrl = np.linspace(low, high, max(3, round((high - low) / step) + 1))
-        return measure.line_fit_error_pct(vctrl, self.frequency(vctrl))
+        slope, _, error = measure.line_fit(vctrl, self.frequency(vctrl))
+        return slope, error
+
+    def linearity_error_pct(self, step=0.002):
+        """Worst deviation from the least-squares line over the band, of reading."""
+        return self.band_fit(step)[1]
 
 
 # PERIOD JITTER
 
-def period_jitter(noise_density, current, freq, coefficient):
+def impulse_sensitivity_rms(slope, amplitude, freq, stages=STAGES):
+    """RMS impulse sensitivity of one cell's differential output, Gamma_rms.
+
+    slope is the differential crossing slope S and amplitude the peak
+    amplitude A of one node, so q_max = C A. A charge dq from outn to outp
+    moves the differential output by 2 dq / C. Taken along the ring's
+    trajectory it shifts the ring's time by 2 dq / C * v'(t) / sum_k v_k'(t)^2.
+    With every stage a sinusoid of slope S at the crossing, 45 degrees apart,
+    sum_k v_k'^2 = N S^2 / 2 at every instant, so
+    Gamma(x) = w0 q_max dt/dq = (4 w0 A / (N S)) sin(x) and
+    Gamma_rms = 2 sqrt(2) w0 A / (N S). A pure sinusoid (S = 2 w0 A) gives
+    sqrt(2) / N. A full-swing ring, in which a crossing moved on one stage
+    moves every later crossing, would read N / 2 times higher.
+    """
+    if min(slope, amplitude, freq) <= 0 or stages < 1:
+        raise ValueError("slope, amplitude, frequency and stages must be positive")
+    return 2 * np.sqrt(2) * 2 * np.pi * freq * amplitude / (stages * slope)
+
+
+def period_jitter(noise_density, capacitance, amplitude, slope, freq, stages=STAGES):
     """RMS period jitter of the ring, in seconds.
 
-    noise_density is the one-sided differential noise current density of
-    one cell at its switching point (A^2/Hz). Each of the 2N transitions of
-    a period integrates it over a stage delay 1/(2 N f0) on the node
-    capacitance C = I / (2 N k Vsw f0) while the differential voltage slews
-    through 2 Vsw, which gives sigma_T^2 = k^2 S_i / (2 I^2 f0). With
-    S_i = 4 kT gamma g this is the ring equation kT/(I f0) times 2 k^2 gamma g / I.
+    noise_density S_i is the one-sided differential noise current density of
+    one cell at its switching point (A^2/Hz), white and stationary, one source
+    across each of the N cells. Over one period each source moves the phase
+    by a variance Gamma_rms^2 (S_i / 2) T / q_max^2, so
+    sigma_T^2 = N Gamma_rms^2 S_i / (2 q_max^2 w0^2 f0) with q_max = C A,
+    which reduces to 4 S_i / (N C^2 S^2 f0). With S_i = 4 kT gamma g_m this
+    is the ring equation kT / (I f0) times 16 gamma g_m I / (N C^2 S^2).
+    The figure is an estimate from .noise at one bias point, since ngspice's
+    devices are silent in a transient run.
     """
-    if min(noise_density, current, freq, coefficient) <= 0:
-        raise ValueError("noise, current, frequency and k must be positive")
-    return np.sqrt(coefficient**2 * noise_density / (2 * current**2 * freq))
+    if min(noise_density, capacitance) <= 0:
+        raise ValueError("noise density and capacitance must be positive")
+    gamma_rms = impulse_sensitivity_rms(slope, amplitude, freq, stages)
+    charge = capacitance * amplitude
+    omega = 2 * np.pi * freq
+    return np.sqrt(stages * gamma_rms**2 * noise_density / (2 * charge**2 * omega**2 * freq))
 
 
 def excess_noise_factor(noise_density, conductance, kelvin):

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +13,17 @@ from leewayring.post import emit
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = 150e-9
 WAKE_RECORD = 200e-9
+LOAD_RECORD = 50e-9
+LOAD_WINDOW = 20e-9        # whole drive periods at the end of the load run
 NOISE_FREQUENCY = 700e6
 COMPARE_FREQUENCY = 550e6
+SEARCH_TOLERANCE = 0.005
+SEARCH_TRIALS = 8
+LOAD_PASSES = 3
+DRIVE_RESISTANCE = 1e3     # source impedance of the clock buffer drive
+AMPLITUDE_TOLERANCE = 0.03
+COMMON_MODE_TOLERANCE = 5e-3
+NODES = tuple(f"s{stage}{side}" for stage in range(1, model.STAGES + 1) for side in "pn")
 
 
 # NETLISTS
@@ -87,6 +97,14 @@ def tile(vctrl):
             "ven en_source 0 pulse(0 {supply} 2n 100p 100p 1 2)\n")
 
 
+def tile_pins(vctrl):
+    """The tile's pin loading of benches/tile.spice, for decks without the whole VCO."""
+    return (f".param vc={vctrl:.6f}\nvsup vdd 0 {{supply}}\nvctrl_source ctrl_source 0 {{vc}}\n"
+            "rctrl ctrl_source vctrl 10k\ncctrl vctrl 0 10p\n"
+            "vref_source ref_source 0 {supply-0.4}\nrref ref_source vref 10k\ncref vref 0 1p\n"
+            "ven en_source 0 pulse(0 {supply} 2n 100p 100p 1 2)\nren en_source en 1k\n")
+
+
 # BLOCK RUNS
 
 PINS = ("vsup vdd 0 {supply}\nvctrl vctrl 0 {vc}\nven en 0 {supply}\n"
@@ -118,32 +136,267 @@ def ring_run(sim, name, vctrl):
     return post.settled_frequency(record, sim.vdd)
 
 
-def node_capacitance(sim, vctrl):
-    """Small-signal capacitance of a ring node at the balanced operating point.
+# RING NODES AND THEIR LOAD
+
+@dataclass
+class ClockLoad:
+    """Per-node capacitance and per-stage conductance of the clock buffer's inputs."""
+    capacitance: dict
+    conductance: dict
+    pin_amplitude: float = 0.0
+
+    def lines(self, prefix="xbias."):
+        """Bench elements that put this load on the ring nodes of a deck.
+
+        The conductance is a resistor across each stage, 2 / G, which loads
+        every node by G to the differential ground without a source.
+        """
+        lines = [f"cload_{node} {prefix}{node} 0 {self.capacitance[node]:.6g}" for node in NODES]
+        for stage in range(1, model.STAGES + 1):
+            conductance = self.conductance[stage]
+            if conductance > 0:
+                lines.append(f"rload_s{stage} {prefix}s{stage}p {prefix}s{stage}n "
+                             f"{2 / conductance:.6g}")
+        return "\n".join(lines) + "\n"
+
+
+NO_LOAD = ClockLoad({node: 0.0 for node in NODES},
+                    {stage: 0.0 for stage in range(1, model.STAGES + 1)})
+
+
+@dataclass
+class RingWave:
+    """Figures of one core block run, over its settled window."""
+    vctrl: float
+    freq: float
+    current: float
+    swing: float
+    vbn: float
+    vbp: float
+    common_mode: float
+    amplitude: float
+    slope: float
+
+
+def wave_vectors(prefix, vbp):
+    """Vectors that ring_wave reads, for an instance named by prefix ("xbias.")."""
+    return {"nodes": [f"v({prefix}{node})" for node in NODES],
+            "vrep": f"v({prefix}vrep)", "vbn": f"v({prefix}vbn)", "vbp": f"v({vbp})",
+            "tail": f"@m.{prefix}xtuning.xnd.msky130_fd_pr__nfet_01v8[id]"}
+
+
+def vector_list(names):
+    return names["nodes"] + [names[role] for role in ("vrep", "vbn", "vbp", "tail")]
+
+
+def ring_wave(record, names, vctrl, vdd, t_start):
+    """Frequency, bias and waveform of the ring from a run's record.
+
+    The frequency and the crossing slope come from the four stage
+    differentials, the common mode and the amplitude from the eight nodes.
+    The tail current is the VBN diode's, a copy of every tail.
+    """
+    t = record["time"]
+    nodes = [record[name] for name in names["nodes"]]
+    differentials = [nodes[2 * stage] - nodes[2 * stage + 1] for stage in range(model.STAGES)]
+    freq = measure.frequency(t, differentials[-1], 0.0, t_start=t_start)
+    slope = np.mean([measure.crossing_slope(t, wave, 0.0, t_start) for wave in differentials])
+    levels = []
+    for wave in nodes:
+        inside = wave[t >= t_start]
+        levels.append(measure.cycle_amplitude(t, wave, (inside.max() + inside.min()) / 2,
+                                              t_start))
+    amplitude, common_mode = np.mean(levels, axis=0)
+
+    def mean(v):
+        return post.mean_between(t, v, t_start, t[-1])
+
+    return RingWave(vctrl=vctrl, freq=freq, current=mean(record[names["tail"]]),
+                    swing=mean(vdd - record[names["vrep"]]), vbn=mean(record[names["vbn"]]),
+                    vbp=mean(record[names["vbp"]]), common_mode=float(common_mode),
+                    amplitude=float(amplitude), slope=float(slope))
+
+
+def core_run(sim, name, vctrl, load):
+    """Tuning, enable and core from EN rising, the clock buffer's load on the ring."""
+    names = wave_vectors("xbias.", "vbp")
+    vectors = " ".join(vector_list(names))
+    body = (tile_pins(vctrl)
+            + "xbias vctrl vref en vdd 0 vbp vbp bias_core\n" + load.lines()
+            + CONTROL.format(lines=f"save {vectors}\ntran 20p {RECORD:g}\n"
+                                   f"wrdata {name}.txt {vectors}"))
+    sim.run(name, body)
+    record = measure.read_wrdata(sim.folder / f"{name}.txt", vector_list(names))
+    return ring_wave(record, names, vctrl, sim.vdd, post.SETTLED)
+
+
+def vco_run(sim, name, vctrl):
+    """The whole VCO in the tile from EN rising, read as ring_wave reads a core run."""
+    names = wave_vectors("xvco.", "xvco.vbp")
+    vectors = " ".join(vector_list(names))
+    body = tile(vctrl) + CONTROL.format(
+        lines=f"save {vectors}\ntran 20p {RECORD:g}\nwrdata {name}.txt {vectors}")
+    sim.run(name, body)
+    record = measure.read_wrdata(sim.folder / f"{name}.txt", vector_list(names))
+    return ring_wave(record, names, vctrl, sim.vdd, post.SETTLED)
+
+
+def next_trial(trials, target, slope):
+    """Control voltage of the next search trial from (vctrl, freq) pairs.
+
+    Regula falsi between the closest trials on either side of the target,
+    else a step along the expected slope from the last trial. A stalled
+    trial (freq 0) lies below the band.
+    """
+    below = [trial for trial in trials if trial[1] < target]
+    above = [trial for trial in trials if trial[1] >= target]
+    if below and above:
+        low = max(below, key=lambda trial: trial[1])
+        high = min(above, key=lambda trial: trial[1])
+        if low[1] <= 0:
+            return (low[0] + high[0]) / 2
+        return low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
+    vctrl, freq = trials[-1]
+    if freq <= 0:
+        return vctrl + 0.05
+    return vctrl + (target - freq) / slope
+
+
+def search(name, target, start, slope, run):
+    """A run placed at target within SEARCH_TOLERANCE, by its control voltage.
+
+    run(name, vctrl) returns a RingWave, or raises NotOscillatingError.
+    """
+    low, high = model.VCTRL_RANGE
+    trials, vctrl = [], start
+    for trial in range(SEARCH_TRIALS):
+        try:
+            wave = run(f"{name}_trial{trial}", vctrl)
+            freq = wave.freq
+        except measure.NotOscillatingError:
+            wave, freq = None, 0.0
+        print(f"{name} trial {trial}: vctrl {vctrl:.4f} V, {freq / 1e6:.2f} MHz")
+        if wave is not None and abs(freq / target - 1) < SEARCH_TOLERANCE:
+            return wave
+        trials.append((vctrl, freq))
+        vctrl = float(np.clip(next_trial(trials, target, slope), low, high))
+    raise RuntimeError(f"{name}: no run within {100 * SEARCH_TOLERANCE:g} % of "
+                       f"{target / 1e6:g} MHz after {SEARCH_TRIALS} trials")
+
+
+def pin_admittance(t, pin, source, resistance, freq, window):
+    """Admittance at freq of a pin fed from source through resistance.
+
+    The pin current is the drop across the resistance. Both are read as
+    phasors over the last window of the record, cut to whole periods.
+    """
+    periods = int(window * freq)
+    if periods < 1:
+        raise ValueError("the window holds no whole period of the drive")
+    stop = t[-1]
+    start = stop - periods / freq
+    voltage = measure.tone_phasors(t, pin, [freq], start, stop)[0]
+    current = measure.tone_phasors(t, (source - pin) / resistance, [freq], start, stop)[0]
+    if abs(voltage) == 0:
+        raise ValueError("the pin does not move at the drive frequency")
+    return current / voltage
+
+
+def clock_load(sim, name, vctrl, freq, common_mode, amplitude):
+    """Input load of the clock buffer alone, driven as the ring drives it.
+
+    Every ring input gets a sine of the ring's common mode, amplitude and
+    frequency, stage by stage 45 degrees apart, through DRIVE_RESISTANCE.
+    The tuning and enable blocks at the same control voltage bias it, as
+    in the VCO, and CLK drives 100 fF. The pins swing about 1 % less than
+    the sources, and their mean amplitude is kept with the load.
+    """
+    drive = []
+    for stage in range(1, model.STAGES + 1):
+        for side, offset in (("p", 0), ("n", 180)):
+            phase = offset - 45 * (stage - 1)
+            drive.append(f"vdrive_s{stage}{side} ds{stage}{side} 0 "
+                         f"sin({common_mode:.6f} {amplitude:.6f} {freq:.6g} 0 0 {phase})\n"
+                         f"rdrive_s{stage}{side} ds{stage}{side} s{stage}{side} "
+                         f"{DRIVE_RESISTANCE:g}\n")
+    vectors = [f"v({prefix}{node})" for node in NODES for prefix in ("d", "")]
+    body = (tile_pins(vctrl)
+            + "xtuning vctrl eni floor vbn vdd 0 tuning\n"
+            "* the replica node stands at VREF, as in the regulated VCO, and the kick has no ring node\n"
+            "xenable en eni enb floor vbn vbp kick vboost vref vref vdd 0 enable\n"
+            + "".join(drive)
+            + "xclock s1p s1n s2p s2n s3p s3n s4p s4n vbn eni enb clk vdd 0 clock_buffer\n"
+            "cclk clk 0 100f\n"
+            + CONTROL.format(lines=f"save {' '.join(vectors)}\ntran 20p {LOAD_RECORD:g}\n"
+                                   f"wrdata {name}.txt {' '.join(vectors)}"))
+    sim.run(name, body)
+    record = measure.read_wrdata(sim.folder / f"{name}.txt", vectors)
+    t = record["time"]
+    admittance = {node: pin_admittance(t, record[f"v({node})"], record[f"v(d{node})"],
+                                       DRIVE_RESISTANCE, freq, LOAD_WINDOW) for node in NODES}
+    omega = 2 * np.pi * freq
+    periods = int(LOAD_WINDOW * freq)
+    pins = [abs(measure.tone_phasors(t, record[f"v({node})"], [freq], t[-1] - periods / freq,
+                                     t[-1])[0]) for node in NODES]
+    return ClockLoad({node: float(value.imag / omega) for node, value in admittance.items()},
+                     {stage: float((admittance[f"s{stage}p"].real
+                                    + admittance[f"s{stage}n"].real) / 2)
+                      for stage in range(1, model.STAGES + 1)},
+                     float(np.mean(pins)))
+
+
+def node_capacitance(sim, vctrl, load):
+    """Mean small-signal capacitance of the eight ring nodes at the balanced point.
 
     Read at 20 GHz, far above the ring's own loop, from an AC current into
-    stage 1 of the core with its tuning and enable blocks. The clock
-    buffer is left out because its latches keep the operating point from
-    converging, so its input load falls into the waveform coefficient.
+    each node in turn, with tuning and enable and the clock buffer's
+    measured load on every node.
     """
+    probes = "".join(f"iprobe_{node} 0 xbias.{node} dc 0 ac 0\n" for node in NODES)
+    steps = []
+    for node in NODES:
+        steps += [f"alter iprobe_{node} acmag=1", "ac lin 1 20g 20g",
+                  f"let c_{node} = imag(1 / v(xbias.{node})) / (2 * pi * 20e9)",
+                  f"print c_{node}", f"alter iprobe_{node} acmag=0"]
     body = (f".param vc={vctrl:.6f}\n" + PINS + "xbias vctrl vref en vdd 0 vbp vbp bias_core\n"
-            "iprobe 0 xbias.s1p dc 0 ac 1\n"
-            + CONTROL.format(lines="ac lin 3 19.9g 20.1g\n"
-                                   "let admittance = 1 / v(xbias.s1p)\n"
-                                   "wrdata capacitance.txt admittance"))
-    sim.run("capacitance", body)
-    record = measure.read_wrdata(sim.folder / "capacitance.txt", ["admittance"])
-    omega = 2 * np.pi * record["scale"].real
-    return float(np.mean(record["admittance"].imag / omega))
+            + load.lines() + probes + CONTROL.format(lines="\n".join(steps)))
+    text = sim.run("capacitance", body)
+    found = dict(re.findall(r"^c_(s\d[pn])\s*=\s*(\S+)", text, re.M))
+    if sorted(found) != sorted(NODES):
+        raise ValueError(f"the capacitance run printed {sorted(found)}, not every ring node")
+    return {node: float(found[node]) for node in NODES}
 
 
-def cell_noise(sim, vbn, vbp, swing):
+def fit_point(sim, name, target, start, slope):
+    """A core run at target with the clock buffer's load measured at its own waveform.
+
+    The first pass runs without the load. Each later pass drives the clock
+    buffer with the last run's common mode and amplitude, puts the measured
+    load on the ring and searches again, until the waveform holds still.
+    """
+    def core(load):
+        return lambda trial, vctrl: core_run(sim, trial, vctrl, load)
+
+    load, wave = NO_LOAD, search(f"{name}_pass0", target, start, slope, core(NO_LOAD))
+    for number in range(1, LOAD_PASSES + 1):
+        drive = wave
+        load = clock_load(sim, f"{name}_load{number}", drive.vctrl, target,
+                          drive.common_mode, drive.amplitude)
+        wave = search(f"{name}_pass{number}", target, drive.vctrl, slope, core(load))
+        if (abs(wave.amplitude / drive.amplitude - 1) < AMPLITUDE_TOLERANCE
+                and abs(wave.common_mode - drive.common_mode) < COMMON_MODE_TOLERANCE):
+            return wave, load, drive
+    raise RuntimeError(f"{name}: the ring's waveform still moves after {LOAD_PASSES} "
+                       "passes of the clock buffer's load")
+
+
+def cell_noise(sim, vbn, vbp, common_mode):
     """Differential noise current density and input pair gm of one delay cell.
 
-    The schematic cell is biased as the replica biases the ring at this
-    point, with its inputs balanced, where a transition is most sensitive.
-    The output noise voltage over the output impedance, both at f0, gives
-    the noise current, whatever the load capacitance.
+    The schematic cell is biased as the ring runs at this point, with its
+    inputs balanced at the ring's common mode, where a transition is most
+    sensitive. The output noise voltage over the output impedance, both at
+    f0, gives the noise current, whatever the load capacitance.
     """
     cells = f".include {sim.header}\n.include {ROOT}/ip/delay_cell.spice\n"
     pair = "@m.xcell.xm1.msky130_fd_pr__nfet_01v8[gm]"
@@ -151,7 +404,7 @@ def cell_noise(sim, vbn, vbp, swing):
 
     def cell(drive, probe):
         return (f"vsup vdd 0 {{supply}}\nvbn vbn 0 {vbn:.6f}\nvbp vbp 0 {vbp:.6f}\nvenb enb 0 0\n"
-                f"vmid mid 0 {{supply-{swing / 2:.6f}}}\nvin inp mid dc 0 ac {drive}\nrin inn mid 1\n"
+                f"vmid mid 0 {common_mode:.6f}\nvin inp mid dc 0 ac {drive}\nrin inn mid 1\n"
                 "xcell inp inn outp outn vbn vbp enb vdd 0 delay_cell\n"
                 f"iprobe outn outp dc 0 ac {probe}\n")
 
@@ -171,11 +424,8 @@ def cell_noise(sim, vbn, vbp, swing):
 
 def wake_run(sim, vctrl):
     """VBP after EN rises, with tuning, enable and core alone."""
-    body = (f".param vc={vctrl:.6f}\nvsup vdd 0 {{supply}}\nvctrl_source ctrl_source 0 {{vc}}\n"
-            "rctrl ctrl_source vctrl 10k\ncctrl vctrl 0 10p\n"
-            "vref_source ref_source 0 {supply-0.4}\nrref ref_source vref 10k\ncref vref 0 1p\n"
-            "ven en_source 0 pulse(0 {supply} 2n 100p 100p 1 2)\nren en_source en 1k\n"
-            "xbias vctrl vref en vdd 0 vbp vbp bias_core\n"
+    body = (tile_pins(vctrl)
+            + "xbias vctrl vref en vdd 0 vbp vbp bias_core\n"
             + CONTROL.format(lines="save v(en) v(vbp) v(xbias.s4p) v(xbias.s4n)\n"
                                    f"tran 20p {WAKE_RECORD:g}\n"
                                    "wrdata wake.txt v(en) v(vbp) v(xbias.s4p) v(xbias.s4n)"))
@@ -222,35 +472,84 @@ def wake_parameters(t, enable, vbp, vdd):
     return low[0] - 0.1 * final / slew - t_enable, final, slew
 
 
-def corner_model(sim):
-    vctrl, current, swing, vbn, vbp = dc_sweep(sim)
+def band_guess(sim, sweep):
+    """A model from the sweep with k = 0.5 and the bare node capacitance at 1 V.
 
-    # BAND GUESS
-    # the node capacitance at Vctrl = 1 V with k = 0.5 places the fit runs near the band ends
-    guess_c = node_capacitance(sim, 1.0)
+    It only starts the searches: (Tuning, slope at 550 MHz in Hz/V).
+    """
+    vctrl, current, swing = sweep[:3]
+    guess_c = np.mean(list(node_capacitance(sim, 1.0, NO_LOAD).values()))
     guess = model.Tuning(vctrl, current, swing, (1.0, 2.0), (0.5, 0.5), (guess_c, guess_c))
     low, high = model.VCTRL_RANGE
-    points = [float(np.clip(guess.vctrl_at(freq), low, high)) for freq in model.BAND]
-
-    # FIT RUNS
-    fit_current, coefficient, capacitance = [], [], []
-    for name, point in zip(("fit_400", "fit_700"), points):
-        freq = ring_run(sim, name, point)
-        c = node_capacitance(sim, point)
-        i = float(np.interp(point, vctrl, current))
-        fit_current.append(i)
-        capacitance.append(c)
-        coefficient.append(model.waveform_coefficient(i, float(np.interp(point, vctrl, swing)), c, freq))
-        emit(f"{name}_vctrl_v", point)
-        emit(f"{name}_current_ua", i * 1e6)
-        emit(f"{name}_k", coefficient[-1])
-        emit(f"{name}_c_ff", c * 1e15)
-    tuning = model.Tuning(vctrl, current, swing, tuple(fit_current), tuple(coefficient),
-                          tuple(capacitance))
-    return tuning, vbn, vbp
+    return guess, guess.gain(float(np.clip(guess.vctrl_at(COMPARE_FREQUENCY), low, high)))
 
 
-def main():
+def measured_fit(sim, name, target, guess, slope, sweep):
+    """One fit run with its measured load, node capacitance and k, every input printed.
+
+    Returns (RingWave, C, k).
+    """
+    vctrl, current, swing = sweep[:3]
+    low, high = model.VCTRL_RANGE
+    start = float(np.clip(guess.vctrl_at(target), low, high))
+    wave, load, drive = fit_point(sim, name, target, start, slope)
+    nodes = node_capacitance(sim, wave.vctrl, load)
+    c = float(np.mean(list(nodes.values())))
+    k = model.waveform_coefficient(wave.current, wave.swing, c, wave.freq)
+    emit(f"{name}_vctrl_v", wave.vctrl)
+    emit(f"{name}_f_mhz", wave.freq / 1e6)
+    emit(f"{name}_current_ua", wave.current * 1e6)
+    emit(f"{name}_sweep_current_ua", float(np.interp(wave.vctrl, vctrl, current)) * 1e6)
+    emit(f"{name}_swing_mv", wave.swing * 1e3)
+    emit(f"{name}_sweep_swing_mv", float(np.interp(wave.vctrl, vctrl, swing)) * 1e3)
+    emit(f"{name}_common_mode_v", wave.common_mode)
+    emit(f"{name}_node_swing_mv", 2e3 * wave.amplitude)
+    emit(f"{name}_drive_common_mode_v", drive.common_mode)
+    emit(f"{name}_drive_node_swing_mv", 2e3 * drive.amplitude)
+    emit(f"{name}_clock_pin_swing_mv", 2e3 * load.pin_amplitude)
+    for node in NODES:
+        emit(f"{name}_clock_c_{node}_ff", load.capacitance[node] * 1e15)
+    for stage in range(1, model.STAGES + 1):
+        emit(f"{name}_clock_g_s{stage}_us", load.conductance[stage] * 1e6)
+    for node in NODES:
+        emit(f"{name}_c_{node}_ff", nodes[node] * 1e15)
+    emit(f"{name}_c_ff", c * 1e15)
+    emit(f"{name}_k", k)
+    return wave, c, k
+
+
+def fitted_tuning(sweep, fits):
+    vctrl, current, swing = sweep[:3]
+    fits = sorted(fits, key=lambda fit: fit[0].current)
+    return model.Tuning(vctrl, current, swing, tuple(fit[0].current for fit in fits),
+                        tuple(fit[2] for fit in fits), tuple(fit[1] for fit in fits))
+
+
+def corner_model(sim):
+    sweep = dc_sweep(sim)
+    guess, slope = band_guess(sim, sweep)
+    fits = [measured_fit(sim, name, target, guess, slope, sweep)
+            for name, target in zip(("fit_400", "fit_700"), model.BAND)]
+    return fitted_tuning(sweep, fits), fits[-1]
+
+
+CURVE_POINTS = (400e6, 475e6, 550e6, 625e6, 700e6)
+
+
+def band_curve(sim):
+    """k and C placed by search across the band, and the model through all or the end points."""
+    sweep = dc_sweep(sim)
+    guess, slope = band_guess(sim, sweep)
+    fits = [measured_fit(sim, f"fit_{target / 1e6:.0f}", target, guess, slope, sweep)
+            for target in CURVE_POINTS]
+    for name, chosen in (("ends", [fits[0], fits[-1]]), ("all", fits)):
+        tuning = fitted_tuning(sweep, chosen)
+        kvco, error = tuning.band_fit()
+        emit(f"{name}_lin_err_pct", error)
+        emit(f"{name}_kvco_mhz_per_v", kvco / 1e6)
+
+
+def main(argv=()):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise RuntimeError(f"{name} is not set")
@@ -258,7 +557,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     sim = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    tuning, vbn, vbp = corner_model(sim)
+    if list(argv) == ["curve"]:
+        band_curve(sim)
+        return 0
+    if argv:
+        raise SystemExit("usage: python3 -m leewayring.model_bench [curve]")
+    tuning, (ring, capacitance, coefficient) = corner_model(sim)
 
     # TUNING FIGURES
     curve = tuning.curve()
@@ -266,8 +570,13 @@ def main():
     v400, v550, v700 = (tuning.vctrl_at(freq) for freq in (400e6, COMPARE_FREQUENCY, 700e6))
     emit("vctrl_400_v", v400)
     emit("vctrl_700_v", v700)
-    emit("lin_err_pct", tuning.linearity_error_pct())
-    emit("kvco_mhz_per_v", tuning.gain(v550) / 1e6)
+    kvco, error = tuning.band_fit()
+    emit("lin_err_pct", error)
+    emit("kvco_mhz_per_v", kvco / 1e6)
+    emit("gain_550_mhz_per_v", tuning.gain(v550) / 1e6)
+    for freq, point in ((400, v400), (550, v550), (700, v700)):
+        emit(f"sweep_current_{freq}_ua", float(tuning.current_at(point)) * 1e6)
+        emit(f"sweep_swing_{freq}_mv", float(tuning.swing_at(point)) * 1e3)
 
     # AGAINST THE TRANSISTORS
     measured = ring_run(sim, "compare", v550)
@@ -276,15 +585,21 @@ def main():
     emit("err_pct", 100 * abs(COMPARE_FREQUENCY - measured) / measured)
 
     # JITTER
-    # an estimate from .noise at the switching point, since transient devices are silent
-    noise, gm = cell_noise(sim, float(np.interp(v700, tuning.vctrl, vbn)),
-                           float(np.interp(v700, tuning.vctrl, vbp)),
-                           float(tuning.swing_at(v700)))
-    current = float(tuning.current_at(v700))
-    k700 = float(np.interp(current, tuning.fit_current, tuning.coefficient))
+    # an estimate from .noise at the switching point, since transient devices are silent,
+    # on the waveform of the 700 MHz core run
+    noise, gm = cell_noise(sim, ring.vbn, ring.vbp, ring.common_mode)
+    emit("jitter_f_mhz", ring.freq / 1e6)
+    emit("jitter_slope_v_per_ns", ring.slope * 1e-9)
+    emit("jitter_amplitude_mv", ring.amplitude * 1e3)
+    emit("jitter_current_ua", ring.current * 1e6)
+    emit("jitter_k", coefficient)
+    emit("jitter_c_ff", capacitance * 1e15)
     emit("noise_pa_per_rthz", 1e12 * np.sqrt(noise))
+    emit("pair_gm_us", gm * 1e6)
     emit("gamma", model.excess_noise_factor(noise, gm, kelvin))
-    emit("jitter_ps", 1e12 * model.period_jitter(noise, current, 700e6, k700))
+    emit("isf_rms", model.impulse_sensitivity_rms(ring.slope, ring.amplitude, ring.freq))
+    emit("jitter_ps", 1e12 * model.period_jitter(noise, capacitance, ring.amplitude,
+                                                 ring.slope, ring.freq))
 
     # WAKE-UP
     t, enable, vbp_wave, differential = wake_run(sim, v550)
@@ -303,4 +618,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -6,20 +6,21 @@ import pytest
 from leewayring.measure import (
     NotOscillatingError,
     band_crossing,
+    crossing_slope,
     crossings,
+    cycle_amplitude,
     duty_cycle_pct,
     duty_cycles,
     frequency,
     line_fit,
     line_fit_error_pct,
+    period_spread,
     periods,
     phase_margin,
     phase_offset,
     pulse_widths,
     read_wrdata,
     ring_start,
-
-
     runt_count,
     settle_time,
     slew_rate,
@@ -771,3 +772,70 @@ def test_phase_margin_without_crossing_fails():
         phase_margin(FREQ, 0.5 / (1 + 1j * FREQ / 1e5))
     with pytest.raises(ValueError):
         phase_margin(FREQ[:3], [1, np.nan, 0.5])
+
+
+# RING WAVEFORM
+
+def ring_sine(freq=700e6, amplitude=0.09, offset=1.69, stop=20e-9, step=2e-12, shape=0.0):
+    t = np.arange(0, stop, step)
+    x = 2 * np.pi * freq * t
+    return t, offset + amplitude * (np.sin(x) + shape * np.sin(3 * x))
+
+
+def test_crossing_slope_of_a_sine():
+    # slope at the zero crossings of A sin(w t) is w A, rising and falling alike
+    t, v = ring_sine(offset=0.0)
+    assert crossing_slope(t, v, 0.0) == pytest.approx(2 * np.pi * 700e6 * 0.09, rel=1e-3)
+    assert crossing_slope(t, -v, 0.0) == pytest.approx(2 * np.pi * 700e6 * 0.09, rel=1e-3)
+
+
+def test_crossing_slope_after_start_only():
+    # a sine that doubles its amplitude at 10 ns reads the second half alone
+    t, v = ring_sine(offset=0.0)
+    v = np.where(t >= 10e-9, 2 * v, v)
+    assert crossing_slope(t, v, 0.0, t_start=10.1e-9) == pytest.approx(
+        2 * 2 * np.pi * 700e6 * 0.09, rel=1e-3)
+
+
+def test_crossing_slope_of_a_flat_record_raises():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(NotOscillatingError):
+        crossing_slope(t, np.full_like(t, 1.7), 0.0)
+
+
+def test_cycle_amplitude_and_mean_of_a_sine():
+    t, v = ring_sine()
+    amplitude, mean = cycle_amplitude(t, v, 1.69)
+    assert amplitude == pytest.approx(0.09, rel=1e-3)
+    assert mean == pytest.approx(1.69, abs=1e-4)
+
+
+def test_cycle_amplitude_of_a_distorted_wave_is_half_its_peak_to_peak():
+    t, v = ring_sine(shape=0.2)
+    peak = (v.max() - v.min()) / 2
+    assert cycle_amplitude(t, v, 1.69)[0] == pytest.approx(peak, rel=1e-3)
+
+
+def test_cycle_amplitude_rejects_garbled_input():
+    t, v = ring_sine()
+    with pytest.raises(ValueError):
+        cycle_amplitude(t, v[:-1], 1.69)
+    with pytest.raises(NotOscillatingError):
+        cycle_amplitude(t, np.full_like(t, 1.69), 1.0)
+
+
+def test_period_spread_of_alternating_periods():
+    # periods of 1.4 and 1.5 ns in turn: sample deviation 0.05 ns * sqrt(n / (n - 1))
+    rises = np.cumsum([0.1e-9] + [1.4e-9, 1.5e-9] * 20)
+    t = np.sort(np.concatenate([rises - 1e-12, rises + 1e-12]))
+    v = np.where(np.isin(t, rises + 1e-12), 1.0, 0.0)
+    spread, count = period_spread(t, v, 0.5)
+    assert count == 40
+    assert spread == pytest.approx(0.05e-9 * math.sqrt(40 / 39), rel=1e-6)
+
+
+def test_period_spread_needs_two_periods():
+    t = np.array([0.0, 1e-9, 1.001e-9, 2e-9, 2.001e-9, 2.5e-9])
+    v = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    with pytest.raises(NotOscillatingError):
+        period_spread(t, v, 0.5)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from leewayring import model, model_bench
+from leewayring import measure, model, model_bench
 
 VCTRL = np.linspace(0.3, 1.2, 91)
 
@@ -73,6 +73,37 @@ def test_tuning_rejects_bad_fit_points(field):
         model.Tuning(**arguments)
 
 
+def test_three_fit_points_bend_the_curve():
+    # k rises from 0.5 to 0.6 and back to 0.5, so the middle runs slower than the ends
+    current = 20e-6 + 200e-6 * (VCTRL - 0.3)
+    tuning = model.Tuning(VCTRL, current, np.full_like(VCTRL, 0.4), (60e-6, 110e-6, 160e-6),
+                          (0.5, 0.6, 0.5), (50e-15, 50e-15, 50e-15))
+    for i, k in ((60e-6, 0.5), (110e-6, 0.6), (160e-6, 0.5), (85e-6, 0.55)):
+        vctrl = 0.3 + (i - 20e-6) / 200e-6
+        assert tuning.frequency(vctrl) == pytest.approx(i / (8 * k * 0.4 * 50e-15), rel=1e-9)
+    # beyond the last point the end segment goes on: k = 0.42 at 200 uA
+    assert tuning.frequency(1.2) == pytest.approx(200e-6 / (8 * 0.42 * 0.4 * 50e-15), rel=1e-9)
+
+
+def test_fit_points_must_rise_in_current():
+    with pytest.raises(ValueError):
+        model.Tuning(VCTRL, np.full_like(VCTRL, 1e-4), np.full_like(VCTRL, 0.4),
+                     (1.6e-4, 6e-5), (0.6, 0.6), (5e-14, 5e-14))
+
+
+def test_fit_points_of_unequal_length_raise():
+    with pytest.raises(ValueError):
+        model.Tuning(VCTRL, np.full_like(VCTRL, 1e-4), np.full_like(VCTRL, 0.4),
+                     (6e-5, 1.6e-4), (0.6, 0.6, 0.6), (5e-14, 5e-14))
+
+
+def test_band_fit_slope_of_a_straight_line():
+    tuning = linear_tuning(c=(60e-15, 60e-15))
+    slope, error = tuning.band_fit()
+    assert slope == pytest.approx(200e-6 / (8 * 0.6 * 0.4 * 60e-15), rel=1e-9)
+    assert error < 1e-6
+
+
 def test_tuning_rejects_unsorted_sweep():
     with pytest.raises(ValueError):
         model.Tuning(VCTRL[::-1], np.full_like(VCTRL, 1e-4), np.full_like(VCTRL, 0.4),
@@ -86,11 +117,31 @@ def test_no_crossing_in_range_raises():
 
 # JITTER
 
+def test_impulse_sensitivity_of_a_sinusoid():
+    # S = 2 w0 A for a sinusoid of node amplitude A, so Gamma_rms = sqrt(2) / N
+    freq, amplitude = 700e6, 0.09
+    slope = 2 * 2 * math.pi * freq * amplitude
+    assert model.impulse_sensitivity_rms(slope, amplitude, freq) == pytest.approx(
+        math.sqrt(2) / 4, rel=1e-12)
+    assert model.impulse_sensitivity_rms(2 * slope, amplitude, freq) == pytest.approx(
+        math.sqrt(2) / 8, rel=1e-12)
+
+
 def test_period_jitter_known_value():
-    # sqrt(0.6^2 * 1e-22 / (2 * (100 uA)^2 * 700 MHz)) = 1.604 ps
-    sigma = model.period_jitter(1e-22, 100e-6, 700e6, 0.6)
-    assert sigma == pytest.approx(math.sqrt(0.36e-22 / (2e-8 * 700e6)), rel=1e-12)
-    assert model.period_jitter(4e-22, 100e-6, 700e6, 0.6) == pytest.approx(2 * sigma)
+    # 4 S_i / (N C^2 S^2 f0) with 1e-23 A^2/Hz, 90 fF, 0.8 V/ns and 700 MHz: 1.876 ps
+    sigma = model.period_jitter(1e-23, 90e-15, 0.09, 0.8e9, 700e6)
+    expected = math.sqrt(4 * 1e-23 / (4 * (90e-15) ** 2 * (0.8e9) ** 2 * 700e6))
+    assert sigma == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(1.876e-12, rel=1e-3)
+
+
+def test_period_jitter_scales_with_slope_capacitance_and_noise():
+    sigma = model.period_jitter(1e-23, 90e-15, 0.09, 0.8e9, 700e6)
+    assert model.period_jitter(1e-23, 90e-15, 0.09, 0.4e9, 700e6) == pytest.approx(2 * sigma)
+    assert model.period_jitter(1e-23, 180e-15, 0.09, 0.8e9, 700e6) == pytest.approx(sigma / 2)
+    assert model.period_jitter(4e-23, 90e-15, 0.09, 0.8e9, 700e6) == pytest.approx(2 * sigma)
+    # the amplitude enters Gamma_rms and q_max alike, and drops out
+    assert model.period_jitter(1e-23, 90e-15, 0.18, 0.8e9, 700e6) == pytest.approx(sigma)
 
 
 def test_excess_noise_factor_of_a_resistor_is_one():
@@ -99,9 +150,12 @@ def test_excess_noise_factor_of_a_resistor_is_one():
         == pytest.approx(1.0)
 
 
-def test_period_jitter_rejects_zero_current():
+@pytest.mark.parametrize("position", range(5))
+def test_period_jitter_rejects_a_missing_input(position):
+    arguments = [1e-23, 90e-15, 0.09, 0.8e9, 700e6]
+    arguments[position] = 0.0
     with pytest.raises(ValueError):
-        model.period_jitter(1e-22, 0.0, 700e6, 0.6)
+        model.period_jitter(*arguments)
 
 
 # WAKE-UP
@@ -165,3 +219,86 @@ def test_main_without_run_folder_raises(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError):
         model_bench.main()
+
+
+def test_pin_admittance_of_a_known_load():
+    # 10 fF and 5 uS at 700 MHz, fed through 1 kohm
+    freq, capacitance, conductance, resistance = 700e6, 10e-15, 5e-6, 1e3
+    t = np.arange(0, 50e-9, 5e-12)
+    omega = 2 * np.pi * freq
+    pin = 1.69 + 0.09 * np.sin(omega * t)
+    current = 0.09 * (conductance * np.sin(omega * t) + omega * capacitance * np.cos(omega * t))
+    source = pin + resistance * current
+    admittance = model_bench.pin_admittance(t, pin, source, resistance, freq, 20e-9)
+    assert admittance.imag / omega == pytest.approx(capacitance, rel=1e-3)
+    assert admittance.real == pytest.approx(conductance, rel=1e-3)
+    # source and pin swapped read a negative load
+    swapped = model_bench.pin_admittance(t, source, pin, resistance, freq, 20e-9)
+    assert swapped.imag < 0 and swapped.real < 0
+
+
+def test_pin_admittance_without_a_whole_period_raises():
+    t = np.arange(0, 50e-9, 5e-12)
+    with pytest.raises(ValueError):
+        model_bench.pin_admittance(t, np.sin(t * 1e9), np.sin(t * 1e9), 1e3, 700e6, 1e-9)
+
+
+def test_clock_load_lines_put_the_conductance_across_each_stage():
+    load = model_bench.ClockLoad({node: 10e-15 for node in model_bench.NODES},
+                                 {1: 4e-6, 2: 0.0, 3: 4e-6, 4: 8e-6})
+    lines = load.lines().splitlines()
+    assert "cload_s2n xbias.s2n 0 1e-14" in lines
+    assert "rload_s1 xbias.s1p xbias.s1n 500000" in lines
+    assert "rload_s4 xbias.s4p xbias.s4n 250000" in lines
+    assert not any(line.startswith("rload_s2") for line in lines)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_trial_brackets_between_the_closest_trials(order):
+    trials = [(0.70, 380e6), (0.80, 560e6), (0.74, 450e6), (0.95, 820e6)][::order]
+    # closest below 500 MHz is 450 at 0.74 V, closest above 560 at 0.80 V
+    expected = 0.74 + (500e6 - 450e6) * (0.80 - 0.74) / (560e6 - 450e6)
+    assert model_bench.next_trial(trials, 500e6, 2e9) == pytest.approx(expected)
+
+
+def test_next_trial_steps_along_the_slope_and_past_a_stall():
+    assert model_bench.next_trial([(0.80, 600e6)], 700e6, 2e9) == pytest.approx(0.85)
+    assert model_bench.next_trial([(0.80, 800e6)], 700e6, 2e9) == pytest.approx(0.75)
+    assert model_bench.next_trial([(0.50, 0.0)], 400e6, 2e9) == pytest.approx(0.55)
+    # a stalled low end bisects
+    assert model_bench.next_trial([(0.50, 0.0), (0.70, 450e6)], 400e6, 2e9) == \
+        pytest.approx(0.60)
+
+
+def ring_record(freq=700e6, amplitude=0.09, common_mode=1.69, stop=150e-9, step=5e-12):
+    t = np.arange(0, stop, step)
+    names = model_bench.wave_vectors("xbias.", "vbp")
+    record = {"time": t}
+    for index, name in enumerate(names["nodes"]):
+        stage, side = divmod(index, 2)
+        phase = -np.pi / 4 * stage + (np.pi if side else 0.0)
+        record[name] = common_mode + amplitude * np.sin(2 * np.pi * freq * t + phase)
+    record[names["vrep"]] = np.full_like(t, 1.4)
+    record[names["vbn"]] = np.full_like(t, 0.8)
+    record[names["vbp"]] = np.full_like(t, 0.5)
+    record[names["tail"]] = np.full_like(t, 110e-6)
+    return record, names
+
+
+def test_ring_wave_of_four_sine_stages():
+    record, names = ring_record()
+    wave = model_bench.ring_wave(record, names, 0.87, 1.8, 125e-9)
+    assert wave.freq == pytest.approx(700e6, rel=1e-6)
+    # differential slope 2 w0 A, node amplitude A
+    assert wave.slope == pytest.approx(2 * 2 * np.pi * 700e6 * 0.09, rel=1e-3)
+    assert wave.amplitude == pytest.approx(0.09, rel=1e-3)
+    assert wave.common_mode == pytest.approx(1.69, abs=1e-4)
+    assert wave.swing == pytest.approx(0.4)
+    assert wave.current == pytest.approx(110e-6)
+    assert (wave.vbn, wave.vbp) == (pytest.approx(0.8), pytest.approx(0.5))
+
+
+def test_ring_wave_of_a_stalled_ring_raises():
+    record, names = ring_record(amplitude=0.0)
+    with pytest.raises(measure.NotOscillatingError):
+        model_bench.ring_wave(record, names, 0.87, 1.8, 125e-9)
