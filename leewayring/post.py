@@ -21,6 +21,8 @@ SEARCH_TOLERANCE = 0.005
 SUPPLIES = (1.71, 1.8, 1.89)
 START_SPREAD = 2e-9    # ring start, 1 uA on either side of stage 1
 LOOP_POINTS = list(range(300, 1201, 100))  # mV, the loop bench's steps
+VREF_WINDOWS = {"nominal": (110e-9, 160e-9), "up": (240e-9, 320e-9),
+                "down": (400e-9, 480e-9)}   # benches/vref.sp, 80 ns after each step
 
 
 def emit(name, value):
@@ -170,6 +172,47 @@ def supply(folder, vdd):
         emit(f"f_mhz_{round(volts * 100)}", freq[volts] / 1e6)
     values = np.array(list(freq.values()))
     emit("shift_pct", 100 * (values.max() - values.min()) / freq[1.8])
+
+
+def vref(folder, vdd):
+    """Frequency against VREF from the steps of benches/vref.sp.
+
+    Each window's frequency is read from its CLK edges, and its VREF, VBP
+    and the drop of the stage 1 common mode below VDD as their means there.
+    The sensitivity is the chord from the low step to the high one. The
+    delay law, f proportional to 1 / (VDD - VREF), expects f / (VDD - VREF)
+    at the nominal point.
+    """
+    record = measure.read_wrdata(folder / "vref.txt", ["v(clk)", "v(vref)", "v(vdd)",
+                                                       "v(xvco.vbp)", "v(xvco.s1p)",
+                                                       "v(xvco.s1n)"])
+    t = record["time"]
+    drop_wave = record["v(vdd)"] - (record["v(xvco.s1p)"] + record["v(xvco.s1n)"]) / 2
+    freq, pin = {}, {}
+    for name, (start, stop) in VREF_WINDOWS.items():
+        if t[-1] < stop * 0.999:
+            raise ValueError(f"record ends at {t[-1] * 1e9:.1f} ns, before the {name} window")
+        inside = (t >= start) & (t <= stop)
+        freq[name] = measure.frequency(t[inside], record["v(clk)"][inside], vdd / 2)
+        pin[name] = mean_between(t, record["v(vref)"], start, stop)
+        suffix = "" if name == "nominal" else f"_{name}"
+        emit(f"vbp{suffix}_mv", 1e3 * mean_between(t, record["v(xvco.vbp)"], start, stop))
+        emit(f"ring_drop{suffix}_mv", 1e3 * mean_between(t, drop_wave, start, stop))
+    step = pin["up"] - pin["down"]
+    if not step > 0:
+        raise ValueError(f"VREF does not step up and down: {pin}")
+    emit("f_mhz", freq["nominal"] / 1e6)
+    emit("f_up_mhz", freq["up"] / 1e6)
+    emit("f_down_mhz", freq["down"] / 1e6)
+    emit("vref_up_mv", 1e3 * (pin["up"] - pin["nominal"]))
+    emit("vref_down_mv", 1e3 * (pin["down"] - pin["nominal"]))
+    emit("df_dvref_mhz_per_v", (freq["up"] - freq["down"]) / step / 1e6)
+    emit("df_dvref_up_mhz_per_v",
+         (freq["up"] - freq["nominal"]) / (pin["up"] - pin["nominal"]) / 1e6)
+    emit("df_dvref_down_mhz_per_v",
+         (freq["nominal"] - freq["down"]) / (pin["nominal"] - pin["down"]) / 1e6)
+    vdd_mean = mean_between(t, record["v(vdd)"], *VREF_WINDOWS["nominal"])
+    emit("law_mhz_per_v", freq["nominal"] / (vdd_mean - pin["nominal"]) / 1e6)
 
 
 def wakeup(folder, vdd):
@@ -364,7 +407,7 @@ def startup(folder, vdd):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (clock, clk700, tune, supply, wakeup, powerdown, loop, startup,
+           (clock, clk700, tune, supply, vref, wakeup, powerdown, loop, startup,
             start_kick, lockin, duty_loop)}
 
 

@@ -424,6 +424,58 @@ def test_supply_missing_file_raises(tmp_path):
         post.supply(tmp_path, VDD)
 
 
+# VREF
+
+def vref_record(path, f_nominal, f_up, f_down, up=0.02, down=-0.02, stop=480e-9):
+    """CLK at one frequency a window and VREF on its steps, as benches/vref.sp writes them."""
+    rises = np.concatenate([regular(2e-9, 1 / f_nominal, 165e-9),
+                            regular(170e-9, 1 / f_up, 325e-9),
+                            regular(330e-9, 1 / f_down, stop + 5e-9)])
+    rises = rises[np.concatenate([[True], np.diff(rises) > 0.6e-9])]
+    nominal = VDD - 0.4
+    reference = pwl((0, nominal), (160e-9, nominal), (170e-9, nominal + up),
+                    (320e-9, nominal + up), (330e-9, nominal + down), (stop, nominal + down))
+    # VBP falls 2 mV and the ring's drop 1 mV on the high step
+    bias = pwl((0, 0.56), (160e-9, 0.56), (170e-9, 0.558), (320e-9, 0.558), (330e-9, 0.562),
+               (stop, 0.562))
+    node = pwl((0, 1.70), (160e-9, 1.70), (170e-9, 1.701), (320e-9, 1.701), (330e-9, 1.699),
+               (stop, 1.699))
+    write_transient(path, stop, {"v(clk)": clock(rises), "v(vref)": reference,
+                                 "v(vdd)": constant(VDD), "v(xvco.vbp)": bias,
+                                 "v(xvco.s1p)": node, "v(xvco.s1n)": node}, samples=2001)
+
+
+@pytest.mark.parametrize("f_up, f_down", [(610e6, 597e6), (597e6, 610e6)])
+def test_vref_sensitivity(tmp_path, capsys, f_up, f_down):
+    vref_record(tmp_path / "vref.txt", 602e6, f_up, f_down)
+    post.vref(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["f_mhz"] == pytest.approx(602, abs=0.05)
+    assert result["vref_up_mv"] == pytest.approx(20, abs=0.01)
+    assert result["vref_down_mv"] == pytest.approx(-20, abs=0.01)
+    assert result["df_dvref_mhz_per_v"] == pytest.approx((f_up - f_down) / 0.04 / 1e6, rel=1e-3)
+    assert result["df_dvref_up_mhz_per_v"] == pytest.approx((f_up - 602e6) / 0.02 / 1e6, rel=1e-3)
+    assert result["df_dvref_down_mhz_per_v"] == pytest.approx((602e6 - f_down) / 0.02 / 1e6,
+                                                              rel=1e-3)
+    assert result["law_mhz_per_v"] == pytest.approx(602 / 0.4, rel=1e-3)
+    assert result["vbp_up_mv"] - result["vbp_mv"] == pytest.approx(-2, abs=0.01)
+    assert result["ring_drop_mv"] == pytest.approx(100, abs=0.01)
+    assert result["ring_drop_up_mv"] == pytest.approx(99, abs=0.01)
+    assert result["ring_drop_down_mv"] == pytest.approx(101, abs=0.01)
+
+
+def test_vref_without_a_step_raises(tmp_path):
+    vref_record(tmp_path / "vref.txt", 602e6, 602e6, 602e6, up=0.0, down=0.0)
+    with pytest.raises(ValueError):
+        post.vref(tmp_path, VDD)
+
+
+def test_vref_short_record_raises(tmp_path):
+    vref_record(tmp_path / "vref.txt", 602e6, 610e6, 597e6, stop=400e-9)
+    with pytest.raises(ValueError):
+        post.vref(tmp_path, VDD)
+
+
 # WAKEUP
 
 # EN crosses VDD/2 at 2.05 ns and again at 202.05 ns
