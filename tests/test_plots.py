@@ -75,3 +75,69 @@ def test_row_status_from_the_report():
     assert plots.status_text(spec, {"wakeup": "pass"}, {}) == "met"
     assert plots.status_text(spec, {"wakeup": "fail"}, {}) == "missed"
     assert plots.status_text(spec, {}, {}) == "not judged"
+
+
+def write_run(root, model, tune, linearity):
+    """A sign-off run folder with the model's and tune's logs and the linearity row."""
+    spec = root / "vco" / "spec"
+    rows = ["row,where,value,unit,netlist"]
+    for corner in plots.CORNERS:
+        for bench, log, figures in (("model", "command.log", model[corner]),
+                                    ("tune", "post.log", tune[corner])):
+            folder = spec / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / log).write_text("".join(f"{name} = {value:.6g}\n"
+                                              for name, value in figures.items()))
+        if corner in linearity:
+            rows.append(f"linearity,{corner},{linearity[corner]:.6g},%,schematic")
+    (spec / "values.csv").write_text("\n".join(rows) + "\n")
+
+
+def run_of(gains, errors, tune_gains, tune_errors):
+    model = {corner: {"kvco_mhz_per_v": gain, "lin_err_pct": error}
+             for corner, gain, error in zip(plots.CORNERS, gains, errors)}
+    tune = {corner: {"kvco_mhz_per_v": gain, "lin_err_pct": error}
+            for corner, gain, error in zip(plots.CORNERS, tune_gains, tune_errors)}
+    return model, tune, dict(zip(plots.CORNERS, tune_errors))
+
+
+def test_model_against_tune_puts_each_corner_beside_tune(tmp_path):
+    write_run(tmp_path, *run_of((1950, 1700, 2200), (0.4, 0.5, 0.3),
+                                (1900, 1800, 2100), (1.86, 1.98, 1.66)))
+    rows = plots.model_against_tune(tmp_path)
+    assert [row[0] for row in rows] == list(plots.CORNERS)
+    assert rows[0] == ["tt", "1950", "1900", "1.03", "0.4", "1.86", "0.215"]
+    # model below and above tune, so a swapped ratio shows
+    assert rows[1][3] == "0.944" and rows[2][3] == "1.05"
+
+
+def test_model_against_tune_without_a_linearity_row_raises(tmp_path):
+    model, tune, linearity = run_of((1950,) * 3, (0.4,) * 3, (1900,) * 3, (1.86,) * 3)
+    del linearity["ss_cold"]
+    write_run(tmp_path, model, tune, linearity)
+    with pytest.raises(ValueError):
+        plots.model_against_tune(tmp_path)
+
+
+def test_model_against_tune_with_a_mismatched_log_raises(tmp_path):
+    model, tune, linearity = run_of((1950,) * 3, (0.4,) * 3, (1900,) * 3, (1.86,) * 3)
+    linearity["ff_hot"] = 2.5
+    write_run(tmp_path, model, tune, linearity)
+    with pytest.raises(ValueError):
+        plots.model_against_tune(tmp_path)
+
+
+def test_model_against_tune_without_a_model_log_raises(tmp_path):
+    write_run(tmp_path, *run_of((1950,) * 3, (0.4,) * 3, (1900,) * 3, (1.86,) * 3))
+    (tmp_path / "vco" / "spec" / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.model_against_tune(tmp_path)
+
+
+def test_mean_of_the_eight_nodes():
+    log = {f"fit_400_clock_c_s{stage}{side}_ff": 8.0 + stage for stage in range(1, 5)
+           for side in "pn"}
+    assert plots.mean_of("fit_400_clock_c_", "_ff")(log) == pytest.approx(10.5)
+    del log["fit_400_clock_c_s3n_ff"]
+    with pytest.raises(ValueError):
+        plots.mean_of("fit_400_clock_c_", "_ff")(log)
