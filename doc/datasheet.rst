@@ -9,9 +9,10 @@ built from nfet_01v8, pfet_01v8 and res_high_po devices, and its core (ring and
 replica bias) is drawn and extracted.
 
 Four NMOS differential-pair delay cells with triode PMOS loads form the ring,
-crossed once. A replica half-cell and an OTA hold every cell's swing at
-0.4 V below VDD, so the stage delay is set by the tail current alone. A
-source-degenerated NMOS converter makes that current linear in VCTRL.
+crossed once. A replica half-cell and an OTA set every cell's PMOS loads so
+that the whole tail current drops 0.4 V across them (Vsw), so the stage delay
+is set by the tail current alone. A source-degenerated NMOS converter makes
+that current linear in VCTRL.
 
 Block diagram
 -------------
@@ -109,8 +110,12 @@ Operation
 
 With EN high the converter sets the tail current I of every delay cell, and
 the OTA drives the controlled PMOS loads (VBP) until the replica node sits at
-VREF. Every cell then swings 0.4 V below VDD, and each stage delay is
-k Vsw C / I. With EN low the tails, the converter and the OTA are off, VBP is
+VREF, so that the whole tail current would drop Vsw = VDD - VREF = 0.4 V
+across a cell's load. Each stage delay is then k Vsw C / I. The running ring
+never steers a whole tail into one side, so its nodes swing much less than
+Vsw: about 0.18 V peak to peak at tt, with the common mode about 0.11 V
+below VDD (node swing and common mode of the model bench's core runs in the
+model table below). With EN low the tails, the converter and the OTA are off, VBP is
 parked at VSS and CLK is held low. At wake-up the OTA's boost pairs bring VBP
 up, 10 uA drawn from one ring node and cut in one step as the ring gains sets
 the ring's phase, and the clock buffer releases CLK once the ring has run
@@ -171,15 +176,43 @@ delay law of a ring of N = 4 stages,
 
 where I(VCTRL) is the tail current, read as the current of the VBN diode (a
 copy of each tail) in a DC sweep of tuning, enable and core, and V_sw(VCTRL)
-the replica swing from the same sweep. The waveform coefficient k
-and the node capacitance C come from two whole-VCO runs at the corner, near
-the 400 and 700 MHz currents. C is read at each of them as the imaginary
-part of a ring node's admittance at 20 GHz, and k follows from the measured
-frequency. Both are interpolated linearly in I. The model gives the gain, the
-band crossings and the linearity error, and is then held against one
-whole-VCO run at its own 550 MHz control voltage (model_agree, at most 3 %).
-No figure of that run feeds the model. Outside the band, k and C are
-extrapolated, and the curve there shows only the trend.
+the replica swing from the same sweep. The waveform coefficient k and the
+node capacitance C come from block runs at the corner, and no whole-VCO
+figure feeds them:
+
+- The clock buffer alone, from the sign-off netlist, is driven at its eight
+  ring inputs by sines of the ring's common mode, node swing and frequency,
+  45 degrees apart from stage to stage, through 1 kohm, and biased by the
+  tuning and enable blocks at the same VCTRL. The fundamental of each pin's
+  current gives its load, about 9 fF and 3 uS at 400 MHz and 10 fF and
+  10 uS at 700 MHz at tt.
+- Tuning, enable and core run with that load on every ring node, a capacitor
+  to VSS and 2 / G across each stage. VCTRL is searched until the ring runs
+  at 400 MHz, and again at 700 MHz, within 0.5 %. The load is measured again
+  on the waveform of the loaded run until its common mode and swing hold
+  within 5 mV and 3 %.
+- In each of these two fit runs the tail current, the replica swing and the
+  frequency are read from the record, and C as the mean over the eight
+  ring nodes of the imaginary part of their admittance at 20 GHz, with the
+  load in place. k is the delay law solved for it.
+
+k and C are interpolated linearly in I between the two fit runs and extended
+beyond them. The model gives the band crossings, the gain and the linearity
+error over the band (the least-squares line, as the tune bench fits its
+sweep), and is then held against one whole-VCO run at its own 550 MHz control
+voltage (model_agree, at most 3 %). No figure of that run feeds the model.
+The model bench prints every input it uses, and the model table above lists
+the main ones. Outside the band, k and C are extrapolated, and the curve
+there shows only the trend.
+
+The model's gain agrees with the tune bench's within 2 % at every corner,
+but its linearity error reads 0.26 to 0.59 % against the tune bench's 1.66
+to 1.98 % (table above). The two fit runs cannot see the bend of k C in
+between. The kcurve bench (``make kcurve``, outside CI) places core runs at
+400, 475, 550, 625 and 700 MHz. At tt k C falls 1.0 to 1.7 % below the line
+through its end values in mid-band, and a model through all five points
+reads 1.90, 1.96 and 1.68 % at tt, ss_cold and ff_hot, against the tune
+bench's 1.86, 1.98 and 1.66 %.
 
 Wake-up is predicted from block runs of tuning, enable and core without the
 clock buffer. VBP rises after a bias delay at the boost's slew rate until its
@@ -195,26 +228,180 @@ every corner.
 Jitter
 ------
 
-The period jitter is an estimate, because ngspice's devices are silent in a
-transient run. The ring's equation (the form of equation 4.24 of the
-published thesis, Chapter 4.8) is
+The period jitter is an estimate from .noise, because ngspice's devices are
+silent in a transient run. It is taken on the waveform of the model bench's
+core run at 700 MHz (tuning, enable and core with the clock buffer's
+measured load), whose four stage differentials are close to sinusoids, 45
+degrees apart, with a crossing slope S and a node amplitude A (half the
+node's peak-to-peak swing). A charge dq carried across one cell moves its
+differential output by 2 dq / C. Taken along the ring's trajectory, it
+shifts the ring in time by 2 dq v'(t) / (C sum_k v_k'(t)^2), and for equal
+sinusoids sum_k v_k'^2 = N S^2 / 2 at every instant. With q_max = C A the
+impulse sensitivity of one cell is then
 
 .. math::
 
-   \sigma_T^2 = \frac{k^2 S_i}{2 I^2 f_0}
-              = \frac{kT}{I f_0} \cdot \frac{2 k^2 \gamma g_m}{I},
+   \Gamma(x) = \frac{4 \omega_0 A}{N S} \sin x, \qquad
+   \Gamma_{rms} = \frac{2 \sqrt{2}\, \omega_0 A}{N S}
+
+which is sqrt(2) / N for a pure sinusoid (S = 2 omega_0 A). A white noise
+current of one-sided density S_i across each of the N cells moves the phase
+by Gamma_rms^2 (S_i / 2) T / q_max^2 over one period T, so
+
+.. math::
+
+   \sigma_T^2 = \frac{N \Gamma_{rms}^2 S_i}{2 q_{max}^2 \omega_0^2 f_0}
+              = \frac{4 S_i}{N C^2 S^2 f_0}
+              = \frac{kT}{I f_0} \cdot \frac{16 \gamma g_m I}{N C^2 S^2},
    \qquad S_i = 4 k T \gamma g_m
 
-where S_i is the differential noise current density of one delay cell at
-its switching point, read from a .noise run of the schematic cell at 700 MHz
-(output noise over the cell's output impedance), and g_m is the input pair's
-transconductance there. Each of the 2N transitions of a period integrates
-S_i over one stage delay on C while the output slews through 2 V_sw. Here
-gamma is the channel thermal-noise factor of the whole cell referred to its
-pair, not the body-effect coefficient that the thesis names, because the
-ring-jitter equation that it quotes counts channel noise. k and I are those
-of the 700 MHz point. The inputs and the estimate at each corner are in the
-model table above. The stretch row is at most 3 ps rms at 700 MHz.
+which is the ring's kT/(I f0) equation (the form of equation 4.24 of the
+published thesis, Chapter 4.8) with its gamma terms. S_i is the differential
+noise current density of one delay cell at its switching point, read from a
+.noise run of the schematic cell at 700 MHz (output noise over the cell's
+output impedance), with the cell biased at the core run's VBN and VBP and
+its inputs balanced at the ring's common mode. g_m is the input pair's
+transconductance there, and gamma = S_i / (4 kT g_m) is the channel
+thermal-noise factor of the whole cell referred to its pair, not the
+body-effect coefficient that the thesis names. I, k and C are those of the
+700 MHz fit run. The model bench prints S, A, I, k, C, S_i, g_m, gamma and
+Gamma_rms beside jitter_ps, and the model table above lists them at each
+corner. The stretch row is at most 3 ps rms at 700 MHz.
+
+Note that this Gamma shares a kick on one stage among all four, as in a ring
+of linear stages, which suits nodes that swing 0.18 V. A ring that switched
+fully, so that a crossing moved on one stage moved every later crossing,
+would read N / 2 = 2 times higher.
+
+``make jitter`` checks the estimate in a transient run outside CI (the jitter
+bench of ``benches/long.toml``). It searches the whole VCO to 700 MHz at tt,
+reads S_i from the same .noise run at that point, and then runs the whole VCO
+for 700 ns at a 5 ps step twice, once with a seeded white noise current of
+that density across each of the four stages (sigma = sqrt(S_i / (2 dt)),
+dt = 5 ps) and once without. Periods of CLK are counted from 200 ns.
+
+.. list-table:: Period jitter at 700 MHz, tt
+   :header-rows: 1
+
+   * - Run
+     - rms period jitter (ps)
+     - Periods
+   * - Estimate (model, core run at 698 MHz)
+     - 1.73
+     -
+   * - Transient with noise, CLK (jitter, 700.4 MHz)
+     - 2.23
+     - 350
+   * - Transient with noise, stage 4 differential (jitter)
+     - 2.18
+     - 350
+   * - Transient without noise, CLK (jitter)
+     - 0.36
+     - 349
+   * - Noise alone, period by period against the quiet run (jitter)
+     - 2.20
+     - 349
+
+The transient reads 1.27 times the estimate, within the factor of 1.5 that
+the design review set for it. The quiet run's spread is the same in both
+runs, and pairing them period by period takes it out. At ss_cold and ff_hot
+the estimate reads 1.72 and 1.82 ps (model), and the transient was run at
+tt alone.
+
+Reference input
+---------------
+
+VREF sets the replica's swing, Vsw = VDD - VREF, so the frequency moves with
+it as it does with VCTRL, though about six times less. The vref bench
+(``make vref``, outside CI) searches the whole VCO to 600 MHz, steps VREF by
++20 mV and then to -20 mV through the tile's 10 kohm and 1 pF, and reads the
+frequency over 80 ns after 80 ns of settling at each step. The same bench
+searched to 700 MHz gives the sensitivity at the jitter row's frequency.
+
+.. list-table:: df/dVREF, whole VCO (vref, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - at 600 MHz (MHz/V)
+     - +20 mV chord (MHz/V)
+     - -20 mV chord (MHz/V)
+     - at 700 MHz (MHz/V)
+   * - tt
+     - 328
+     - 401
+     - 255
+     - 317
+   * - ss_cold
+     - 244
+     - 311
+     - 177
+     - 232
+   * - ff_hot
+     - 383
+     - 460
+     - 307
+     - 379
+
+That is about a fifth of what the delay law gives (f / Vsw, 1.5 GHz/V at
+600 MHz). The replica runs the controlled load at the whole tail current and
+a 0.4 V drop, where it is saturated (its Vsg - abs(Vtp) is about 0.28 V at
+tt), while the ring runs it near half that current and a 0.11 V drop, in
+triode. At tt a 20 mV step of VREF moved VBP
+by 2.9 mV and the ring's common-mode drop below VDD by 1.6 %, against 5 % of
+Vsw (design notes).
+
+Supply tracking. The tile derives VREF from VDD, and the supply bench holds
+VDD - VREF at 0.4 V while it measures the shift s. Any change e of VDD - VREF
+over 1.71 to 1.89 V adds up to K e / f to that shift, with K the larger of
+the two chords, so the supply row (3 %) holds while
+
+.. math::
+
+   |\Delta (V_{DD} - V_{REF})| \le \frac{(3\,\% - s)\, f}{K}
+
+.. list-table:: VREF tracking over 1.71 to 1.89 V (supply and vref, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - s, supply bench (%)
+     - K (MHz/V)
+     - Largest change of VDD - VREF (mV)
+   * - tt
+     - 1.26
+     - 401
+     - 26
+   * - ss_cold
+     - 0.53
+     - 311
+     - 48
+   * - ff_hot
+     - 2.04
+     - 460
+     - 12.5
+
+VDD - VREF must therefore stay within 12.5 mV over the supply range, so VREF
+must follow VDD with a slope of 1 +/- 0.07. A fixed offset of VREF moves the
+band by K times the offset (about 8 MHz for 20 mV), which the PLL takes up
+within the control range.
+
+Noise. Up to the replica loop's crossover (22 to 53 MHz at 550 MHz, model
+table) the swing follows VREF, and a VREF noise of one-sided density S_v
+(V^2/Hz) at an offset f_m modulates the frequency with density K^2 S_v
+(Hz^2/Hz). The ring's own noise in the jitter estimate is white frequency
+noise of density S_f, and a period averages the frequency over T = 1 / f0,
+so sigma_T^2 = S_f / (2 f0^3). VREF adds less than a tenth to that density at
+every offset, and so at most about 5 % to the rms jitter, while
+
+.. math::
+
+   S_v \le \frac{0.1 \cdot 2 f_0^3 \sigma_T^2}{K^2}
+
+with f0 = 700 MHz, sigma_T the estimate and K at 700 MHz. This gives
+45 nV/rtHz at tt, 62 nV/rtHz at ss_cold and 40 nV/rtHz at ff_hot, so VREF
+must carry at most 40 nV/rtHz at the pin from the PLL's bandwidth up to the
+replica loop's crossover. The tile's 10 kohm alone contributes 13 to
+14 nV/rtHz, and its 1 pF rolls off what comes from the reference above
+16 MHz.
 
 Layout
 ------
@@ -246,12 +433,12 @@ four-stage differential ring, crossed once, and its delay law
 (Chapter 4.2), and changes the rest:
 
 - Supply. SKY130 core devices at 1.71 to 1.89 V, with PMOS thresholds near
-  1 V. The swing is 0.4 V, so that the loads stay in triode and the OTA has
-  headroom at 1.71 V.
+  1 V. The replica's swing is 0.4 V, so that the OTA has headroom at
+  1.71 V, and the ring's nodes swing about 0.18 V peak to peak.
 - Tuning. The thesis tunes the loads and lets the swing follow. Here the tail
   current is tuned by a degenerated converter, and a replica half-cell with
-  an OTA holds the swing, so f is linear in I. The cell has no cross-coupled
-  devices, since the replica loop sets the swing.
+  an OTA sets the loads for a fixed swing, so f is linear in I. The cell has
+  no cross-coupled devices, since the replica loop sets the loads.
 - Band. The thesis is designed at one corner. Here the band must hold from
   ss at -40 C and 1.71 V to ff at 85 C and 1.89 V, where the converter's Vgs
   and the tail thresholds move it by about 0.15 V of VCTRL. The sizes put

@@ -546,30 +546,99 @@ Model
 -----
 
 ``leewayring/model.py`` predicts f = I / (2 N k Vsw C) from a DC sweep of the
-tuning, enable and core blocks (tail current and replica swing) and two
-whole-VCO runs near 400 and 700 MHz, where C is read from a ring node's
-admittance at 20 GHz and k from the measured frequency. The clock buffer is
-left out of the admittance run, since its latches keep the operating point
-from converging, so its input load is counted in k.
+tuning, enable and core blocks (tail current and replica swing) and two core
+block runs, placed by search at 400 and 700 MHz, with the clock buffer's
+measured input load on every ring node. The load comes from a block run of
+the clock buffer alone, driven at its eight inputs by sines of the ring's
+common mode, node swing and frequency through 1 kohm, and enters the core
+runs as a capacitor to VSS on each node and 2 / G across each stage. C is
+the mean admittance of the eight ring nodes at 20 GHz with that load, and k
+follows from the fit run's current, swing and frequency. The datasheet gives
+the method in full.
 
-On the circuit of commit 34ddc7c (``signoff sim signoff/vco.toml model``):
+On the circuit of this branch (model, extracted core):
 
-=============================  ===========  ===========  ===========
-Figure                         tt           ss_cold      ff_hot
-=============================  ===========  ===========  ===========
-C, extracted core (fF)         77.2 - 80.0  79.1 - 81.2  75.5 - 78.9
-C, schematic (fF)              63.6 - 66.9  66.2 - 68.4  61.2 - 65.5
-k, extracted core              0.58 - 0.59  0.52 - 0.54  0.61 - 0.62
-err_pct, extracted core        1.02         1.15         0.84
-err_pct, schematic             2.16         1.68         2.43
-=============================  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========
+Figure                                 tt           ss_cold      ff_hot
+=====================================  ===========  ===========  ===========
+Clock buffer load a node (fF)          8.97 - 9.77  9.31 - 9.97  8.73 - 9.61
+Clock buffer load, G a node (uS)       2.97 - 9.78  3.51 - 11.3  2.44 - 7.91
+C, mean of eight nodes (fF)            90.9 - 94.3  92.6 - 95.5  89.3 - 93.2
+C, p against n nodes (fF, 700 MHz)     91.3, 97.3   92.4, 98.6   90.3, 96.0
+k                                      0.49 - 0.52  0.45 - 0.47  0.51 - 0.54
+Node swing, peak to peak (mV)          184 - 190    166 - 172    188 - 192
+err_pct                                1.05         1.16         1.00
+=====================================  ===========  ===========  ===========
 
-The drawn wiring adds 12 to 14 fF a node, so about 80 % of C stays in
-devices. The transistors run 1 to 2.5 % faster than the model at 550 MHz at
-every corner, within the 3 % of model_agree. The cause of that offset was
-not isolated.
+Each range runs from the 400 MHz fit run to the 700 MHz one. The load's
+conductance grows about as the square of the frequency, as the Miller
+charge of a gate behind a resistor-loaded drain does. The transistors run
+1.0 to 1.2 % faster than the model at 550 MHz, within the 3 % of
+model_agree, and most of that is the bend of k C described below.
+
+Fit to the whole VCO (review W2)
+   k came from whole-VCO runs at two control voltages, so a constant error in
+   C, Vsw or N cancelled, and the clock buffer's load was counted in k. The
+   fit runs also landed at 361 and 606 MHz at tt. The fit runs are now core
+   block runs placed at 400 and 700 MHz within 0.5 %, with the clock buffer's
+   load measured in its own block run, and the whole VCO serves only the
+   comparison. err_pct moved from 1.03, 1.15 and 0.85 % to 1.05, 1.16 and
+   1.00 % (model, tt, ss_cold and ff_hot). The load is measured again on the
+   loaded run's waveform until its swing holds within 3 % and its common
+   mode within 5 mV, which took one or two passes.
+
+Model linearity against the tune bench
+   The model's linearity error reads 0.40, 0.59 and 0.26 %, against 1.86,
+   1.98 and 1.66 % from tune (model and tune, tt, ss_cold and ff_hot), more
+   than a factor of two apart, while the gains agree within 2 % (1936
+   against 1902 MHz/V at tt). The kcurve bench (``benches/long.toml``,
+   outside CI) placed core runs with their own measured loads at 400, 475,
+   550, 625 and 700 MHz. At tt k falls from 0.488 to 0.484 between 400 and
+   475 MHz and then rises to 0.518, and C rises from 90.9 to 94.3 fF, so
+   k C lies 1.46, 1.69 and 0.95 % below the line through its end values at
+   the three middle points. A model through all five points reads 1.90,
+   1.96 and 1.68 %, against 1.86, 1.98 and 1.66 % from tune, and through
+   the end points alone 0.40, 0.59 and 0.26 % (kcurve, tt, ss_cold and
+   ff_hot). The model keeps its two fit runs and under-reads the linearity
+   error by that bend. The node swing follows the same bend (184, 177, 177,
+   182 and 190 mV at tt).
+
+Jitter from a full-swing transition (review W1)
+   The estimate let every transition slew 0.8 V of differential output in
+   one stage delay, and read 0.53, 0.48 and 0.56 ps. The core run at
+   700 MHz swings 190 mV a node, with a differential crossing slope of
+   0.85 V/ns (model, tt), 5.3 times below the 4.5 V/ns that 0.8 V in one
+   stage delay gives at 700 MHz. The estimate now takes the impulse
+   sensitivity of the ring's own waveform, with q_max = C A, and reads 1.73,
+   1.72 and 1.82 ps (model, tt, ss_cold and ff_hot). The transient check at
+   tt (jitter, ``make jitter``) reads 2.23 ps over 350 periods of CLK and
+   2.20 ps for the noise alone, 1.27 times the estimate.
+
+Noise sources as an inline PWL
+   A PWL current source of 140,000 points (700 ns at 5 ps) took 2.5 min on a
+   lone RC, and ten times fewer points took 1.8 s, because ngspice searches
+   the list from its start at every time step. Four such sources would have
+   cost about 10 min before the VCO itself. The jitter bench writes the same
+   seeded samples to files and reads them through the filesource code model
+   with linear interpolation, which adds no measurable time, and a resistor
+   driven that way showed the expected density within the scatter of a
+   700 ns record.
+
+VREF sensitivity below the delay law (review W4)
+   By the delay law f moves with VREF as f / Vsw, 1.5 GHz/V at 600 MHz. The
+   vref bench (``benches/long.toml``) measured 328, 244 and 383 MHz/V (tt,
+   ss_cold and ff_hot) and
+   317 MHz/V at 700 MHz at tt. At 600 MHz at tt, 20 mV more VREF moved VBP
+   by only 2.9 mV and the drop of the ring's common mode below VDD from 111.0
+   to 109.2 mV (1.6 %), against 5 % of Vsw (vref, tt). The replica runs the
+   controlled PMOS at the whole tail current and a 0.4 V drop, where it is
+   saturated and its current moves steeply with VBP, while the ring runs it
+   near half that current and a 0.11 V drop, in triode. This is no fault,
+   but the datasheet gives the measured figures and not the law's.
 
 Fit runs too slow for CI
    The first cut ran each fit and the comparison at a 5 ps step for 200 ns,
    about 10 CPU-minutes a corner. At the benches' 20 ps step, read from
-   125 to 150 ns, the bench takes 1.3 to 1.7 CPU-minutes a corner.
+   125 to 150 ns, the bench took 1.3 to 1.7 CPU-minutes a corner. With the
+   clock buffer's load runs and the searches on core runs (about 4 s each)
+   it takes 1.5 CPU-minutes at tt.

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by readers who had only the
 requirements and the plan, and who worked concrete cases through it by hand.
 A second reading of the plan added S1 to S3, D1 records a later change to
 the clock buffer, and V1 to V9 come from a review of the first whole
-circuit, which also covered D1. Each finding below has its
+circuit, which also covered D1. W1, W2 and W4 come from a review of the
+drawn core, the model and the datasheet. Each finding below has its
 failing case, its severity, the fix taken, and the test or run that covers
 it, with its result so far. Results name the bench and corner
 (``signoff sim signoff/vco.toml BENCH --corner CORNER``). Since the core was
@@ -253,5 +254,38 @@ their schematics. Row figures are those of the README's results table.
      - One control fragment, benches/search.ngs, sourced through $ROOT
      - clk700, wakeup and supply source it under signoff sim and signoff run
        (README). tune keeps its own sweep
+   * - W1
+     - The jitter estimate let every transition slew 0.8 V of differential
+       output in one stage delay, while the ring's nodes swing about 0.18 V,
+       so it read 0.53 ps at tt against 2.1 ps in a transient with noise
+     - serious
+     - The estimate takes the impulse sensitivity of the 700 MHz core run's
+       own waveform (crossing slope and amplitude, q_max = C A) and prints
+       every input. The README and the datasheet give the real swing
+     - model prints jitter_ps with its inputs: 1.73, 1.72 and 1.82 ps at
+       tt, ss_cold and ff_hot. make jitter, a whole-VCO transient at tt with
+       seeded noise currents, reads 2.23 ps over 350 periods, 1.27 times the
+       estimate (datasheet, Jitter)
+   * - W2
+     - k came from two whole-VCO runs, so a constant error cancelled, and
+       the model's linearity error read 0.1 to 0.5 % against tune's 1.7 to
+       2.0 %
+     - serious
+     - Core block runs placed by search at 400 and 700 MHz with the clock
+       buffer's input load, measured in its own block run, on every ring
+       node. The whole VCO serves only the comparison
+     - model at three corners (README). The datasheet puts the model's gain
+       and linearity beside tune's. kcurve shows the bend of k C that two
+       fit runs miss (design notes)
+   * - W4
+     - The frequency moves with VREF, and the datasheet gave no requirement
+       for it
+     - moderate
+     - The vref bench measures df/dVREF at 600 and 700 MHz. The datasheet
+       gives the tracking that the supply row needs and the noise density
+       that the jitter estimate allows
+     - make vref at three corners: 244 to 383 MHz/V at 600 MHz, VDD - VREF
+       within 12.5 mV over the supply range, at most 40 nV/rtHz (datasheet,
+       Reference input)
 
 .. include:: crossings.rst
