@@ -556,7 +556,7 @@ the mean admittance of the eight ring nodes at 20 GHz with that load, and k
 follows from the fit run's current, swing and frequency. The datasheet gives
 the method in full.
 
-On the circuit of this branch (model, extracted core):
+On the circuit of commit 36fbd3e (model, extracted core):
 
 =====================================  ===========  ===========  ===========
 Figure                                 tt           ss_cold      ff_hot
@@ -641,4 +641,4 @@ Fit runs too slow for CI
    about 10 CPU-minutes a corner. At the benches' 20 ps step, read from
    125 to 150 ns, the bench took 1.3 to 1.7 CPU-minutes a corner. With the
    clock buffer's load runs and the searches on core runs (about 4 s each)
-   it takes 1.5 CPU-minutes at tt.
+   it takes 1.5 to 1.6 CPU-minutes a corner.
