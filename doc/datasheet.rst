@@ -208,8 +208,8 @@ there shows only the trend.
 The model's gain agrees with the tune bench's within 2 % at every corner,
 but its linearity error reads 0.26 to 0.59 % against the tune bench's 1.66
 to 1.98 % (table above). The two fit runs cannot see the bend of k C in
-between. The kcurve bench (``make kcurve``, outside CI) places core runs at
-400, 475, 550, 625 and 700 MHz. At tt k C falls 1.0 to 1.7 % below the line
+between. The kcurve bench (``make kcurve``, outside CI, on the circuit of
+commit 36fbd3e) places core runs at 400, 475, 550, 625 and 700 MHz. At tt k C falls 1.0 to 1.7 % below the line
 through its end values in mid-band, and a model through all five points
 reads 1.90, 1.96 and 1.68 % at tt, ss_cold and ff_hot, against the tune
 bench's 1.86, 1.98 and 1.66 %.
@@ -280,7 +280,7 @@ for 700 ns at a 5 ps step twice, once with a seeded white noise current of
 that density across each of the four stages (sigma = sqrt(S_i / (2 dt)),
 dt = 5 ps) and once without. Periods of CLK are counted from 200 ns.
 
-.. list-table:: Period jitter at 700 MHz, tt
+.. list-table:: Period jitter at 700 MHz, tt (model and jitter on the circuit of commit 36fbd3e)
    :header-rows: 1
 
    * - Run
@@ -318,7 +318,7 @@ it as it does with VCTRL, though about six times less. The vref bench
 frequency over 80 ns after 80 ns of settling at each step. The same bench
 searched to 700 MHz gives the sensitivity at the jitter row's frequency.
 
-.. list-table:: df/dVREF, whole VCO (vref, extracted core)
+.. list-table:: df/dVREF, whole VCO (vref on the circuit of commit 36fbd3e, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -359,7 +359,7 @@ the two chords, so the supply row (3 %) holds while
 
    |\Delta (V_{DD} - V_{REF})| \le \frac{(3\,\% - s)\, f}{K}
 
-.. list-table:: VREF tracking over 1.71 to 1.89 V (supply and vref, extracted core)
+.. list-table:: VREF tracking over 1.71 to 1.89 V (supply and vref on the circuit of commit 36fbd3e)
    :header-rows: 1
 
    * - Corner
