@@ -1,6 +1,6 @@
 # leewayring
 
-leewayring is a linear-tuning differential ring VCO on SKY130 for the clock PLL of a processor tile. It covers 400 to 700 MHz from a 0.3 to 1.2 V control voltage at every corner of a 1.71 to 1.89 V supply and -40 to 85 C, wakes from power-down within 150 ns, and drives a rail-to-rail clock into 100 fF. Four NMOS differential-pair delay cells with triode PMOS loads form the ring, crossed once. A replica half-cell and a single-stage OTA set every cell's PMOS loads so that the whole tail current drops 0.4 V across them, so the stage delay is set by the tail current, and a source-degenerated NMOS converter makes that current linear in the control voltage. The running ring never steers a whole tail into one load: each ring node swings about 0.18 V peak to peak about 0.11 V below VDD (184 and 190 mV at tt in the model bench's core runs at 400 and 700 MHz). The ring carries the four-stage CMOS ring of "A Highly Linear Voltage Controlled Oscillator with Low Power Dissipation" (M.S. thesis, University of Texas at Arlington, 2011) to SKY130, with a CMOS clock driver in place of its 50 ohm buffer.
+leewayring is a linear-tuning differential ring VCO on SKY130 for the clock PLL of a processor tile. It covers 400 to 700 MHz from a 0.3 to 1.2 V control voltage at every corner of a 1.71 to 1.89 V supply and -40 to 85 C, wakes from power-down within 150 ns, and drives a rail-to-rail clock into 100 fF. Four NMOS differential-pair delay cells with triode PMOS loads form the ring, crossed once. A replica half-cell and a single-stage OTA set every cell's PMOS loads so that the whole tail current drops 0.4 V across them, so the stage delay is set by the tail current, and a source-degenerated NMOS converter makes that current linear in the control voltage. The running ring never steers a whole tail into one load: each ring node swings about 0.18 V peak to peak, centred about 0.11 V below VDD (184 and 190 mV at tt in the model bench's core runs at 400 and 700 MHz). The ring carries the four-stage CMOS ring of "A Highly Linear Voltage Controlled Oscillator with Low Power Dissipation" (M.S. thesis, University of Texas at Arlington, 2011) to SKY130, with a CMOS clock driver in place of its 50 ohm buffer.
 
 ```
  VCTRL ──►┌──────────┐ VBN ┌──────────────────────────────────────┐
