@@ -34,15 +34,15 @@ signoff: build
 
 check: test signoff
 
-# Shortest block benches and wakeup at the corners beyond the sign-off three,
-# outside CI, with every figure and failure printed. The replica bench reads
+# Shortest block benches, wakeup and the clock buffer's stall margin at the
+# corners beyond the sign-off three, outside CI, with every figure and failure printed. The replica bench reads
 # inner devices, so it runs on the schematic, and the rest on the extracted core.
 CROSSINGS := sf_cold,ss_hot,ff_cold,ff_hot_low,sf,fs,ss_res_low,ff_res_high
 crossings: build
 	mkdir -p build/crossings
 	-signoff sim benches/crossings.toml replica --schematic --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log
-	-signoff sim benches/crossings.toml loop clock_buffer wakeup --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml loop clock_buffer wakeup stall_margin --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/extracted 2>&1 | tee build/crossings/extracted.log
 
 # The datasheet's plots and tables from the last sign-off run, which RUN names

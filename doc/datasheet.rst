@@ -115,7 +115,10 @@ parked at VSS and CLK is held low. At wake-up the OTA's boost pairs bring VBP
 up, 10 uA drawn from one ring node and cut in one step as the ring gains sets
 the ring's phase, and the clock buffer releases CLK once the ring has run
 about ten cycles. The duty-cycle loop holds until then and trims the comparator mirrors
-so that CLK stays within 45 to 55 %.
+so that CLK stays within 45 to 55 %. If the ring stops with EN high, for
+example while VCTRL dips below the band, CLK is held low within about 30 ns of
+its last edge and the duty-cycle loop is parked, until the ring has run about
+ten cycles again.
 
 Electrical characteristics
 --------------------------

@@ -320,8 +320,11 @@ NMOS threshold through a 40 ns filter and a switched-capacitor pump has
 counted about ten cycles of chain B. Both are emptied while EN is low. The
 CLK driver is a NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
 chain A, so it changes only early in a low phase of CLK and the first pulse
-is whole. The release is latched until EN falls, and the loop itself follows
-about 15 ns later, once the sense filter has settled on the running CLK.
+is whole. The release is latched until filter B empties, and the loop itself
+follows about 15 ns later, once the sense filter has settled on the running
+CLK. If the ring stops with EN high, a timeout on the edges of chain B
+empties filter B, which arms the hold again and gates CLK low, and the
+restart is released as at wake-up.
 TRIMREF runs on 25 uA, ten times the error amplifier's offset current, so
 the hold does not pull it. The hold switches that carry mid-rail levels rely
 on their PMOS, since the NMOS is nearly off there at ss_cold.
@@ -508,6 +511,29 @@ Trim clamp by offset pairs (review V4, third attempt)
    for the lower bound about 0.1 V at ss_cold. With the diode clamp and the
    weak-inversion current clamp above, this is the third attempt, and the
    trim range stays bounded by the hold alone.
+
+Hold latched released through a ring stall (review W3)
+   With EN high and Vctrl dipped from mid-band to 0.3 V for 250 ns through
+   1 kohm into 10 pF, the ring stopped and CLK stayed high for 258 ns, while
+   the duty loop wound TRIM 0.56 V above TRIMREF. The hold stayed released
+   until EN fell, and neither filter drops while A2 and B3 sit high. When
+   the ring came back the stall bench counted five runts and a shortest
+   period of 0.76 of the final one at tt, and two runts and 0.82 at ff_hot.
+   Returning from Vctrl = VDD at ff_hot, the ring paused for 14 ns and CLK
+   then carried a 0.21 ns pulse. The loads do not starve at VDD at tt or
+   ff_hot, where the ring runs at 1.07 and 1.31 GHz.
+
+   STALL now times out on the falls of B3. It is pulled up through
+   280 kohm, and every fall shares it with a sink capacitor emptied while B3
+   was high, so it sits at 0.14 V (tt) and 0.16 V (ff_hot) at 550 MHz and at
+   0.17 V at 400 MHz at ss_cold (stall_margin), and crosses 0.7 V about 9 ns
+   after the last fall. It empties filter B, the release latch holds on
+   filter B instead of EN, and while the hold is armed the gate flip-flop's
+   master is cleared and GATE set at once, because a ring stopped with A3
+   low does not clock the flip-flop. CLK goes low about 30 ns after the last
+   edge. The stall bench then counted no runt in either case at tt and
+   ff_hot, with a shortest period after the dip of 0.999 and 1.000 of the
+   final one.
 
 Drawn core
 ----------

@@ -199,11 +199,27 @@ xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 p
 xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidlea idle activea idlemid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xidleb idlemid activeb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* once released the hold stays released until EN falls, so a dip in either filter does not re-arm it
+* once released the hold stays released until filter B empties, so a dip in filter A does not re-arm it
 xidlel idle ready idlelatch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xidlee idlelatch en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidlee idlelatch activeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdyn ready idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdyp ready idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Re-arm when the ring stops with EN high. A stalled ring can park A2 and B3 high, where
+* neither filter drops, so STALL times out on edges instead: 280 kohm pulls it up, and every
+* fall of B3 shares it with SINK, emptied while B3 was high. At 400 MHz it peaks below
+* 0.25 V at every corner, and about 10 ns after the last fall it empties filter B.
+xstallr vdd stall vss sky130_fd_pr__res_high_po w=0.35 l=300
+* PMOS to VDD, inverted while STALL is low; 75 fF, and SINK twice that
+xstallc vdd stall vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsinkc vdd sink vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xsinkd sink b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinks sink clkb stall vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xempty activeb stall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While the hold is armed the master is cleared and GATE set at once, so CLK goes low even
+* with the ring stopped and A3 low, when the flip-flop would not clock
+xmlc master idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgset gate ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GATE FLIP-FLOP
 * READY passes the master while A3 is low and the slave while A3 is high, so GATE changes

@@ -424,6 +424,26 @@ def runt_count(t, v, level, t_start, min_width, max_gap=None):
     return int(count)
 
 
+def shortest_period(t, v, level, t_start):
+    """Shortest interval between two edges of one direction that ends after t_start.
+
+    Rising edges and falling edges are each taken in turn, so a short cycle
+    is found whichever edge it cuts. Fewer than two edges of either direction
+    after t_start raise NotOscillatingError.
+    """
+    t, v = _waveform(t, v)
+    shortest = []
+    for edge in ("rise", "fall"):
+        edges = crossings(t, v, level, edge)
+        after = np.flatnonzero(edges > t_start)
+        if len(after) < 2:
+            raise NotOscillatingError(f"{len(after)} {edge} edge(s) after "
+                                      f"{t_start:.4g} s, two needed")
+        intervals = np.diff(edges[max(after[0] - 1, 0):])
+        shortest.append(intervals.min())
+    return float(min(shortest))
+
+
 # TUNING CURVE
 
 def band_crossing(vctrl, freq, target):

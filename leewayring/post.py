@@ -280,6 +280,87 @@ def lockin(folder, vdd):
     emit("settle_ns", settle * 1e9)
 
 
+def excursion(t, vctrl):
+    """Times at which the control pin leaves its start value and comes back.
+
+    The pin leaves when it first crosses a tenth of the way to the point
+    farthest from its start, and comes back when it recrosses the midpoint,
+    which it must cross exactly twice.
+    """
+    start = vctrl[0]
+    far = vctrl[np.argmax(np.abs(vctrl - start))]
+    if abs(far - start) < 0.1:
+        raise ValueError(f"control moves at most {1e3 * abs(far - start):.0f} mV "
+                         "from its start, no excursion")
+    middle = measure.crossings(t, vctrl, (start + far) / 2, "both")
+    if len(middle) != 2:
+        raise ValueError(f"control crosses its mid-excursion level {len(middle)} "
+                         "times, 2 expected")
+    departs = measure.crossings(t, vctrl, start + 0.1 * (far - start), "both")
+    return departs[0], middle[1]
+
+
+def settled_period(t, clk, vdd, stop):
+    """Mean CLK period over the FINAL_WINDOW before stop, or None if CLK stops there."""
+    inside = t <= stop
+    try:
+        return 1 / measure.frequency(t[inside], clk[inside], vdd / 2,
+                                     t_start=stop - FINAL_WINDOW)
+    except measure.NotOscillatingError:
+        return None
+
+
+def stall_case(path, vdd):
+    """Runt count through a control excursion, and the shortest period after it.
+
+    A runt is a CLK high or low pulse narrower than RUNT_SHARE of the
+    shortest settled period: before the excursion, at its end where CLK
+    still runs there, and at the end of the record. Pulses are counted from
+    the start of the settled window before the excursion.
+    """
+    record = measure.read_wrdata(path, ["v(clk)", "v(vctrl)",
+                                        "v(xvco.s4p)", "v(xvco.s4n)"])
+    t, clk = record["time"], record["v(clk)"]
+    leave, back = excursion(t, record["v(vctrl)"])
+    if leave - FINAL_WINDOW < SETTLED:
+        raise ValueError(f"control leaves at {leave * 1e9:.1f} ns, before "
+                         "a settled window")
+    if t[-1] < back + WAKE_RECORD * 0.99:
+        raise ValueError("record ends before 400 ns after the control returns")
+
+    before = settled_period(t, clk, vdd, leave)
+    if before is None:
+        raise measure.NotOscillatingError("CLK does not run before the excursion")
+    during = settled_period(t, clk, vdd, back)
+    final = 1 / measure.frequency(t, clk, vdd / 2, t_start=t[-1] - FINAL_WINDOW)
+    shortest_settled = min(p for p in (before, during, final) if p is not None)
+    runts = measure.runt_count(t, clk, vdd / 2, leave - FINAL_WINDOW,
+                               RUNT_SHARE * shortest_settled)
+    shortest = measure.shortest_period(t, clk, vdd / 2, back)
+
+    # the longest stretch without a stage 4 crossing shows whether the ring stopped
+    differential = record["v(xvco.s4p)"] - record["v(xvco.s4n)"]
+    ring_edges = measure.crossings(t, differential, 0.0, "both")
+    ring_edges = np.concatenate([[leave], ring_edges[ring_edges > leave], [t[-1]]])
+    return {"f_before_mhz": 1e-6 / before,
+            "f_during_mhz": 0.0 if during is None else 1e-6 / during,
+            "f_after_mhz": 1e-6 / final,
+            "runt_count": runts,
+            "period_fraction": shortest / final,
+            "ring_stop_ns": 1e9 * np.diff(ring_edges).max()}
+
+
+def stall(folder, vdd):
+    dip = stall_case(folder / "stall_dip.txt", vdd)
+    step = stall_case(folder / "stall_step.txt", vdd)
+    names = ["f_before_mhz", "f_during_mhz", "f_after_mhz", "ring_stop_ns", "runt_count"]
+    for name in names + ["period_fraction"]:
+        emit(f"dip_{name}", dip[name])
+    # the step comes back from above the band, so its first periods are short by design
+    for name in names:
+        emit(f"step_{name}", step[name])
+
+
 def powerdown(folder, vdd):
     record = measure.read_wrdata(folder / "powerdown.txt",
                                  ["v(clk)", "v(en)", "i(vsup)"])
@@ -365,7 +446,7 @@ def startup(folder, vdd):
 
 BENCHES = {bench.__name__: bench for bench in
            (clock, clk700, tune, supply, wakeup, powerdown, loop, startup,
-            start_kick, lockin, duty_loop)}
+            start_kick, lockin, duty_loop, stall)}
 
 
 def main(argv):

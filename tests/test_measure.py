@@ -18,10 +18,9 @@ from leewayring.measure import (
     pulse_widths,
     read_wrdata,
     ring_start,
-
-
     runt_count,
     settle_time,
+    shortest_period,
     slew_rate,
     swing_pct,
     tone_phasors,
@@ -594,6 +593,110 @@ def test_phase_offset_of_stalled_or_garbled_ring_fails():
         phase_offset(t, running_ring(t), t, garbled, 50e-9, PERIOD_550)
     with pytest.raises(ValueError):
         phase_offset(t, running_ring(t), t, running_ring(t), 50e-9, 0.0)
+
+
+# PULSES
+
+def toggles(t, times, edge=20e-12, low=0.0, high=VDD):
+    """A wave that starts low and switches level at each of times."""
+    corners, values = [t[0]], [low]
+    level = low
+    for at in times:
+        corners += [at - edge / 2, at + edge / 2]
+        values += [level, high if level == low else low]
+        level = values[-1]
+    corners.append(t[-1])
+    values.append(level)
+    return np.interp(t, corners, values)
+
+
+def square_edges(first, period, count):
+    """Rise and fall times of a 50 % clock, in time order."""
+    return first + period / 2 * np.arange(2 * count)
+
+
+def test_pulse_widths_of_clock_after_start():
+    t = np.arange(0, 30e-9, 5e-12)
+    v = toggles(t, square_edges(1e-9, 2e-9, 12))
+    # edges every 1 ns from 1 to 24 ns, of which 4 to 24 ns bound whole pulses
+    widths = pulse_widths(t, v, VDD / 2, 4e-9)
+    np.testing.assert_allclose(widths, 1e-9, atol=1e-13)
+    assert len(widths) == 20
+
+
+def test_pulse_widths_start_outside_record_fails():
+    t = np.arange(0, 30e-9, 5e-12)
+    with pytest.raises(ValueError, match="outside"):
+        pulse_widths(t, toggles(t, square_edges(1e-9, 2e-9, 12)), VDD / 2, 40e-9)
+
+
+@pytest.mark.parametrize("short", [0, 1])
+def test_runt_count_of_high_or_low_runt(short):
+    # the pulse that starts at 12 ns (low) or 13 ns (high), cut to 0.3 ns
+    times = square_edges(1e-9, 2e-9, 12)
+    at = np.flatnonzero(np.isclose(times, 12e-9 + short * 1e-9))[0]
+    times[at + 1] = times[at] + 0.3e-9
+    t = np.arange(0, 30e-9, 5e-12)
+    v = toggles(t, times)
+    assert runt_count(t, v, VDD / 2, 2e-9, 0.4e-9) == 1
+    assert runt_count(t, v, VDD / 2, 2e-9, 0.25e-9) == 0
+    assert runt_count(t, v, VDD / 2, 15e-9, 0.4e-9) == 0
+
+
+def test_runt_count_rejects_bad_width():
+    t = np.arange(0, 30e-9, 5e-12)
+    v = toggles(t, square_edges(1e-9, 2e-9, 12))
+    with pytest.raises(ValueError):
+        runt_count(t, v, VDD / 2, 2e-9, 0.0)
+    with pytest.raises(ValueError):
+        runt_count(t, v, VDD / 2, 2e-9, 1e-9, max_gap=0.5e-9)
+
+
+# SHORTEST PERIOD
+
+@pytest.mark.parametrize("cut, direction", [(0, "rise"), (1, "fall")])
+def test_shortest_period_on_either_edge(cut, direction):
+    # a 2 ns clock whose pulse from 20 ns (low) or 21 ns (high) ends 0.7 ns
+    # early, which shortens one period between edges of the other direction
+    times = square_edges(1e-9, 2e-9, 20)
+    at = np.flatnonzero(np.isclose(times, 20e-9 + cut * 1e-9))[0]
+    times[at + 1] -= 0.7e-9
+    t = np.arange(0, 42e-9, 5e-12)
+    v = toggles(t, times)
+    assert shortest_period(t, v, VDD / 2, 10e-9) == pytest.approx(1.3e-9, abs=1e-13)
+    edges = crossings(t, v, VDD / 2, direction)
+    assert np.diff(edges).min() == pytest.approx(1.3e-9, abs=1e-13)
+
+
+def test_shortest_period_of_regular_clock():
+    t = np.arange(0, 42e-9, 5e-12)
+    fast = toggles(t, square_edges(1e-9, 1e-9, 40))
+    slow = toggles(t, square_edges(1e-9, 2e-9, 20))
+    assert shortest_period(t, fast, VDD / 2, 5e-9) == pytest.approx(1e-9, abs=1e-13)
+    assert shortest_period(t, slow, VDD / 2, 5e-9) == pytest.approx(2e-9, abs=1e-13)
+
+
+def test_shortest_period_keeps_to_periods_ending_after_start():
+    times = square_edges(1e-9, 2e-9, 20)
+    # a 1.3 ns period from the rise at 13 ns, ending at 14.3 ns
+    times[times > 13.5e-9] -= 0.7e-9
+    t = np.arange(0, 42e-9, 5e-12)
+    v = toggles(t, times)
+    assert shortest_period(t, v, VDD / 2, 14e-9) == pytest.approx(1.3e-9, abs=1e-13)
+    assert shortest_period(t, v, VDD / 2, 14.5e-9) == pytest.approx(2e-9, abs=1e-13)
+
+
+def test_shortest_period_of_stalled_or_garbled_clock_fails():
+    t = np.arange(0, 42e-9, 5e-12)
+    v = toggles(t, square_edges(1e-9, 2e-9, 5))
+    with pytest.raises(NotOscillatingError):
+        shortest_period(t, v, VDD / 2, 10e-9)
+    with pytest.raises(NotOscillatingError):
+        shortest_period(t, np.full_like(t, VDD), VDD / 2, 0.0)
+    garbled = toggles(t, square_edges(1e-9, 2e-9, 20))
+    garbled[500] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        shortest_period(t, garbled, VDD / 2, 10e-9)
 
 
 # BAND CROSSING

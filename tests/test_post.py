@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from leewayring import post
+from leewayring import measure, post
 
 VDD = 1.8
 EDGE = 20e-12
@@ -688,6 +688,148 @@ def test_lockin_short_record_raises(tmp_path):
     write_lockin(tmp_path, stop=STEP + 300e-9)
     with pytest.raises(ValueError, match="400 ns"):
         post.lockin(tmp_path, VDD)
+
+
+# STALL
+
+STALL_STOP = 920e-9
+LEAVE = 250e-9
+BACK = 500e-9
+RESTART = 560e-9
+STALL_FILES = ("stall_dip.txt", "stall_step.txt")
+
+
+def stall_control(level):
+    """Mid-band, then the level from LEAVE to BACK, with 10 ns ramps."""
+    return pwl((0, 0.8), (LEAVE, 0.8), (LEAVE + 10e-9, level), (BACK, level),
+               (BACK + 10e-9, 0.8), (STALL_STOP, 0.8))
+
+
+def ring_segment(start, stop, period=PERIOD_550, amplitude=0.4):
+    quarters = start + period / 4 * np.arange(int((stop - start) / period * 4) + 1)
+    values = np.tile([0.0, amplitude, 0.0, -amplitude], len(quarters))[:len(quarters)]
+    return quarters, values
+
+
+def stall_clock(before=PERIOD_550, during=None, after=PERIOD_550, first=None,
+                fast=0, fast_share=0.7):
+    """CLK before the excursion, optionally during it, and from RESTART.
+
+    first is the duty of the first cycle from RESTART, and fast cycles of
+    fast_share of the final period follow it before the final periods.
+    before=None leaves CLK low before the excursion.
+    """
+    parts = []
+    if before is not None:
+        parts.append(clock(regular(2.2e-9, before, LEAVE + 10e-9)))
+    if during is not None:
+        parts.append(clock(regular(LEAVE + 20e-9, during, BACK + 5e-9)))
+    if fast:
+        early = RESTART + fast_share * after * np.arange(fast + 1)
+        late = regular(early[-1] + fast_share * after, after, STALL_STOP)
+        rises = np.concatenate([early, late])
+    else:
+        rises = regular(RESTART, after, STALL_STOP)
+    duty = np.full(len(rises), 0.5)
+    if first is not None:
+        duty[0] = first
+    parts.append(clock(rises, duty))
+    return join(*parts)
+
+
+def write_stall(folder, dip_clock=None, step_clock=None, step_ring=False,
+                levels=(0.3, 1.8), stop=STALL_STOP, skip=None):
+    clocks = (dip_clock or stall_clock(), step_clock or stall_clock(during=1e-9))
+    for name, clk, level, running in zip(STALL_FILES, clocks, levels, (False, step_ring)):
+        if name == skip:
+            continue
+        if running:
+            differential = ring_segment(2e-9, stop)
+        else:
+            differential = join(ring_segment(2e-9, 262e-9),
+                                pwl((262.5e-9, -0.01), (520e-9, -0.01)),
+                                ring_segment(520.5e-9, stop))
+        write_transient(folder / name, stop, {
+            "v(clk)": clk,
+            "v(vctrl)": stall_control(level),
+            **stage4(differential),
+        }, samples=2001)
+
+
+def test_stall_figures(tmp_path, capsys):
+    write_stall(tmp_path, step_ring=True)
+    post.stall(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["dip_f_before_mhz"] == pytest.approx(550, abs=0.1)
+    assert result["dip_f_during_mhz"] == 0
+    assert result["dip_f_after_mhz"] == pytest.approx(550, abs=0.1)
+    assert result["dip_runt_count"] == 0
+    assert result["dip_period_fraction"] == pytest.approx(1, abs=1e-3)
+    # the last crossing before the stall lies within a period of 262 ns
+    assert abs(result["dip_ring_stop_ns"] - (520.5 - 262)) < PERIOD_550 * 1e9
+    assert result["step_f_during_mhz"] == pytest.approx(1000, abs=0.5)
+    assert result["step_runt_count"] == 0
+    assert result["step_ring_stop_ns"] == pytest.approx(PERIOD_550 / 2 * 1e9, rel=1e-3)
+    assert "step_period_fraction" not in result
+
+
+@pytest.mark.parametrize("first", [0.15, 0.85])
+def test_stall_counts_high_and_low_runts(tmp_path, capsys, first):
+    write_stall(tmp_path, dip_clock=stall_clock(first=first))
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["dip_runt_count"] == 1
+
+
+@pytest.mark.parametrize("before, after", [(1 / 600e6, 1 / 500e6), (1 / 500e6, 1 / 600e6)])
+@pytest.mark.parametrize("width, runts", [(0.72e-9, 0), (0.6e-9, 1)])
+def test_stall_runt_against_shorter_settled_period(tmp_path, capsys, before, after,
+                                                    width, runts):
+    # 40 % of the 600 MHz period is 0.667 ns, and of the 500 MHz one 0.8 ns
+    clk = stall_clock(before=before, after=after, first=width / after)
+    write_stall(tmp_path, dip_clock=clk)
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["dip_runt_count"] == runts
+
+
+@pytest.mark.parametrize("during, runts", [(1e-9, 0), (None, 1)])
+def test_stall_step_reads_runts_against_running_excursion(tmp_path, capsys, during, runts):
+    # a 0.45 ns pulse is no runt against the 1 ns periods above the band
+    clk = stall_clock(during=during, first=0.45e-9 / PERIOD_550)
+    write_stall(tmp_path, step_clock=clk)
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["step_runt_count"] == runts
+
+
+@pytest.mark.parametrize("share", [0.7, 0.9])
+def test_stall_period_fraction_reads_fast_cycles(tmp_path, capsys, share):
+    write_stall(tmp_path, dip_clock=stall_clock(fast=5, fast_share=share))
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["dip_period_fraction"] == pytest.approx(share, abs=1e-3)
+
+
+def test_stall_without_excursion_raises(tmp_path):
+    write_stall(tmp_path, levels=(0.8, 1.8))
+    with pytest.raises(ValueError, match="no excursion"):
+        post.stall(tmp_path, VDD)
+
+
+def test_stall_short_record_raises(tmp_path):
+    write_stall(tmp_path, stop=850e-9)
+    with pytest.raises(ValueError, match="400 ns"):
+        post.stall(tmp_path, VDD)
+
+
+def test_stall_clock_stopped_before_excursion_raises(tmp_path):
+    write_stall(tmp_path, dip_clock=stall_clock(before=None))
+    with pytest.raises(measure.NotOscillatingError, match="before the excursion"):
+        post.stall(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("missing", STALL_FILES)
+def test_stall_missing_file_raises(tmp_path, missing):
+    write_stall(tmp_path, skip=missing)
+    with pytest.raises(FileNotFoundError):
+        post.stall(tmp_path, VDD)
 
 
 # POWERDOWN

@@ -1,0 +1,51 @@
+Stall: CLK through a control dip below the band and a step down from VDD, each from 550 MHz
+.include ip/vco.spice
+.param supply={vdd} vc=0.75 vout=0.3
+
+* PINS
+* The control pin leaves mid-band at 250 ns for VOUT and comes back at 500 ns,
+* through 1 kohm into the loop filter's 10 pF, as a PLL's charge pump drives it
+* during acquisition. The search trials end before the excursion.
+vsup vdd 0 {supply}
+vctrl_source ctrl_source 0 pwl(0 {vc} 250n {vc} 251n {vout} 500n {vout} 501n {vc})
+rctrl ctrl_source vctrl 1k
+cctrl vctrl 0 10p
+vref_source ref_source 0 {supply-0.4}
+rref ref_source vref 10k
+cref vref 0 1p
+ven en_source 0 pwl(0 0 2n 0 2.1n {supply})
+ren en_source en 1k
+xvco vctrl vref en clk vdd 0 vco
+cload clk 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) v(vctrl) v(xvco.s4p) v(xvco.s4n)
+let target = 550e6
+source $ROOT/benches/search.ngs
+
+* DIP AND STEP RECORDS
+* the dip goes to 0.3 V, below every corner's stall point, and the step
+* comes back from VDD, far above the band
+if done = 1
+  let vhigh = v(vdd)[0]
+  set high = "$&vhigh"
+  destroy
+  alterparam vc = $&vc_try
+  alterparam vout = 0.3
+  reset
+  tran 20p 920n
+  wrdata stall_dip.txt v(clk) v(vctrl) v(xvco.s4p) v(xvco.s4n)
+  destroy
+  alterparam vout = $high
+  reset
+  tran 20p 920n
+  wrdata stall_step.txt v(clk) v(vctrl) v(xvco.s4p) v(xvco.s4n)
+  destroy
+end
+echo "search_done = $&done"
+echo "vctrl_v = $&vc_try"
+.endc
+.end
