@@ -12,14 +12,18 @@ deps:
 
 # The drawn core and its extraction are the only built views. The benches simulate the
 # extraction with the fingers of each device merged, which runs twice as fast; a layout
-# that does not match its schematic leaves no merged netlist, and LVS reports it.
+# that does not match its schematic leaves no extraction, and LVS reports it. Otherwise
+# the build fails when p and n of a ring stage differ by more than 5 % in extracted load.
 build: deps
-	$(PYTHON) -c "import leewayring.measure, leewayring.post"
+	$(PYTHON) -c "import leewayring.measure, leewayring.post, leewayring.extraction"
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
 	rm -f build/extracted/core.spice build/extracted/core_merged.spice
 	-signoff extract layout/extract.toml core
 	-$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	@if [ -f build/extracted/core.spice ]; then \
+	  $(PYTHON) -m leewayring.extraction build/extracted/core.spice; \
+	else echo "no extracted core, so the ring loads are not summed; LVS reports the layout"; fi
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -540,8 +540,9 @@ Drawn core
 
 ``layout/core.py`` draws the core with klayout.db: the four delay cells and
 the replica in one row, in one orientation, between dummies, each input pair
-interdigitated twice (ABBA), the tails in one line, and the stage 4 to stage 1
-return wires 49.2 um each. The OTA mirrors are common-centroid, the OTA pair
+and controlled load common-centroid (AABBBBAA) with the tail or VDD at both
+ends, the tails in one line, and the stage 4 to stage 1 return wires 54.9 um
+each. The OTA mirrors are common-centroid, the OTA pair
 and the NMOS mirror interdigitated, and each boost pair has its small device
 between the two halves of the large one, every group with dummies at its
 ends. The compensation resistor is the first drawn res_high_po of the
@@ -560,6 +561,26 @@ Return wires side by side
    counts twice because they swing in antiphase. Lanes at opposite ends of the
    group brought it to 2.1 fF, and an order with no stage's two outputs side
    by side took the same-stage coupling from 3.2 to 2.2 fF.
+
+Uneven ring nodes (review W5)
+   Each n output held both end strips of its pair and of its controlled load
+   (3.6 against 2.4 um2 of drain in each), and its lanes ran longer, because
+   the next pair's inn gate bar is contacted at the far end of that pair. The
+   extracted wiring was 12.4 to 16.7 fF on the p nodes against 15.3 to
+   20.0 fF on the n nodes. The pair and the controlled load now have the
+   tail or VDD at both ends and each output on two inner strips, so every
+   ring node carries 5.32 um2 of drain. Both outputs of a stage run over the
+   same span on each lane, and the inp pad of every pair gets a dead-end
+   column as deep as the inn pad's. With those two alone, the lane order of
+   the previous layout left stage 2 at 10 % and stage 4 at 9.8 %, because
+   the lanes' neighbours differ. We extracted the layout for the lane orders
+   with no stage's two outputs side by side, about a thousand, and kept the
+   best: 13.95 to 14.64 fF on stages 1 to 3 and 18.35 and 18.66 fF on
+   stage 4, within 1.7 % in every stage. It also cuts the coupling between
+   the two return wires to 1.3 fF and between the outputs of a stage to 1.1
+   to 1.8 fF. ``make build`` prints the sums and fails above 5 %. With the
+   smaller n drains the ring runs at 476.4 MHz at 0.75 V, against 467.1 MHz
+   before (clock, tt).
 
 Slips caught by the checks
    - li1 cut off at the edge of narrow diffusion failed Magic's li.5 rule, so

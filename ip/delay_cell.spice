@@ -3,8 +3,9 @@
 
 * INPUT PAIR
 * wide pair keeps Vov near 0.15 V, so a 0.4 V input steers the whole tail
-* junctions as drawn: four 3 um fingers each, interdigitated, xm1 holding both end drains
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.6 as=2.4 pd=20.4 ps=13.6
+* junctions as drawn: four 3 um fingers each, common-centroid, each output on two inner
+* strips and the tail at both ends, which Magic gives to xm1
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=2.4 as=3.6 pd=13.6 ps=20.4
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=2.4 as=2.4 pd=13.6 ps=13.6
 
 * TAIL
@@ -18,7 +19,8 @@ xlf2 outp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.52 as=0.26 pd=3.4 p
 
 * CONTROLLED LOADS
 * carries the rest of the tail, up to about 240 uA at ff_hot with VBP above 0.15 V
-xlc1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.6 as=2.4 pd=20.4 ps=13.6
+* drawn as the pair, VDD at both ends
+xlc1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=2.4 as=3.6 pd=13.6 ps=20.4
 xlc2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=2.4 as=2.4 pd=13.6 ps=13.6
 
 * NODE CAPACITANCE

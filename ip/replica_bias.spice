@@ -3,10 +3,10 @@
 
 * REPLICA HALF-CELL
 * one side of a delay cell with its input fully on, carrying the whole tail current
-xm1 vrep vdd rtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.6 as=2.4 pd=20.4 ps=13.6
+xm1 vrep vdd rtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=2.4 as=3.6 pd=13.6 ps=20.4
 xmt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.4 as=3.6 pd=29.4 ps=19.6
 xlf vrep enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.52 as=0.26 pd=3.4 ps=1.7
-xlc vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.6 as=2.4 pd=20.4 ps=13.6
+xlc vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=2.4 as=3.6 pd=13.6 ps=20.4
 
 * OTA INPUT PAIR
 * narrow and long: strong inversion keeps gm low for the current it carries

@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (BAR, BAR_GAP, DEVICE_GAP, RAIL, Channel, Rail, Row, Sheet,
-                        check_spacing, mos, resistor, riser, route_columns)
+from primitives import (BAR, BAR_GAP, COLUMN, DEVICE_GAP, PAD, RAIL, Channel, Rail, Row,
+                        Sheet, check_spacing, mos, resistor, riser, route_columns)
 
 PORTS = ("s1p s1n s2p s2n s3p s3n s4p s4n vbn vboost vref vbp vota vrep enb "
          "vdd vss").split()
@@ -12,7 +12,7 @@ SLOT = 14.0
 SLOTS = ["dummy", "1", "2", "3", "4", "dummy", "replica", "dummy"]
 RING_INPUTS = {"1": ("s4n", "s4p"), "2": ("s1p", "s1n"),
                "3": ("s2p", "s2n"), "4": ("s3p", "s3n")}
-PAIR_SIDES = list("tbbttbbt")
+PAIR_SIDES = list("ttbbbbtt")
 
 
 def ring_slot(index, kind, rows):
@@ -42,10 +42,18 @@ def ring_slot(index, kind, rows):
         outp, outn = f"s{kind}p", f"s{kind}n"
         inp, inn = RING_INPUTS[kind]
         pads = None
+    # each output on two inner strips and the tail at both ends, so both carry the same drains
     gates = [inp if side == "t" else inn for side in PAIR_SIDES]
-    regions = [outn, tail, outp, tail, outn, tail, outp, tail, outn]
+    regions = [tail, outn, tail, outp, tail, outp, tail, outn, tail]
     mos(pair_row, x + 1.0, f"xpair{kind}", 3.0, 0.15, gates, regions,
         sides=PAIR_SIDES, pads=pads)
+    if kind in RING_INPUTS:
+        # The bottom gate bar's column rises beside the pair from below it, so the top
+        # bar's pad gets a dead-end column down to the same depth on the other side.
+        pad_x = x + 1.0 - PAD + 0.165
+        top = pair_row.y0 + 3.0 + BAR_GAP + BAR / 2
+        bottom = pair_row.y0 - BAR_GAP - BAR / 2 - 0.175
+        pair_row.sheet.box("met1", pad_x - COLUMN / 2, bottom, pad_x + COLUMN / 2, top, inp)
     if kind in ("dummy", "replica"):
         caps = ("vss", "vss")
         cap_pads = {"t": "down"}
@@ -63,16 +71,16 @@ def ring_slot(index, kind, rows):
         mos(load_row, x + 10.2, f"xlf{kind}", 1.3, 1.0, ["vdd"] * 2, ["vdd"] * 3,
             pads={"b": "up"})
     elif kind == "replica":
-        lc_gates = ["vbp", "vdd", "vdd", "vbp", "vbp", "vdd", "vdd", "vbp"]
-        lc_sides = ["b", "t", "t", "b", "b", "t", "t", "b"]
+        lc_gates = ["vbp", "vbp", "vdd", "vdd", "vdd", "vdd", "vbp", "vbp"]
+        lc_sides = ["b", "b", "t", "t", "t", "t", "b", "b"]
         mos(load_row, x + 1.0, "xlc", 3.0, 0.5, lc_gates,
-            ["vrep", "vdd", "vdd", "vdd", "vrep", "vdd", "vdd", "vdd", "vrep"],
+            ["vdd", "vrep", "vdd", "vdd", "vdd", "vdd", "vdd", "vrep", "vdd"],
             sides=lc_sides)
         mos(load_row, x + 10.2, "xlf", 1.3, 1.0, ["enb", "vdd"],
             ["vrep", "vdd", "vdd"], sides=["b", "t"])
     else:
         mos(load_row, x + 1.0, f"xlc{kind}", 3.0, 0.5, ["vbp"] * 8,
-            [outn, "vdd", outp, "vdd", outn, "vdd", outp, "vdd", outn])
+            ["vdd", outn, "vdd", outp, "vdd", outp, "vdd", outn, "vdd"])
         mos(load_row, x + 10.2, f"xlf{kind}", 1.3, 1.0, ["enb"] * 2,
             [outn, "vdd", outp])
 
@@ -147,9 +155,11 @@ def build():
     # TARGETS
     rail_low = Rail(sheet, "vss", 0.5, "p")
     chan_a = Channel(sheet, ["vbn", "tail1 tail2 tail3 tail4 rtail", "vss"])
+    # No stage has its two outputs on neighbouring lanes. Of the orders that keep this,
+    # this one puts the least difference between p and n of any stage in extraction.
     chan_b = Channel(sheet, [
-        "s4p", "s1p s3p", "s2p vrep", "s1n s3n", "s2n", "s4n",
-        "s1p s3p", "s2p s4p", "s1n s3n vrep", "s2n s4n", "vbp", "enb"])
+        "s4p", "s1n s3n", "s2p vrep", "s4n", "s2n", "s1p s3p",
+        "enb", "s1n s3n vrep", "s2p s4p", "vbp", "s1p s3p", "s2n s4n"])
     chan_c = Channel(sheet, [
         "g1", "g2", "d1", "d2", "d4", "vota", "vbp_comp",
         "g1", "g2", "d1", "d2", "d4", "vota", "vbp_comp", "vbp", "ota_tail",
@@ -210,7 +220,6 @@ def build():
     x_p = riser(sheet, "s4p", end, (chan_b, low_p), (chan_b, chan_b.lane_of("s4p", False)))
     x_n = riser(sheet, "s4n", x_p - (span_p[0] - span_n[0]),
                 (chan_b, low_n), (chan_b, chan_b.lane_of("s4n", False)))
-    crossing = (x_p - span_p[0], x_n - span_n[0])
 
     replica_x = SLOTS.index("replica") * SLOT
     riser(sheet, "vrep", near(chan_b, "vrep", replica_x + 7),
@@ -224,6 +233,17 @@ def build():
     riser(sheet, "vss", near(chan_a, "vss", 40.0),
           (rail_low, None), (chan_a, chan_a.lane_of("vss", True)))
     riser(sheet, "vss", sheet.top.bbox().left / 1000 - 1.0, (rail_low, None), (rail_high, None))
+
+    # both outputs of a stage run over the same span on each lane
+    for stage in "1234":
+        for from_below in (True, False):
+            keys = [(chan_b.lane_of(f"s{stage}{side}", from_below), f"s{stage}{side}")
+                    for side in "pn"]
+            xs = [x for key in keys for x in chan_b.attach[key]]
+            for key in keys:
+                chan_b.attach[key] += [min(xs), max(xs)]
+    crossing = [max(chan_b.attach[(chan_b.lane_of(net, True), net)]) -
+                min(chan_b.attach[(chan_b.lane_of(net, True), net)]) for net in ("s4p", "s4n")]
 
     # RAILS, LANES AND WELL
     for chan in (chan_a, chan_b, chan_c):
