@@ -535,6 +535,21 @@ Hold latched released through a ring stall (review W3)
    ff_hot, with a shortest period after the dip of 0.999 and 1.000 of the
    final one.
 
+Short last pulse of a dying ring
+   Once the ring layout was made symmetric (see Drawn core), the stall bench
+   counted one runt at ff_hot in the step from VDD. Vctrl fell faster than
+   the replica loop raised VBP, and the stage 4 swing decayed from 76 mV to
+   below 1 mV within 7 ns. The comparators followed it down to about 6 mV,
+   where their offset, with TRIM 31 mV from TRIMREF, cut the last high pulse
+   to 0.16 ns against the 0.30 ns allowed at the 1.33 GHz the ring ran above
+   the band. Before the layout change the same pulse was 0.38 ns. No edge
+   timeout can gate such a pulse, because the edges have not stopped yet. The
+   node-1 keepers went from L = 0.5 and 0.3 um to 0.15 and 0.18 um, which
+   gives the chains hysteresis: the last high pulse is then 0.46 ns, and CLK
+   stays low until the ring has restarted. clk700 printed 50.15, 50.94 and
+   49.51 % of duty at tt, ss_cold and ff_hot, as before, and 49.21 to
+   51.34 % over the 20 mismatch samples at tt.
+
 Drawn core
 ----------
 
