@@ -12,14 +12,18 @@ deps:
 
 # The drawn core and its extraction are the only built views. The benches simulate the
 # extraction with the fingers of each device merged, which runs twice as fast; a layout
-# that does not match its schematic leaves no merged netlist, and LVS reports it.
+# that does not match its schematic leaves no extraction, and LVS reports it. Otherwise
+# the build fails when p and n of a ring stage differ by more than 5 % in extracted load.
 build: deps
-	$(PYTHON) -c "import leewayring.measure, leewayring.post"
+	$(PYTHON) -c "import leewayring.measure, leewayring.post, leewayring.extraction"
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
 	rm -f build/extracted/core.spice build/extracted/core_merged.spice
 	-signoff extract layout/extract.toml core
 	-$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	@if [ -f build/extracted/core.spice ]; then \
+	  $(PYTHON) -m leewayring.extraction build/extracted/core.spice; \
+	else echo "no extracted core, so the ring loads are not summed; LVS reports the layout"; fi
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -34,15 +38,15 @@ signoff: build
 
 check: test signoff
 
-# Shortest block benches and wakeup at the corners beyond the sign-off three,
-# outside CI, with every figure and failure printed. The replica bench reads
+# Shortest block benches, wakeup and the clock buffer's stall margin at the
+# corners beyond the sign-off three, outside CI, with every figure and failure printed. The replica bench reads
 # inner devices, so it runs on the schematic, and the rest on the extracted core.
 CROSSINGS := sf_cold,ss_hot,ff_cold,ff_hot_low,sf,fs,ss_res_low,ff_res_high
 crossings: build
 	mkdir -p build/crossings
 	-signoff sim benches/crossings.toml replica --schematic --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log
-	-signoff sim benches/crossings.toml loop clock_buffer wakeup --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml loop clock_buffer wakeup stall_margin --corner $(CROSSINGS) \
 	  -j 4 --out build/crossings/extracted 2>&1 | tee build/crossings/extracted.log
 
 # Runs outside CI, one bench at a time, each printing its figures (benches/long.toml).

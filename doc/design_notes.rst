@@ -320,8 +320,11 @@ NMOS threshold through a 40 ns filter and a switched-capacitor pump has
 counted about ten cycles of chain B. Both are emptied while EN is low. The
 CLK driver is a NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
 chain A, so it changes only early in a low phase of CLK and the first pulse
-is whole. The release is latched until EN falls, and the loop itself follows
-about 15 ns later, once the sense filter has settled on the running CLK.
+is whole. The release is latched until filter B empties, and the loop itself
+follows about 15 ns later, once the sense filter has settled on the running
+CLK. If the ring stops with EN high, a timeout on the edges of chain B
+empties filter B, which arms the hold again and gates CLK low, and the
+restart is released as at wake-up.
 TRIMREF runs on 25 uA, ten times the error amplifier's offset current, so
 the hold does not pull it. The hold switches that carry mid-rail levels rely
 on their PMOS, since the NMOS is nearly off there at ss_cold.
@@ -509,13 +512,52 @@ Trim clamp by offset pairs (review V4, third attempt)
    weak-inversion current clamp above, this is the third attempt, and the
    trim range stays bounded by the hold alone.
 
+Hold latched released through a ring stall (review W3)
+   With EN high and Vctrl dipped from mid-band to 0.3 V for 250 ns through
+   1 kohm into 10 pF, the ring stopped and CLK stayed high for 258 ns, while
+   the duty loop wound TRIM 0.56 V above TRIMREF. The hold stayed released
+   until EN fell, and neither filter drops while A2 and B3 sit high. When
+   the ring came back the stall bench counted five runts and a shortest
+   period of 0.76 of the final one at tt, and two runts and 0.82 at ff_hot.
+   Returning from Vctrl = VDD at ff_hot, the ring paused for 14 ns and CLK
+   then carried a 0.21 ns pulse. The loads do not starve at VDD at tt or
+   ff_hot, where the ring runs at 1.07 and 1.31 GHz.
+
+   STALL now times out on the falls of B3. It is pulled up through
+   280 kohm, and every fall shares it with a sink capacitor emptied while B3
+   was high, so it sits at 0.14 V (tt) and 0.16 V (ff_hot) at 550 MHz and at
+   0.17 V at 400 MHz at ss_cold (stall_margin), and crosses 0.7 V about 9 ns
+   after the last fall. It empties filter B, the release latch holds on
+   filter B instead of EN, and while the hold is armed the gate flip-flop's
+   master is cleared and GATE set at once, because a ring stopped with A3
+   low does not clock the flip-flop. CLK goes low about 30 ns after the last
+   edge. The stall bench then counted no runt in either case at tt and
+   ff_hot, with a shortest period after the dip of 0.999 and 1.000 of the
+   final one.
+
+Short last pulse of a dying ring
+   Once the ring layout was made symmetric (see Drawn core), the stall bench
+   counted one runt at ff_hot in the step from VDD. Vctrl fell faster than
+   the replica loop raised VBP, and the stage 4 swing decayed from 76 mV to
+   below 1 mV within 7 ns. The comparators followed it down to about 6 mV,
+   where their offset, with TRIM 31 mV from TRIMREF, cut the last high pulse
+   to 0.16 ns against the 0.30 ns allowed at the 1.33 GHz the ring ran above
+   the band. Before the layout change the same pulse was 0.38 ns. No edge
+   timeout can gate such a pulse, because the edges have not stopped yet. The
+   node-1 keepers went from L = 0.5 and 0.3 um to 0.15 and 0.18 um, which
+   gives the chains hysteresis: the last high pulse is then 0.46 ns, and CLK
+   stays low until the ring has restarted. clk700 printed 50.15, 50.94 and
+   49.51 % of duty at tt, ss_cold and ff_hot, as before, and 49.21 to
+   51.34 % over the 20 mismatch samples at tt.
+
 Drawn core
 ----------
 
 ``layout/core.py`` draws the core with klayout.db: the four delay cells and
 the replica in one row, in one orientation, between dummies, each input pair
-interdigitated twice (ABBA), the tails in one line, and the stage 4 to stage 1
-return wires 49.2 um each. The OTA mirrors are common-centroid, the OTA pair
+and controlled load common-centroid (AABBBBAA) with the tail or VDD at both
+ends, the tails in one line, and the stage 4 to stage 1 return wires 54.9 um
+each. The OTA mirrors are common-centroid, the OTA pair
 and the NMOS mirror interdigitated, and each boost pair has its small device
 between the two halves of the large one, every group with dummies at its
 ends. The compensation resistor is the first drawn res_high_po of the
@@ -534,6 +576,26 @@ Return wires side by side
    counts twice because they swing in antiphase. Lanes at opposite ends of the
    group brought it to 2.1 fF, and an order with no stage's two outputs side
    by side took the same-stage coupling from 3.2 to 2.2 fF.
+
+Uneven ring nodes (review W5)
+   Each n output held both end strips of its pair and of its controlled load
+   (3.6 against 2.4 um2 of drain in each), and its lanes ran longer, because
+   the next pair's inn gate bar is contacted at the far end of that pair. The
+   extracted wiring was 12.4 to 16.7 fF on the p nodes against 15.3 to
+   20.0 fF on the n nodes. The pair and the controlled load now have the
+   tail or VDD at both ends and each output on two inner strips, so every
+   ring node carries 5.32 um2 of drain. Both outputs of a stage run over the
+   same span on each lane, and the inp pad of every pair gets a dead-end
+   column as deep as the inn pad's. With those two alone, the lane order of
+   the previous layout left stage 2 at 10 % and stage 4 at 9.8 %, because
+   the lanes' neighbours differ. We extracted the layout for the lane orders
+   with no stage's two outputs side by side, about a thousand, and kept the
+   best: 13.95 to 14.64 fF on stages 1 to 3 and 18.35 and 18.66 fF on
+   stage 4, within 1.7 % in every stage. It also cuts the coupling between
+   the two return wires to 1.3 fF and between the outputs of a stage to 1.1
+   to 1.8 fF. ``make build`` prints the sums and fails above 5 %. With the
+   smaller n drains the ring runs at 476.4 MHz at 0.75 V, against 467.1 MHz
+   before (clock, tt).
 
 Slips caught by the checks
    - li1 cut off at the edge of narrow diffusion failed Magic's li.5 rule, so
