@@ -10,16 +10,20 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
-# The drawn core and its extraction are the only built views. The benches simulate the
-# extraction with the fingers of each device merged, which runs twice as fast; a layout
-# that does not match its schematic leaves no merged netlist, and LVS reports it.
+# The drawn blocks and their extractions are the only built views. The benches simulate
+# each extraction with the fingers of each device merged, which runs twice as fast; a
+# layout that does not match its schematic leaves no merged netlist, and LVS reports it.
+DRAWN := core clock_buffer
+
 build: deps
 	$(PYTHON) -c "import leewayring.measure, leewayring.post"
 	mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
-	rm -f build/extracted/core.spice build/extracted/core_merged.spice
-	-signoff extract layout/extract.toml core
-	-$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	for block in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+	for block in $(DRAWN); do rm -f build/extracted/$$block.spice build/extracted/$${block}_merged.spice; done
+	-signoff extract layout/extract.toml $(DRAWN)
+	-for block in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice; \
+	done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +35,7 @@ sim: build
 signoff: build
 	signoff run signoff/vco.toml
 	signoff run signoff/core.toml
+	signoff run signoff/clock_buffer.toml
 
 check: test signoff
 

@@ -98,8 +98,14 @@ class Channel:
         y = self.lane_y(index)
         xs = self.attach.setdefault((index, terminal.net), [])
         # columns of one net that meet on a lane share a single via
-        if all(abs(x - terminal.x) > 0.35 for x in xs):
+        near = [x for x in xs if abs(x - terminal.x) <= 0.35]
+        if not near:
             self.sheet.square("via", terminal.x, y, 0.15)
+        elif all(abs(x - terminal.x) >= COLUMN for x in near):
+            # too near for a via of its own and too far to touch: joined on the lane
+            x = min(near, key=lambda x: abs(x - terminal.x))
+            self.sheet.box("met1", min(x, terminal.x) - COLUMN / 2, y - 0.16,
+                           max(x, terminal.x) + COLUMN / 2, y + 0.16, terminal.net)
         xs.append(terminal.x)
         return y + (0.16 if terminal.direction == "up" else -0.16)
 
@@ -181,12 +187,13 @@ class Row:
         return "down" if self.toward_below(net) else "up"
 
 
-def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None):
+def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None, flip=False):
     """Fingers of one or more devices on a single diffusion strip.
 
     gates: the gate net of each finger; regions: the net of each strip between
     and beside them. Every finger on one side shares a gate bar; the top bar is
-    contacted at the left end, the bottom bar at the right end.
+    contacted at the left end, the bottom bar at the right end, or the other
+    way round with flip, which with the lists reversed draws the mirror image.
     """
     sheet, y0 = row.sheet, row.y0
     count = len(gates)
@@ -233,10 +240,12 @@ def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None):
     for side, (net, first, last) in bars.items():
         if side == "t":
             ya, yb = y1 + BAR_GAP, y1 + BAR_GAP + BAR
+        else:
+            ya, yb = y0 - BAR_GAP - BAR, y0 - BAR_GAP
+        if (side == "t") != flip:
             xa, xb = x0 - PAD, last
             px = x0 - PAD + 0.165
         else:
-            ya, yb = y0 - BAR_GAP - BAR, y0 - BAR_GAP
             xa, xb = first, x1 + PAD
             px = x1 + PAD - 0.165
         py = (ya + yb) / 2
@@ -252,16 +261,18 @@ def mos(row, x0, name, wf, l, gates, regions, sides=None, pads=None):
     return x1
 
 
-def resistor(row, x0, length, width, left, right):
+def resistor(row, x0, length, width, left, right, toward="down"):
     """res_high_po across the row: body along x, a contact head at each end."""
     sheet = row.sheet
     y0 = row.y0
     y1 = y0 + width
     head = 2.1
     xa, xb = x0 + head, x0 + head + length
+    # rpm is at least 1.27 um wide, more than a narrow body and its enclosure
+    margin = max(0.29, (1.27 - width) / 2)
     sheet.box("poly", x0, y0, xb + head, y1)
     sheet.box("polyres", xa, y0, xb, y1)
-    sheet.box("rpm", xa - 2.3, y0 - 0.29, xb + 2.3, y1 + 0.29)
+    sheet.box("rpm", xa - 2.3, y0 - margin, xb + 2.3, y1 + margin)
     sheet.box("psdm", xa - 2.21, y0 - 0.11, xb + 2.21, y1 + 0.11)
     sheet.box("npc", xa - 2.195, y0 - 0.095, xb + 2.195, y1 + 0.095)
     slots = stack(y0, y1, 0.19, 0.71)
@@ -276,8 +287,40 @@ def resistor(row, x0, length, width, left, right):
             for y in stack(y0 + 0.2, y1 - 0.2, 0.17, 0.36):
                 sheet.square("mcon", x, y, 0.17)
         x = start + sign * 1.0
-        row.terminals.append(Terminal(net, x, y0 + 0.1, "down"))
+        y = y0 + 0.1 if toward == "down" else y1 - 0.1
+        row.terminals.append(Terminal(net, x, y, toward))
     return xb + head
+
+
+def resistor_upright(row, x0, length, width, bottom, top):
+    """res_high_po standing in the row: body along y, the bottom head reached
+    from below and the top head from above."""
+    sheet = row.sheet
+    y0 = row.y0
+    x1 = x0 + width
+    head = 2.1
+    ya, yb = y0 + head, y0 + head + length
+    margin = max(0.29, (1.27 - width) / 2)
+    sheet.box("poly", x0, y0, x1, yb + head)
+    sheet.box("polyres", x0, ya, x1, yb)
+    sheet.box("rpm", x0 - margin, ya - 2.3, x1 + margin, yb + 2.3)
+    sheet.box("psdm", x0 - 0.11, ya - 2.21, x1 + 0.11, yb + 2.21)
+    sheet.box("npc", x0 - 0.095, ya - 2.195, x1 + 0.095, yb + 2.195)
+    slots = stack(x0, x1, 0.19, 0.71)
+    for net, start, sign in ((bottom, ya, -1), (top, yb, 1)):
+        near, far = start + sign * 0.02, start + sign * 2.02
+        for x in slots:
+            sheet.box("licon", x - 0.095, near, x + 0.095, far)
+        sheet.box("li", x0, start - sign * 0.06, x1, start + sign * 2.1)
+        sheet.box("met1", x0 + 0.05, start - sign * 0.035,
+                  x1 - 0.05, start + sign * 2.07, net)
+        for y in stack(min(near, far) + 0.1, max(near, far) - 0.1, 0.17, 0.36):
+            for x in stack(x0 + 0.2, x1 - 0.2, 0.17, 0.36):
+                sheet.square("mcon", x, y, 0.17)
+        end = y0 + 0.1 if sign < 0 else yb + head - 0.1
+        row.terminals.append(Terminal(net, (x0 + x1) / 2, end,
+                                      "down" if sign < 0 else "up"))
+    return x1
 
 
 def route_columns(row):
