@@ -27,8 +27,9 @@ xr4p vdd q4p vss sky130_fd_pr__res_high_po w=0.35 l=15
 * OUTA follows Q4P
 xna1 pa1 q4p ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.6 as=0.75 pd=4.6 ps=5.75
 xna2 pa2 q4n ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.6 as=0.75 pd=4.6 ps=5.75
-* a third of the ring tail (27 uA at 700 MHz), so the comparator speed follows the ring
-xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.2 as=2.4 pd=6.8 ps=13.6
+* half the ring tail (40 uA at 700 MHz), so the comparator speed follows the ring; a third
+* was too slow once drawn, with OUTA stuck short of the rails above 850 MHz at ss_cold
+xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.6
 * the lower input common mode leaves room for a larger Vsg, so the diodes are narrow: half the node capacitance of w=2
 xpa1 pa1 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
@@ -47,7 +48,7 @@ xsa3 ma enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1
 * OUTB follows Q4N, a copy of A with the inputs swapped
 xnb1 pb1 q4n tb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.6 as=0.75 pd=4.6 ps=5.75
 xnb2 pb2 q4p tb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.6 as=0.75 pd=4.6 ps=5.75
-xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.2 as=2.4 pd=6.8 ps=13.6
+xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.6
 xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
@@ -67,34 +68,46 @@ xcad outa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd
 xcbd outb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 
 * CHAIN A
-* fanout near 2.5 a stage up to the 100 fF load; PMOS at l=0.18 for leakage
-xa1n a1 outa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xa1p a1 outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xa2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xa2p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
-xa3n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=1 as=1 pd=5.8 ps=5.8
-xa3p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.2 as=2.4 pd=6.8 ps=13.6
-* CLK driver, a NOR of A3 and the gate latch GATE, so CLK stays low until the ring runs.
+* fanout near 2.5 a stage up to the 100 fF load, except the first stage, which is doubled
+* to drive its wire from the comparator rows to the chain rows; PMOS at l=0.18 for leakage
+xa1n a1 outa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xa1p a1 outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
+xa2n a2c a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xa2p a2c a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
+xa3n a3c a2c vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=1 as=1 pd=5.8 ps=5.8
+xa3p a3c a2c vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.2 as=2.4 pd=6.8 ps=13.6
+* CLK driver, a NOR of A3C and the gate latch GATE, so CLK stays low until the ring runs.
 * The header is twice the signal PMOS, so the pair pulls up as a single w=9 device.
-xa4n clk a3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.2 as=2.4 pd=6.8 ps=13.6
-xa4p clk a3 a4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=2.8 as=3.5 pd=15.6 ps=19.5
+xa4n clk a3c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.2 as=2.4 pd=6.8 ps=13.6
+xa4p clk a3c a4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=2.8 as=3.5 pd=15.6 ps=19.5
 xa4h a4top gate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=6.3 as=5.6 pd=35.1 ps=31.2
 * carries no current while GATE is high, since the header is then off
 xa4g clk gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+* Taps give the hold and the gate flip-flop A2 and A3, in the order of the chain, so that
+* their wire and gates stay off the cross-coupled nodes. Chain B has the mirror image.
+xa2tn a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xa2tp a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xa3tn a3 a2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xa3tp a3 a2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 
 * CHAIN B
-xb1n b1 outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xb1p b1 outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xb2p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
-xb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=1 as=1 pd=5.8 ps=5.8
-xb3p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.2 as=2.4 pd=6.8 ps=13.6
-* copy of the CLK driver with its header always on, left unloaded: B3 must see the same gates
-* as A3, but CLK itself is not cross-coupled. CLKB runs from the first ring edge.
-xb4n clkb b3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.2 as=2.4 pd=6.8 ps=13.6
-xb4p clkb b3 b4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=2.8 as=3.5 pd=15.6 ps=19.5
+xb1n b1 outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xb1p b1 outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
+xb2n b2c b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xb2p b2c b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
+xb3n b3c b2c vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=1 as=1 pd=5.8 ps=5.8
+xb3p b3c b2c vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.2 as=2.4 pd=6.8 ps=13.6
+* copy of the CLK driver with its header always on, left unloaded: B3C must see the same gates
+* as A3C, but CLK itself is not cross-coupled. CLKB runs from the first ring edge.
+xb4n clkb b3c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.2 as=2.4 pd=6.8 ps=13.6
+xb4p clkb b3c b4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=2.8 as=3.5 pd=15.6 ps=19.5
 xb4h b4top vss vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=6.3 as=5.6 pd=35.1 ps=31.2
 xb4g clkb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+* B3 feeds the cycle count of the hold; B2 drives nothing
+xb2tn b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xb2tp b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xb3tn b3 b2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xb3tp b3 b2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 
 * CROSS-COUPLED KEEPERS
 * each about a third of the stage that drives its node, long at node 1 where the drive is weakest
@@ -102,14 +115,14 @@ xk1an b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.168 as=0.168 pd=1.
 xk1ap b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xk1bn a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xk1bp a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xk2an b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xk2ap b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xk2bn a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xk2bp a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xk3an b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xk3ap b3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
-xk3bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-xk3bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
+xk2an b2c a2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xk2ap b2c a2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk2bn a2c b2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xk2bp a2c b2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk3an b3c a3c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk3ap b3c a3c vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
+xk3bn a3c b3c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk3bp a3c b3c vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.96 as=0.96 pd=5.6 ps=5.6
 
 * DUTY SENSE
 * CLK averaged against VDD through two 120 kohm resistors, so SENSE1 sits at VDD(1 + D)/2 and the
@@ -175,7 +188,7 @@ xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 
 * averages above an NMOS threshold through a 40 ns filter and filter B has counted about ten
 * cycles of chain B. A2 is CLK before the gate.
 xract a2 activea vss sky130_fd_pr__res_high_po w=0.35 l=184
-xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=2 pd=10.8 ps=10.8
+xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=1 pd=11.6 ps=5.8
 * Filter B counts cycles rather than averaging a level. The comparators sit static and
 * unbalanced until the ring runs, and level filters on A2 and CLKB were then both charged, one
 * before and one after the comparators settled, so CLK started in the ring's first fast cycles.
@@ -186,7 +199,7 @@ xsharen pump b3 activeb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.
 xsharep pump clkb activeb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xcpump vss pump vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
 * PMOS to VDD, so the count capacitor is inverted over the whole count and stays linear
-xcactb vdd activeb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=2 as=2 pd=10.8 ps=10.8
+xcactb vdd activeb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=2 as=1 pd=11.6 ps=5.8
 * Both filters are emptied while EN is low, so a wake-up soon after power-down waits as long as
 * the first. A2 sits low then, and the share switch is off, so the switches draw nothing.
 xdisa activea enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -225,7 +238,7 @@ xgfp gate gatekeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.168 as=0.168 
 * LOOP RELEASE
 * the loop follows READY about 15 ns later, once the sense filter has settled on the running CLK
 xrlate ready readylate vss sky130_fd_pr__res_high_po w=0.35 l=184
-xclate vss readylate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xclate vss readylate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.6 as=0.8 pd=9.6 ps=4.8
 xholdin hold readylate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xholdip hold readylate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xrunn run hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64

@@ -49,7 +49,8 @@ def columns(rows, x, entries):
     """Devices of several rows left to right, one column at a time, each column
     as wide as its widest device; None leaves a row empty there."""
     for column in entries:
-        ends = [draw(row, x, *entry) for row, entry in zip(rows, column) if entry is not None]
+        ends = [tap(row, x, 0.75, "vss") if entry == "tap" else draw(row, x, *entry)
+                for row, entry in zip(rows, column) if entry is not None]
         x = max(ends) + DEVICE_GAP
     return x
 
@@ -65,6 +66,12 @@ def mirrored(rows, columns, gap=MATCH_GAP):
     for column in columns:
         if isinstance(column[0], float):
             x -= column[0]
+            continue
+        if column[0] == "tap":
+            for row in rows:
+                tap(row, x - 0.53, 0.75, "vss")
+                tap(row, 2 * AXIS - x, 0.75, "vss")
+            x -= 0.53 + DEVICE_GAP
             continue
         names = {e[0] for e in column if e is not None}
         if before is not None and "dummy" in names | before:
@@ -166,14 +173,16 @@ def preamplifiers(pair_row, load_row):
 # regions B). The PMOS diodes stand under the pair drains and the PMOS
 # mirrors under the NMOS mirror, so that the comparator nodes stay short.
 COMPARATOR_P = [
+    ("xs2", 0.42, 0.18, "t", "en", "vdd pa2", "en", "vdd pb2"),
+    ("xs1", 0.42, 0.18, "t", "en", "pa1 vdd", "en", "pb1 vdd"),
     ("xp2", 1.0, 0.15, "t", "pa2", "vdd pa2", "pb2", "vdd pb2"),
     ("xp1", 1.0, 0.15, "t", "pa1", "pa1 vdd", "pb1", "pb1 vdd"),
     ("xp4", 1.87, 0.15, "t", "pa2 pa2", "vdm ma vdm", "pb2 pb2", "vdm mb vdm"),
     ("xp3", 1.5, 0.15, "t", "pa1 pa1", "vdm outa vdm", "pb1 pb1", "vdm outb vdm"),
+    # first stage of the chain, so that OUTA stays within these rows
+    ("x1p", 2.0, 0.18, "t", "outa", "vdd a1", "outb", "vdd b1"),
     # xcad on A, an off copy of the clamp xcb on B
     ("xclamp_p", 0.42, 0.18, "t", "vdd", "outa vdd", "en", "outb vdd"),
-    ("xs2", 0.42, 0.18, "t", "en", "vdd pa2", "en", "vdd pb2"),
-    ("xs1", 0.42, 0.18, "t", "en", "pa1 vdd", "en", "pb1 vdd"),
 ]
 RAIL_SWITCH = ("xhd", 3.0, 0.18, "enb " * 8, "vdd vdm " * 4 + "vdd", "t")
 
@@ -188,14 +197,17 @@ COMPARATOR_N = [
     ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
     ("xm", 1.0, 1.0, "b", "ma ma ma ma", "ma vss outa vss ma",
      "mb mb mb mb", "mb vss outb vss mb"),
-    ("xs3", 0.42, 0.15, "b", "enb", "vss ma", "enb", "vss mb"),
+    ("x1n", 0.84, 0.15, "b", "outa", "a1 vss", "outb", "b1 vss"),
     # xca on A, an off copy of the clamp xcbd on B
     ("xclamp_n", 0.42, 0.15, "b", "enb", "outa vss", "vss", "outb vss"),
+    ("xs3", 0.42, 0.15, "b", "enb", "vss ma", "enb", "vss mb"),
+    # taps here and on the axis, since the rail is two channels away
+    "tap",
 ]
 COMPARATOR_TOP = {"vss", "q4p", "q4n", "ta", "tb"}
 # over the pairs, beside the trim pair
 COMPARATOR_TAILS = [
-    ("xt", 3.0, 1.5, "b", "vbn vbn", "vss ta vss", "vbn vbn", "vss tb vss"),
+    ("xt", 4.5, 1.5, "b", "vbn vbn", "vss ta vss", "vbn vbn", "vss tb vss"),
     ("xtrimt", 2.25, 1.5, "b", "vbn", "vss trimtail", "vbn", "vss trimtail"),
 ]
 # common-centroid AABBBBAA, both drains on two inner strips
@@ -206,30 +218,33 @@ TRIM_PAIR = ("xtrim", 1.0, 1.0, "trimref trimref trim trim trim trim trimref tri
 # CHAINS
 # keepers nearest the axis, so that the cross-coupled wires stay short
 # The output strip of each stage stands at the far end from its gate column,
-# which keeps the Miller coupling of the stage small.
+# which keeps the Miller coupling of the stage small. The taps (xt) stand
+# beside the stage whose input they share.
 CHAIN_N = [
     ("xk1n", 0.42, 0.5, "t", "b1", "vss a1", "a1", "vss b1"),
-    ("xk2n", 0.42, 0.15, "t", "b2", "vss a2", "a2", "vss b2"),
-    ("xk3n", 1.0, 0.15, "t", "b3", "vss a3", "a3", "vss b3"),
-    ("x1n", 0.42, 0.15, "t", "outa", "vss a1", "outb", "vss b1"),
-    ("x2n", 1.0, 0.15, "t", "a1", "vss a2", "b1", "vss b2"),
-    ("x3n", 2.5, 0.15, "t", "a2", "vss a3", "b2", "vss b3"),
-    ("x4n", 3.0, 0.15, "t", "a3 a3", "vss clk vss", "b3 b3", "vss clkb vss"),
+    ("xk2n", 0.42, 0.15, "t", "b2c", "vss a2c", "a2c", "vss b2c"),
+    ("xk3n", 1.0, 0.15, "t", "b3c", "vss a3c", "a3c", "vss b3c"),
+    ("xt2n", 0.42, 0.15, "t", "a1", "vss a2", "b1", "vss b2"),
+    ("x2n", 1.0, 0.15, "t", "a1", "vss a2c", "b1", "vss b2c"),
+    ("xt3n", 0.42, 0.15, "t", "a2c", "vss a3", "b2c", "vss b3"),
+    ("x3n", 2.5, 0.15, "t", "a2c", "vss a3c", "b2c", "vss b3c"),
+    ("x4n", 3.0, 0.15, "t", "a3c a3c", "vss clk vss", "b3c b3c", "vss clkb vss"),
     ("x4g", 0.42, 0.15, "t", "gate", "vss clk", "vss", "vss clkb"),
 ]
 # The PMOS gates are contacted at the same end as the NMOS ones, so that both
 # devices of a stage share one gate column.
 CHAIN_P = [
     ("xk1p", 0.42, 0.3, "t", "b1", "vdd a1", "a1", "vdd b1"),
-    ("xk2p", 1.0, 0.18, "t", "b2", "vdd a2", "a2", "vdd b2"),
-    ("xk3p", 2.4, 0.18, "t", "b3", "vdd a3", "a3", "vdd b3"),
-    ("x1p", 1.0, 0.18, "t", "outa", "vdd a1", "outb", "vdd b1"),
-    ("x2p", 2.4, 0.18, "t", "a1", "vdd a2", "b1", "vdd b2"),
-    ("x3p", 3.0, 0.18, "t", "a2 a2", "vdd a3 vdd", "b2 b2", "vdd b3 vdd"),
+    ("xk2p", 1.0, 0.18, "t", "b2c", "vdd a2c", "a2c", "vdd b2c"),
+    ("xk3p", 2.4, 0.18, "t", "b3c", "vdd a3c", "a3c", "vdd b3c"),
+    ("xt2p", 1.0, 0.18, "t", "a1", "vdd a2", "b1", "vdd b2"),
+    ("x2p", 2.4, 0.18, "t", "a1", "vdd a2c", "b1", "vdd b2c"),
+    ("xt3p", 1.0, 0.18, "t", "a2c", "vdd a3", "b2c", "vdd b3"),
+    ("x3p", 3.0, 0.18, "t", "a2c a2c", "vdd a3c vdd", "b2c b2c", "vdd b3c vdd"),
     # the CLK driver and its header share one diffusion through A4TOP
-    ("x4p", 3.5, 0.18, "ttttbbbbbbbb", "a3 " * 4 + "gate " * 8,
+    ("x4p", 3.5, 0.18, "ttttbbbbbbbb", "a3c " * 4 + "gate " * 8,
      "a4top clk a4top clk a4top vdd a4top vdd a4top vdd a4top vdd a4top",
-     "b3 " * 4 + "vss " * 8,
+     "b3c " * 4 + "vss " * 8,
      "b4top clkb b4top clkb b4top vdd b4top vdd b4top vdd b4top vdd b4top"),
 ]
 
@@ -272,6 +287,7 @@ SENSE_SWITCHES = [
      ("xgsn", 0.42, 0.15, "run", "sense2 sense", "b")),
     (("xgpp", 2.0, 0.18, "run", "sense ref", "t"),
      ("xgpn", 0.42, 0.15, "hold", "sense ref", "b")),
+    (None, "tap"),
 ]
 
 
@@ -301,8 +317,9 @@ HOLD = [
      ("xsharen", 0.42, 0.15, "b3", "pump activeb", "t")),
     (("xsharep", 0.42, 0.18, "clkb", "pump activeb", "t"),
      ("xcpump", 1.0, 1.0, "pump", "vss vss", "b")),
-    (("xcactb", 5.0, 5.0, "activeb", "vdd vdd", "t"),
-     ("xcact", 5.0, 5.0, "activea", "vss vss", "b")),
+    # the filter capacitors in two fingers, so that these rows stay low
+    (("xcactb", 2.5, 5.0, "activeb activeb", "vdd vdd vdd", "t"),
+     ("xcact", 2.5, 5.0, "activea activea", "vss vss vss", "b")),
     (None, ("xdisa", 0.42, 0.15, "enb", "activea vss", "b")),
     (None, ("xdisb", 0.42, 0.15, "enb", "activeb vss", "b")),
     # xidlea over xidleb
@@ -315,7 +332,7 @@ HOLD = [
      ("xrdyn", 1.0, 0.15, "idle", "ready vss", "t")),
 ]
 RELEASE = [
-    (None, ("xclate", 4.0, 4.0, "readylate", "vss vss", "b")),
+    (None, ("xclate", 2.0, 4.0, "readylate readylate", "vss vss vss", "b")),
     (("xholdip", 0.42, 0.18, "readylate", "hold vdd", "t"),
      ("xholdin", 0.42, 0.15, "readylate", "hold vss", "t")),
     (("xrunp", 0.42, 0.18, "hold", "run vdd", "t"),
@@ -331,10 +348,10 @@ HOLD_GROUP = [(18.0, FLIP_FLOP), (None, HOLD), (100.0, RELEASE)]
 # Two lines a row, the lower reached from below and the upper from above. A
 # resistor longer than the block runs as segments joined at their heads, which
 # LVS merges in series. Each line holds (x, length, left net, right net).
-# under the hold band
+# under the hold band, A2 in the channel next to it
 BANK_HOLD = [
-    ([(26.0, 92.0, "a2", "act")], [(26.0, 92.0, "activea", "act")]),
     ([(21.0, 92.0, "ready", "late")], [(21.0, 92.0, "readylate", "late")]),
+    ([(26.0, 92.0, "activea", "act")], [(26.0, 92.0, "a2", "act")]),
 ]
 # over the preamplifier band
 BANK_LOOP = [
@@ -391,18 +408,18 @@ LANES = {
     # from PA2 and OUTA (PB1 and OUTB), which keeps the Miller coupling across
     # each mirror small. Each A net shares its lane with its B image.
     "comparator": ["vdm trimbias eadiode reftop", "en pull", "pa1 pb1 trimref hold",
-                   "ma mb trim run ref", "enb", "pa2 pb2 sense2", "outa outb sense"],
+                   "a1 b1", "ma mb trim run ref", "enb", "pa2 pb2 sense2", "outa outb sense"],
     # the two preamplifier outputs apart
     "tail": ["q4p", "", "q4n", "ta tb", "vss", "vbn", "trimtail", "ma", "mb", "trimref",
              "trim"],
     # The cross-coupled nodes cross the axis, so each stage's A and B nodes take two
     # lanes. Each lane holds nets that switch together, its mirror image is the lane
     # as far from the other end, and consecutive stages of one chain are apart.
-    "chain": ["a3 vss", "a4top a1 outb", "b2 clkb", "clk a2", "outa b1 b4top", "gate b3"],
-    "hold": ["clkb vss", "a3 b3 readylate", "master gatekeep pump en hold", "a2 activeb run",
-             "masterb idle trim", "ready trimref", "gate", "enb",
-             "activea idlemid idlelatch"],
-    "hold bank": [["a2"], ["activea", "ready"], ["readylate"]],
+    "chain": ["a3c b3 vss", "a1 b2", "a4top b2c clkb", "clk a2c b4top", "a2 b1", "gate a3 b3c"],
+    # A2 next to the bank, the other chain nets next to the chains
+    "hold": ["a2 activeb run", "clkb vss", "master gatekeep pump en hold", "masterb idle trim",
+             "ready trimref", "enb", "activea idlemid idlelatch", "gate", "a3 b3 readylate"],
+    "hold bank": [["ready"], ["readylate", "activea"], ["a2"]],
     "loop bank": [["clk"], ["pull sense1", "sense2"], ["reftop", "ref"], ["refb", "refbot"],
                   ["trim trimzero"]],
 }
@@ -430,8 +447,8 @@ RISERS = [
     ("eadiode", "preamp", "comparator"),
     ("sense", "preamp", "comparator"),
     ("ref", "preamp", "comparator"),
-    ("outa", "comparator", "chain"),
-    ("outb", "comparator", "chain"),
+    ("a1", "comparator", "chain"),
+    ("b1", "comparator", "chain"),
     ("hold", "comparator", "hold"),
     ("run", "comparator", "hold"),
     ("a2", "chain", "hold"),
@@ -439,10 +456,10 @@ RISERS = [
     ("b3", "chain", "hold"),
     ("clkb", "chain", "hold"),
     ("gate", "chain", "hold"),
-    ("a2", "hold", ("hold bank", 0)),
+    ("a2", "hold", ("hold bank", 2)),
     ("activea", "hold", ("hold bank", 1)),
-    ("ready", "hold", ("hold bank", 1)),
-    ("readylate", "hold", ("hold bank", 2)),
+    ("ready", "hold", ("hold bank", 0)),
+    ("readylate", "hold", ("hold bank", 1)),
     ("clk", "chain", ("loop bank", 0)),
     ("pull", "comparator", ("loop bank", 1)),
     ("sense1", "preamp", ("loop bank", 1)),
@@ -458,12 +475,13 @@ RISERS = [
 def meeting(low, high):
     (a, b), (c, d) = (min(low), max(low)), (min(high), max(high))
     if a <= d and c <= b:
-        return (max(a, c) + min(b, d)) / 2
+        # on a 10 nm grid, so that the via squares stay on the 5 nm one
+        return round((max(a, c) + min(b, d)) / 2, 2)
     return b if b < c else a
 
 
 def height(entries, index=1):
-    return max(entry[index] for entry in entries)
+    return max(entry[index] for entry in entries if not isinstance(entry, (str, float)))
 
 
 def build(lanes, route=True):
@@ -546,6 +564,7 @@ def build(lanes, route=True):
     x = place(row3, RIGHT, LOOP_P)
     columns([row3, row4], x + DEVICE_GAP, SENSE_SWITCHES)
     mirrored([row4], [[e] for e in COMPARATOR_N])
+    tap(row4, AXIS - 0.265, 0.75, "vss")
     centred(row4b, TRIM_PAIR)
     # the trim pair's bottom bar faces the first B device's across the gap
     mirrored([row4b], [[e] for e in COMPARATOR_TAILS], gap=width(8, 1.0) + 2 * DEVICE_GAP + 0.6)
