@@ -221,7 +221,7 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 135.2 um by 65.6 um, made by ``layout/plot_core.py`` from
+   The drawn core, 135.2 um by 65.6 um, made by ``layout/plot_layout.py`` from
    ``layout/core.py``.
 
 The four delay cells and the replica half-cell stand in one row in the same
@@ -231,6 +231,19 @@ equal length. The OTA pair, the boost pairs and the mirrors are interdigitated
 with dummies at their ends. The core passes DRC and LVS in
 ``signoff run signoff/core.toml``, and every whole-VCO bench simulates its
 Magic extraction with the device fingers merged.
+
+.. figure:: clock_buffer_layout.png
+
+   The drawn clock buffer, 135.2 um by 117.4 um, made by
+   ``layout/plot_layout.py`` from ``layout/clock_buffer.py``.
+
+The clock buffer stands in four bands: the hold group, the two inverter chains,
+the comparators and the four identical preamplifiers, with the long resistors
+of the duty loop above and those of the hold below. The comparators and both
+chains are drawn as mirror images about one axis, and each ring input carries
+1.8 to 1.9 fF of wiring, p and n alike. It passes DRC and LVS in
+``signoff run signoff/clock_buffer.toml``, and every whole-VCO bench simulates
+its Magic extraction.
 
 .. include:: crossings.rst
 

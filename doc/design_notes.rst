@@ -251,6 +251,9 @@ tails are copies of the VBN diode, so every current follows the ring frequency.
 Each comparator drives a chain of four inverters, and weak cross-coupled
 inverters tie the chains together at nodes 1 to 3. CLK is taken from chain A.
 The last stage of chain B is a copy of the CLK driver with no load (CLKB).
+Small inverters tapped off nodes 1 and 2 of each chain give the hold and the
+gate flip-flop their A2, A3 and B3, so that the wire to them stays off the
+cross-coupled nodes.
 
 The duty-cycle loop compares the average of CLK with a fixed fraction of VDD
 and integrates the error on TRIM. TRIM steers a 20 uA pair between the NMOS
@@ -298,6 +301,9 @@ Sizing
   hang from a rail gated by ENB (w=24, about 20 mV of drop), and every PMOS in
   the chains uses l=0.18.
 - The NMOS mirror keeps l=1 for matching.
+- The comparator tails are half a ring tail (40 uA at 700 MHz), and the first
+  inverter of each chain is twice what the fanout rule gives. Both were raised
+  for the wiring of the drawn block (see Drawn clock buffer).
 
 Duty-cycle loop
 ~~~~~~~~~~~~~~~
@@ -315,12 +321,12 @@ pole of the sense filter. The trim pair is near weak inversion, so about
 0.1 V of TRIM covers the whole correction range.
 
 The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
-divider, and CLK stays low, until A2 (CLK before its gate) averages above an
-NMOS threshold through a 40 ns filter and a switched-capacitor pump has
-counted about ten cycles of chain B. Both are emptied while EN is low. The
-CLK driver is a NOR of A3 and GATE, and GATE comes from a master-slave flip-flop clocked by
-chain A, so it changes only early in a low phase of CLK and the first pulse
-is whole. The release is latched until EN falls, and the loop itself follows
+divider, and CLK stays low, until A2 (a tap in phase with CLK before its gate)
+averages above an NMOS threshold through a 40 ns filter and a switched-capacitor
+pump has counted about ten cycles of chain B. Both are emptied while EN is low.
+The CLK driver is a NOR of node 3 of chain A and GATE, and GATE comes from a
+master-slave flip-flop clocked by the taps A2 and A3, so it changes only early
+in a low phase of CLK and the first pulse is whole. The release is latched until EN falls, and the loop itself follows
 about 15 ns later, once the sense filter has settled on the running CLK.
 TRIMREF runs on 25 uA, ten times the error amplifier's offset current, so
 the hold does not pull it. The hold switches that carry mid-rail levels rely
@@ -519,7 +525,7 @@ return wires 49.2 um each. The OTA mirrors are common-centroid, the OTA pair
 and the NMOS mirror interdigitated, and each boost pair has its small device
 between the two halves of the large one, every group with dummies at its
 ends. The compensation resistor is the first drawn res_high_po of the
-project. ``layout/plot_core.py`` draws ``doc/core_layout.png``.
+project. ``layout/plot_layout.py`` draws ``doc/core_layout.png``.
 
 .. image:: core_layout.png
 
@@ -541,6 +547,114 @@ Slips caught by the checks
    - Two columns of one net meeting on a lane 50 nm apart drew overlapping
      vias, which failed via.1a_b. They share one via now.
    - The NMOS mirror of the OTA was drawn at half width, which LVS caught.
+
+Drawn clock buffer
+------------------
+
+``layout/clock_buffer.py`` draws the clock buffer with the primitives of the
+core in four bands, each two device rows about a channel, stacked from the
+bottom: the hold group, the two inverter chains, the comparators and the
+preamplifiers. The two filter resistors of the hold lie under the hold group,
+and the long resistors of the duty loop over the preamplifiers, as straight
+segments that LVS merges in series. Met3 risers join the channels. The block
+is 135.2 um by 117.4 um, and ``layout/plot_layout.py`` draws
+``doc/clock_buffer_layout.png``.
+
+.. image:: clock_buffer_layout.png
+
+Matching:
+
+- The four preamplifiers are one slot drawn four times, with stage 4 on the
+  axis over the comparators. Each pair is AABBAABB with its tail strips at both
+  ends, which maps one input onto the other under a half turn, so both inputs
+  have the same bar, drains and met1 column. Dummies stand at both ends.
+- The comparator pairs are AABBAABB on each side of the axis, with dummies at
+  their ends. The trim pair (AABBBBAA, common-centroid) stands on the axis in
+  the row above them, the error-amplifier pair is ABBA, and the trim reference
+  mirror ABBAABBA.
+- The comparators, both chains with their keepers and taps, and the lanes they
+  use are drawn about one axis, side B the mirror image of side A. Each lane
+  of the chain channel holds nets that switch in phase, and its mirror image is
+  the lane as far from the other edge.
+- The hold, the gate flip-flop and the loop release are one group, listed
+  column by column in the script. The hold stands next to the flip-flop and
+  the release at the far right, so that the hold can gain devices in the free
+  rows between them.
+
+The extraction adds the wiring below to each ring input, besides the gate of
+its preamplifier pair (``signoff extract layout/extract.toml clock_buffer``,
+coupling included):
+
+==========  ========  ========
+Stage       p (fF)    n (fF)
+==========  ========  ========
+1           1.80      1.82
+2           1.78      1.78
+3           1.76      1.78
+4           1.88      1.90
+==========  ========  ========
+
+Stage 4 carries 0.1 fF more, from the risers of its outputs. Inside the block
+the comparator outputs carry 5.4 and 5.5 fF, and the chain nodes 1 to 3 carry
+14.9, 12.4 and 14.4 fF on side A against 14.8, 12.5 and 14.5 fF on side B.
+
+Note that Magic extracts a res_high_po of w = 0.35 um as the kit's fixed-width
+model, which reads 11 to 14 % above the general model of the schematic at that
+width (17.31 against 15.53 kohm at l = 15 um, 122.7 against 107.8 kohm at
+l = 110 um, tt). Every whole-VCO bench simulates the extraction, so the
+preamplifier loads and the filters of the duty loop run with the higher value.
+
+Comparator nodes too heavy
+   The first drawing kept the comparators and chains in separate bands with
+   the preamplifiers apart, and each preamplifier output carried 20 to 22 fF
+   of wiring against none in the schematic. At Vctrl = 0.9 V (735 MHz, tt) the
+   outputs swung 0.31 V instead of 0.61 V, OUTA and OUTB stopped short of the
+   rails, and CLK dropped cycles. The comparators now hang below the
+   preamplifiers across one rail, their pairs stand on the axis under stage 4
+   and are reached from a channel of their own, and the diodes and mirrors
+   stand under the nodes they load. The preamplifier outputs carry 11 fF.
+
+Duty from coupling in the chains
+   With the loop held, CLK then ran at 66 % duty (the same point), while the
+   schematic with the same wiring as ground capacitance ran at 50 %. Each
+   stage's gate column stood 0.6 um from its output strip over both rows, and
+   the lanes of consecutive stages lay side by side. The output strips now
+   stand at the far end from the gate column, and the chain lanes hold nets
+   that switch in phase. The duty with the loop held came to 50.4 %.
+
+CLK stuck above 1 GHz and at ss_cold
+   At Vctrl = 1.2 V (tt, 1.04 GHz) and from Vctrl = 0.9 V at ss_cold, chain A
+   stopped switching and the hold never released, which the tune bench would
+   read as a stalled ring. The wire from chain A to the hold group put 20 fF on
+   A2 against 11 fF on B2, and node 1, driven by the smallest inverter, did
+   not reach VDD while OUTA stayed 0.4 V above VSS. Runs of the schematic with
+   the drawn loads as capacitors stuck the same way, and balancing the chains
+   at the larger load did not help. Three changes clear it:
+
+   - the hold and the flip-flop take A2, A3 and B3 from taps, and chain B
+     carries the mirror image of the taps;
+   - the first inverter of each chain is doubled (w = 0.84 and 2 um) and
+     drawn beside the comparator outputs, so that OUTA stays in their rows;
+   - the comparator tails carry half a ring tail instead of a third.
+
+   CLK then follows the ring at Vctrl = 1.2 V at tt (1.04 GHz), ss_cold
+   (0.86 GHz) and ff_hot (1.23 GHz), and clk700 reads 50.43 % at tt, 51.23 %
+   at ss_cold and 49.78 % at ff_hot with 3.92 mW at tt (drawn clock buffer and
+   core). The drawing before these changes read 50.51 % and 3.73 mW at tt.
+
+Slips caught by the checks
+   - Two columns of one net 0.345 um apart shared one via by the rule of the
+     core, but 0.29 um columns only touch when closer than 0.29 um, so one
+     column was left open and too near the other (Magic met1.2 and LVS). The
+     channel now joins such columns on the lane.
+   - A riser placed midway between two lanes fell off the 5 nm grid and drew a
+     via2 of 0.195 um (Magic via2.1a). Riser positions are rounded to 10 nm.
+   - The tall diodes of the trim reference and the comparator row between two
+     channels lay more than 15 um from a substrate tap (Magic LU.2). Taps now
+     stand beside them.
+   - Columns of the comparator rows ran into each other where a switch below
+     and a mirror above used lanes in the opposite order; the layout script's
+     own spacing check caught them before any DRC run.
 
 Model
 -----

@@ -1,7 +1,7 @@
 import sys
 from itertools import zip_longest
 
-from primitives import (BAR, BAR_GAP, DEVICE_GAP, PAD, RAIL, SD, Channel, Rail, Row, Sheet,
+from primitives import (BAR, BAR_GAP, DEVICE_GAP, RAIL, SD, Channel, Rail, Row, Sheet,
                         Terminal, check_spacing, mos, resistor, resistor_upright, riser,
                         route_columns, stack)
 
@@ -60,13 +60,11 @@ def mirrored(rows, columns, gap=MATCH_GAP):
     image, side B, to the right. Each column holds one entry a row, or None,
     and is as wide as its widest entry, so that an inverter's two devices share
     their gate column. An entry gives both sides' nets:
-    (name, wf, l, sides, gates A, regions A, gates B, regions B[, pads])."""
+    (name, wf, l, sides, gates A, regions A, gates B, regions B[, pads]),
+    or is "tap" for a tap in every row."""
     x = AXIS - gap / 2
     before = None
     for column in columns:
-        if isinstance(column[0], float):
-            x -= column[0]
-            continue
         if column[0] == "tap":
             for row in rows:
                 tap(row, x - 0.53, 0.75, "vss")
@@ -125,10 +123,10 @@ def tap(row, x0, height, net):
 
 
 # PREAMPLIFIERS
-# Four identical slots, so that every ring node sees the same gate and wire.
-# The pair is AABBAABB with its tail strips at both ends, which maps each
-# input onto the other under a half turn: equal bars, drains and columns.
-# slot 4 on the axis, over the comparator pairs
+# Four identical slots, so that every ring node sees the same gate and wire,
+# with slot 4 on the axis over the comparator pairs. The pair is AABBAABB with
+# its tail strips at both ends, which maps each input onto the other under a
+# half turn: equal bars, drains and columns.
 SLOT = 14.0
 SLOT_ORDER = ["1", "2", "4", "3"]
 
@@ -292,7 +290,7 @@ SENSE_SWITCHES = [
 
 
 # HOLD, GATE FLIP-FLOP AND LOOP RELEASE
-# One group on its own rows. The flip-flop stands over chain A, the hold over
+# One group on its own rows. The flip-flop stands under chain A, the hold under
 # chain B, and the release at the right end near the trim switches, which
 # leaves free rows between the hold and the release for it to grow into.
 # Columns of (PMOS, NMOS). Where both share a gate the NMOS is contacted at
@@ -394,7 +392,6 @@ def bank(sheet, definition, channels):
     return lines
 
 
-
 # ROUTING
 # Lanes from the bottom of each channel: nets reached only from below first,
 # those reached from both sides next, those reached only from above last.
@@ -404,9 +401,9 @@ LANES = {
         "t1 t4 t2 t3 trimbias refbot trim", "s1p s1n s4p s4n s2p s2n s3p s3n en eatail",
         "q1n q4n q2n q3n eadiode", "q1p q4p q2p q3p trimfoot", "vbn sense", "trimref ref",
         "trimstack trimzero sense1", "vss"],
-    # Nets that switch together lie side by side: PA1 and MA (and PB2 and MB) apart
-    # from PA2 and OUTA (PB1 and OUTB), which keeps the Miller coupling across
-    # each mirror small. Each A net shares its lane with its B image.
+    # Nets that switch together lie side by side: PA1, A1 and MA (and their B
+    # images) apart from PA2 and OUTA, which keeps the Miller coupling across each
+    # mirror and the first inverter small. Each A net shares its lane with its B image.
     "comparator": ["vdm trimbias eadiode reftop", "en pull", "pa1 pb1 trimref hold",
                    "a1 b1", "ma mb trim run ref", "enb", "pa2 pb2 sense2", "outa outb sense"],
     # the two preamplifier outputs apart
@@ -481,15 +478,15 @@ def meeting(low, high):
 
 
 def height(entries, index=1):
-    return max(entry[index] for entry in entries if not isinstance(entry, (str, float)))
+    return max(entry[index] for entry in entries if entry != "tap")
 
 
-def build(lanes, route=True):
+def build():
     sheet = Sheet("clock_buffer")
-    chan = {name: Channel(sheet, lanes.get(name, [])) for name in
+    chan = {name: Channel(sheet, LANES[name]) for name in
             ("hold", "chain", "comparator", "tail", "preamp")}
-    hold_banks = [Channel(sheet, lane) for lane in lanes.get("hold bank", [[]] * 3)]
-    loop_banks = [Channel(sheet, lane) for lane in lanes.get("loop bank", [[]] * 5)]
+    hold_banks = [Channel(sheet, lanes) for lanes in LANES["hold bank"]]
+    loop_banks = [Channel(sheet, lanes) for lanes in LANES["loop bank"]]
 
     # HOLD BANK AND BAND
     hold_banks[0].place(0.0)
@@ -521,10 +518,9 @@ def build(lanes, route=True):
     row6.above = [rail_c]
 
     # COMPARATOR BAND, WITH THE DUTY LOOP
-    comparator_p = [e for e in COMPARATOR_P if not isinstance(e, float)]
     row3 = Row(sheet, "p", [rail_c], [chan["comparator"]], lambda n: n == "vdd")
     row3.y0 = rail_c.top + 0.3 + BAR_GAP + BAR
-    p_top = row3.y0 + max(height(comparator_p), RAIL_SWITCH[1], height(LOOP_P))
+    p_top = row3.y0 + max(height(COMPARATOR_P), RAIL_SWITCH[1], height(LOOP_P))
     row3.top = p_top
     chan["comparator"].place(p_top + BAR_GAP + BAR + 0.1)
     row4 = Row(sheet, "n", [chan["comparator"]], [chan["tail"]],
@@ -572,8 +568,6 @@ def build(lanes, route=True):
     for start, section in HOLD_GROUP:
         x = columns([row7, row8], start if start is not None else x, section)
     rails = [rail_a, rail_b, rail_c, rail_d, rail_e]
-    if not route:
-        return sheet, rows, rails, chan, wells
     for row in rows:
         route_columns(row)
 
@@ -629,7 +623,7 @@ def main(argv):
     if len(argv) != 2:
         print("usage: clock_buffer.py OUT.gds", file=sys.stderr)
         return 2
-    sheet = build(LANES)
+    sheet = build()
     sheet.layout.write(argv[1])
     box = sheet.top.bbox()
     print(f"clock_buffer: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")

@@ -1,4 +1,4 @@
-# Generates doc/core_layout.png, a small picture of the drawn core, from build/gds/core.gds
+# Generates doc/core_layout.png and doc/clock_buffer_layout.png, small pictures of the drawn blocks, from build/gds
 import sys
 
 import klayout.lay as lay
@@ -10,11 +10,13 @@ SHOWN = [
     (86, 20, 0xFFB300), (67, 20, 0x8E24AA), (68, 20, 0x1E88E5), (69, 20, 0xF06292),
     (70, 20, 0x00ACC1),
 ]
+# picture size in pixels, about the aspect of each block
+SIZES = {"core": (900, 420), "clock_buffer": (720, 625)}
 
 
-def main(argv):
-    source = argv[1] if len(argv) > 1 else "build/gds/core.gds"
-    target = argv[2] if len(argv) > 2 else "doc/core_layout.png"
+def picture(block):
+    source = f"build/gds/{block}.gds"
+    target = f"doc/{block}_layout.png"
     view = lay.LayoutView()
     view.load_layout(source, False)
     view.clear_layers()
@@ -31,8 +33,19 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 420)
+    view.save_image(target, *SIZES[block])
     print(f"wrote {target}")
+
+
+def main(argv):
+    blocks = argv[1:] or list(SIZES)
+    unknown = [block for block in blocks if block not in SIZES]
+    if unknown:
+        print(f"usage: plot_layout.py [{' '.join(SIZES)}]; unknown: {' '.join(unknown)}",
+              file=sys.stderr)
+        return 2
+    for block in blocks:
+        picture(block)
     return 0
 
 

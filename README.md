@@ -57,25 +57,25 @@ The datasheet (`doc/datasheet.rst`) gives the same table with the model's fit, t
 On a fresh machine with ngspice, the SKY130A PDK, KLayout's Python module (`$PYTHON_EXE`) and `signoff`, two commands run the VCO and its tests. Each installs the Python packages it imports.
 
 ```
-make sim    # draws and extracts the core, then runs the whole VCO at the typical corner
+make sim    # draws and extracts the core and the clock buffer, then runs the whole VCO at the typical corner
 make test   # runs the unit tests of the measurement code, the model and the finger merge
 ```
 
-`make signoff` runs the whole sign-off (`signoff/vco.toml` and `signoff/core.toml`), `make crossings` runs the block benches and wakeup at the corners beyond the sign-off three, and `make datasheet RUN="..."` remakes the datasheet's plots and tables from the last sign-off run. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff/vco.toml`, `signoff/core.toml` and `signoff/clock_buffer.toml`), `make crossings` runs the block benches and wakeup at the corners beyond the sign-off three, and `make datasheet RUN="..."` remakes the datasheet's plots and tables from the last sign-off run. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
 - ngspice 45 and the SKY130A PDK under `$PDK_ROOT`
 - Python 3 with numpy, pytest and matplotlib
-- KLayout's Python module, which draws the core (`layout/core.py`)
-- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of `signoff/vco.toml` at the corners and with the mismatch samples of the locked limits, checks the drawn core with DRC, LVS and extraction in `signoff/core.toml`, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+- KLayout's Python module, which draws the core (`layout/core.py`) and the clock buffer (`layout/clock_buffer.py`)
+- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of `signoff/vco.toml` at the corners and with the mismatch samples of the locked limits, checks the drawn core and clock buffer with DRC, LVS and extraction in `signoff/core.toml` and `signoff/clock_buffer.toml`, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block; vco.spice connects them |
-| layout/ | the klayout.db script that draws the core, its picture, and the finger merge of its extraction |
+| layout/ | the klayout.db scripts that draw the core and the clock buffer, their shared primitives, the script of their pictures, and the finger merge of their extractions |
 | benches/ | ngspice testbenches, one a figure group |
 | leewayring/ | measurement code that turns the bench waveforms into figures, and the Python model with its bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
