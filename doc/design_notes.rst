@@ -609,23 +609,26 @@ Comparator nodes too heavy
    the preamplifiers apart, and each preamplifier output carried 20 to 22 fF
    of wiring against none in the schematic. At Vctrl = 0.9 V (735 MHz, tt) the
    outputs swung 0.31 V instead of 0.61 V, OUTA and OUTB stopped short of the
-   rails, and CLK dropped cycles. The comparators now hang below the
+   rails, and CLK dropped cycles (whole VCO held at that control voltage for
+   200 ns, a run outside the benches). The comparators now hang below the
    preamplifiers across one rail, their pairs stand on the axis under stage 4
    and are reached from a channel of their own, and the diodes and mirrors
    stand under the nodes they load. The preamplifier outputs carry 11 fF.
 
 Duty from coupling in the chains
-   With the loop held, CLK then ran at 66 % duty (the same point), while the
-   schematic with the same wiring as ground capacitance ran at 50 %. Each
+   With the loop held, CLK then ran at 66 % duty (the same run), while the
+   schematic with the same wiring as capacitors to ground ran at 50 %, and so
+   did the extraction with its coupling capacitors moved to ground. Each
    stage's gate column stood 0.6 um from its output strip over both rows, and
    the lanes of consecutive stages lay side by side. The output strips now
    stand at the far end from the gate column, and the chain lanes hold nets
    that switch in phase. The duty with the loop held came to 50.4 %.
 
 CLK stuck above 1 GHz and at ss_cold
-   At Vctrl = 1.2 V (tt, 1.04 GHz) and from Vctrl = 0.9 V at ss_cold, chain A
-   stopped switching and the hold never released, which the tune bench would
-   read as a stalled ring. The wire from chain A to the hold group put 20 fF on
+   At Vctrl = 1.2 V (tt, 1.04 GHz, a run as above) chain A stopped switching
+   and the hold never released, which the tune bench would read as a stalled
+   ring, and at ss_cold the clk700 search found no CLK from Vctrl = 0.9 V up
+   (clk700, ss_cold). The wire from chain A to the hold group put 20 fF on
    A2 against 11 fF on B2, and node 1, driven by the smallest inverter, did
    not reach VDD while OUTA stayed 0.4 V above VSS. Runs of the schematic with
    the drawn loads as capacitors stuck the same way, and balancing the chains
@@ -638,9 +641,13 @@ CLK stuck above 1 GHz and at ss_cold
    - the comparator tails carry half a ring tail instead of a third.
 
    CLK then follows the ring at Vctrl = 1.2 V at tt (1.04 GHz), ss_cold
-   (0.86 GHz) and ff_hot (1.23 GHz), and clk700 reads 50.43 % at tt, 51.23 %
-   at ss_cold and 49.78 % at ff_hot with 3.92 mW at tt (drawn clock buffer and
-   core). The drawing before these changes read 50.51 % and 3.73 mW at tt.
+   (0.86 GHz) and ff_hot (1.23 GHz) (runs as above), and clk700 reads 50.43 %
+   at tt, 51.23 % at ss_cold and 49.78 % at ff_hot with 3.92 mW at tt (clk700,
+   drawn clock buffer and core). The drawing before these changes read 50.51 %
+   and 3.73 mW at tt. The tune bench puts 400 and 700 MHz at 0.722 and 0.880 V
+   with 1.82 % linearity error at tt, and at 0.796 and 0.953 V with 2.00 % at
+   ss_cold, with CLK running up to 1.2 V. Wakeup at tt settles in 65.8 ns with
+   no runt pulse.
 
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the
