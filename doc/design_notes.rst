@@ -645,8 +645,9 @@ CLK stuck above 1 GHz and at ss_cold
    at tt, 51.23 % at ss_cold and 49.78 % at ff_hot with 3.92 mW at tt (clk700,
    drawn clock buffer and core). The drawing before these changes read 50.51 %
    and 3.73 mW at tt. The tune bench puts 400 and 700 MHz at 0.722 and 0.880 V
-   with 1.82 % linearity error at tt, and at 0.796 and 0.953 V with 2.00 % at
-   ss_cold, with CLK running up to 1.2 V. Wakeup at tt settles in 65.8 ns with
+   with 1.82 % linearity error at tt, at 0.796 and 0.953 V with 2.00 % at
+   ss_cold, and at 0.651 and 0.805 V with 1.59 % at ff_hot, with CLK running up
+   to 1.2 V. Wakeup at tt settles in 65.8 ns with
    no runt pulse.
 
 Slips caught by the checks
