@@ -10,17 +10,22 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
-# The drawn core and its extraction are the only built views. The benches simulate the
-# extraction with the fingers of each device merged, which runs twice as fast; a layout
-# that does not match its schematic leaves no extraction, and LVS reports it. Otherwise
-# the build fails when p and n of a ring stage differ by more than 5 % in extracted load.
+# The drawn blocks and their extractions are the only built views. The benches simulate
+# each extraction with the fingers of each device merged, which runs twice as fast; a
+# layout that does not match its schematic leaves no extraction, and LVS reports it.
+# Otherwise the build fails when p and n of a ring stage differ by more than 5 % in
+# extracted load.
+DRAWN := core clock_buffer
+
 build: deps
 	$(PYTHON) -c "import leewayring.measure, leewayring.post, leewayring.extraction"
 	mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
-	rm -f build/extracted/core.spice build/extracted/core_merged.spice
-	-signoff extract layout/extract.toml core
-	-$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	for block in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+	for block in $(DRAWN); do rm -f build/extracted/$$block.spice build/extracted/$${block}_merged.spice; done
+	-signoff extract layout/extract.toml $(DRAWN)
+	-for block in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice; \
+	done
 	@if [ -f build/extracted/core.spice ]; then \
 	  $(PYTHON) -m leewayring.extraction build/extracted/core.spice; \
 	else echo "no extracted core, so the ring loads are not summed; LVS reports the layout"; fi
@@ -35,6 +40,7 @@ sim: build
 signoff: build
 	signoff run signoff/vco.toml
 	signoff run signoff/core.toml
+	signoff run signoff/clock_buffer.toml
 
 check: test signoff
 
