@@ -160,6 +160,16 @@ class ClockLoad:
         return "\n".join(lines) + "\n"
 
 
+def load_between(low, high, fraction):
+    """The clock buffer's load a fraction of the way from low to high, node by node."""
+    def blend(a, b):
+        return {key: a[key] + fraction * (b[key] - a[key]) for key in a}
+
+    return ClockLoad(blend(low.capacitance, high.capacitance),
+                     blend(low.conductance, high.conductance),
+                     low.pin_amplitude + fraction * (high.pin_amplitude - low.pin_amplitude))
+
+
 NO_LOAD = ClockLoad({node: 0.0 for node in NODES},
                     {stage: 0.0 for stage in range(1, model.STAGES + 1)})
 
@@ -422,10 +432,10 @@ def cell_noise(sim, vbn, vbp, common_mode):
     return float(np.mean(density / np.abs(impedance) ** 2)), float(found.group(1))
 
 
-def wake_run(sim, vctrl):
-    """VBP after EN rises, with tuning, enable and core alone."""
+def wake_run(sim, vctrl, load):
+    """VBP after EN rises, with tuning, enable and core and the clock buffer's load."""
     body = (tile_pins(vctrl)
-            + "xbias vctrl vref en vdd 0 vbp vbp bias_core\n"
+            + "xbias vctrl vref en vdd 0 vbp vbp bias_core\n" + load.lines()
             + CONTROL.format(lines="save v(en) v(vbp) v(xbias.s4p) v(xbias.s4n)\n"
                                    f"tran 20p {WAKE_RECORD:g}\n"
                                    "wrdata wake.txt v(en) v(vbp) v(xbias.s4p) v(xbias.s4n)"))
@@ -487,7 +497,7 @@ def band_guess(sim, sweep):
 def measured_fit(sim, name, target, guess, slope, sweep):
     """One fit run with its measured load, node capacitance and k, every input printed.
 
-    Returns (RingWave, C, k).
+    Returns (RingWave, C, k, ClockLoad).
     """
     vctrl, current, swing = sweep[:3]
     low, high = model.VCTRL_RANGE
@@ -515,7 +525,7 @@ def measured_fit(sim, name, target, guess, slope, sweep):
         emit(f"{name}_c_{node}_ff", nodes[node] * 1e15)
     emit(f"{name}_c_ff", c * 1e15)
     emit(f"{name}_k", k)
-    return wave, c, k
+    return wave, c, k, load
 
 
 def fitted_tuning(sweep, fits):
@@ -530,7 +540,7 @@ def corner_model(sim):
     guess, slope = band_guess(sim, sweep)
     fits = [measured_fit(sim, name, target, guess, slope, sweep)
             for name, target in zip(("fit_400", "fit_700"), model.BAND)]
-    return fitted_tuning(sweep, fits), fits[-1]
+    return fitted_tuning(sweep, fits), fits
 
 
 CURVE_POINTS = (400e6, 475e6, 550e6, 625e6, 700e6)
@@ -562,7 +572,8 @@ def main(argv=()):
         return 0
     if argv:
         raise SystemExit("usage: python3 -m leewayring.model_bench [curve]")
-    tuning, (ring, capacitance, coefficient) = corner_model(sim)
+    tuning, fits = corner_model(sim)
+    ring, capacitance, coefficient, _ = fits[-1]
 
     # TUNING FIGURES
     curve = tuning.curve()
@@ -602,7 +613,11 @@ def main(argv=()):
                                                  ring.slope, ring.freq))
 
     # WAKE-UP
-    t, enable, vbp_wave, differential = wake_run(sim, v550)
+    # the clock buffer's load at 550 MHz, between the two measured ones
+    (low, *_, low_load), (high, *_, high_load) = fits
+    fraction = (COMPARE_FREQUENCY - low.freq) / (high.freq - low.freq)
+    t, enable, vbp_wave, differential = wake_run(sim, v550,
+                                                 load_between(low_load, high_load, fraction))
     bias_delay, vbp_final, slew = wake_parameters(t, enable, vbp_wave, vdd)
     start = measure.ring_start(t, differential, post.enable_time(t, enable, vdd))
     margin, unity_gain = loop_unity_gain(sim, v550)

@@ -302,3 +302,18 @@ def test_ring_wave_of_a_stalled_ring_raises():
     record, names = ring_record(amplitude=0.0)
     with pytest.raises(measure.NotOscillatingError):
         model_bench.ring_wave(record, names, 0.87, 1.8, 125e-9)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 0.25, 1.0])
+def test_load_between_blends_every_node_and_stage(fraction):
+    low = model_bench.ClockLoad({node: 8e-15 for node in model_bench.NODES},
+                                {stage: 2e-6 for stage in range(1, 5)}, 0.08)
+    high = model_bench.ClockLoad({node: 12e-15 for node in model_bench.NODES},
+                                 {stage: 6e-6 for stage in range(1, 5)}, 0.10)
+    load = model_bench.load_between(low, high, fraction)
+    assert load.capacitance["s3n"] == pytest.approx(8e-15 + 4e-15 * fraction)
+    assert load.conductance[4] == pytest.approx(2e-6 + 4e-6 * fraction)
+    assert load.pin_amplitude == pytest.approx(0.08 + 0.02 * fraction)
+    # from the other end, the same point
+    back = model_bench.load_between(high, low, 1 - fraction)
+    assert back.capacitance["s1p"] == pytest.approx(load.capacitance["s1p"])
