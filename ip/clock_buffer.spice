@@ -223,15 +223,15 @@ xrdyp ready idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8
 * 0.25 V at every corner, and about 10 ns after the last fall it empties filter B.
 xstallr vdd stall vss sky130_fd_pr__res_high_po w=0.35 l=300
 * PMOS to VDD, inverted while STALL is low; 75 fF, and SINK twice that
-xstallc vdd stall vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinkc vdd sink vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xsinkd sink b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinks sink clkb stall vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xempty activeb stall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstallc vdd stall vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=1.2 as=0.6 pd=7.6 ps=3.8
+xsinkc vdd sink vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.8 as=0.9 pd=10.6 ps=5.3
+xsinkd sink b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2 as=0.4 pd=1.4 ps=2.8
+xsinks sink clkb stall vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2 as=0.4 pd=1.4 ps=2.8
+xempty activeb stall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 * While the hold is armed the master is cleared and GATE set at once, so CLK goes low even
 * with the ring stopped and A3 low, when the flip-flop would not clock
-xmlc master idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgset gate ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlc master idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
+xgset gate ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 
 * GATE FLIP-FLOP
 * READY passes the master while A3 is low and the slave while A3 is high, so GATE changes
@@ -239,7 +239,7 @@ xgset gate ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.12
 xmln master a2 ready vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xmlp master a3 ready vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
 * cleared while EN is low, so every wake-up starts with CLK gated
-xmlr master enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xmlr master enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
 * the master's inverter drives the 50 fF of the header gate through the slave
 xmbn masterb master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xmbp masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8

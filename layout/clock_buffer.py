@@ -219,7 +219,7 @@ TRIM_PAIR = ("xtrim", 1.0, 1.0, "trimref trimref trim trim trim trim trimref tri
 # which keeps the Miller coupling of the stage small. The taps (xt) stand
 # beside the stage whose input they share.
 CHAIN_N = [
-    ("xk1n", 0.42, 0.5, "t", "b1", "vss a1", "a1", "vss b1"),
+    ("xk1n", 0.42, 0.15, "t", "b1", "vss a1", "a1", "vss b1"),
     ("xk2n", 0.42, 0.15, "t", "b2c", "vss a2c", "a2c", "vss b2c"),
     ("xk3n", 1.0, 0.15, "t", "b3c", "vss a3c", "a3c", "vss b3c"),
     ("xt2n", 0.42, 0.15, "t", "a1", "vss a2", "b1", "vss b2"),
@@ -232,7 +232,7 @@ CHAIN_N = [
 # The PMOS gates are contacted at the same end as the NMOS ones, so that both
 # devices of a stage share one gate column.
 CHAIN_P = [
-    ("xk1p", 0.42, 0.3, "t", "b1", "vdd a1", "a1", "vdd b1"),
+    ("xk1p", 0.42, 0.18, "t", "b1", "vdd a1", "a1", "vdd b1"),
     ("xk2p", 1.0, 0.18, "t", "b2c", "vdd a2c", "a2c", "vdd b2c"),
     ("xk3p", 2.4, 0.18, "t", "b3c", "vdd a3c", "a3c", "vdd b3c"),
     ("xt2p", 1.0, 0.18, "t", "a1", "vdd a2", "b1", "vdd b2"),
@@ -302,7 +302,9 @@ FLIP_FLOP = [
      ("xmbn", 1.0, 0.15, "master", "masterb vss", "t")),
     (("xmfp", 0.42, 4.0, "masterb", "master vdd", "t"),
      ("xmfn", 0.42, 4.0, "masterb", "master vss", "t")),
-    (None, ("xmlr", 0.42, 0.15, "enb", "master vss", "b")),
+    # xmlr and xmlc both clear the master, around one master strip
+    (("xgset", 0.42, 0.18, "ready", "gate vdd", "t"),
+     ("xml", 0.42, 0.15, "enb idle", "vss master vss", "tb")),
     (("xslp", 2.0, 0.18, "a2", "gate masterb", "t"),
      ("xsln", 1.0, 0.15, "a3", "gate masterb", "b")),
     (("xgkp", 0.42, 0.18, "gate", "gatekeep vdd", "t"),
@@ -325,9 +327,19 @@ HOLD = [
     (("xidlep", 0.42, 8.0, "vss", "idle vdd", "t"), None),
     # xidlee under xidlel
     (("xidler", 0.42, 0.18, "en", "idle vdd", "t"),
-     ("xidlel", 0.42, 0.15, "en ready", "vss idlelatch idle", "tb")),
+     ("xidlel", 0.42, 0.15, "activeb ready", "vss idlelatch idle", "bt")),
     (("xrdyp", 2.0, 0.18, "idle", "ready vdd", "t"),
      ("xrdyn", 1.0, 0.15, "idle", "ready vss", "t")),
+]
+# STALL, SINK and their switches close together, since the stall timeout
+# rests on the ratio of their capacitances
+REARM = [
+    # xstallc over xempty, one STALL column
+    (("xstallc", 1.5, 3.0, "stall stall", "vdd vdd vdd", "t"),
+     ("xempty", 1.0, 0.15, "stall", "activeb vss", "t")),
+    # xsinks and xsinkd around one SINK strip
+    (("xsinkc", 2.25, 4.0, "sink sink", "vdd vdd vdd", "t"),
+     ("xsink", 1.0, 0.15, "clkb b3", "stall sink vss", "bt")),
 ]
 RELEASE = [
     (None, ("xclate", 2.0, 4.0, "readylate readylate", "vss vss vss", "b")),
@@ -339,7 +351,7 @@ RELEASE = [
      ("xholdn", 1.0, 0.15, "hold", "trim trimref", "b")),
 ]
 # (first x or None to follow the section before, columns)
-HOLD_GROUP = [(18.0, FLIP_FLOP), (None, HOLD), (100.0, RELEASE)]
+HOLD_GROUP = [(18.0, FLIP_FLOP), (None, HOLD), (None, REARM), (106.0, RELEASE)]
 
 
 # RESISTOR BANK
@@ -350,6 +362,9 @@ HOLD_GROUP = [(18.0, FLIP_FLOP), (None, HOLD), (100.0, RELEASE)]
 BANK_HOLD = [
     ([(21.0, 92.0, "ready", "late")], [(21.0, 92.0, "readylate", "late")]),
     ([(26.0, 92.0, "activea", "act")], [(26.0, 92.0, "a2", "act")]),
+    # the stall pull-up, its STALL head under the re-arm devices
+    ([(11.0, 75.0, "stall1", "vdd")], [(11.0, 75.0, "stall1", "stall2")]),
+    ([(11.0, 75.0, "stall3", "stall2")], [(11.0, 75.0, "stall3", "stall")]),
 ]
 # over the preamplifier band
 BANK_LOOP = [
@@ -359,7 +374,8 @@ BANK_LOOP = [
     ([(9.0, 100.0, "refb", "refbot")], [(100.0, 18.0, "trim", "trimzero")]),
 ]
 # heads of the two lines joined by a strap, and the column each keeps
-JOINED = {"act": None, "late": None, "refa": None, "sense1": "up"}
+JOINED = {"act": None, "late": None, "stall1": None, "stall3": None, "refa": None,
+          "sense1": "up"}
 LINE_PITCH = 1.2
 
 
@@ -414,9 +430,10 @@ LANES = {
     # as far from the other end, and consecutive stages of one chain are apart.
     "chain": ["a3c b3 vss", "a1 b2", "a4top b2c clkb", "clk a2c b4top", "a2 b1", "gate a3 b3c"],
     # A2 next to the bank, the other chain nets next to the chains
-    "hold": ["a2 activeb run", "clkb vss", "master gatekeep pump en hold", "masterb idle trim",
-             "ready trimref", "enb", "activea idlemid idlelatch", "gate", "a3 b3 readylate"],
-    "hold bank": [["ready"], ["readylate", "activea"], ["a2"]],
+    "hold": ["a2 activeb run", "clkb", "master gatekeep pump en hold", "idle trim",
+             "ready trimref", "enb vss stall", "masterb activea idlemid idlelatch sink", "gate",
+             "a3 b3 readylate"],
+    "hold bank": [["ready"], ["readylate", "activea"], ["a2 vdd"], ["stall2"], ["stall"]],
     "loop bank": [["clk"], ["pull sense1", "sense2"], ["reftop", "ref"], ["refb", "refbot"],
                   ["trim trimzero"]],
 }
@@ -457,6 +474,7 @@ RISERS = [
     ("activea", "hold", ("hold bank", 1)),
     ("ready", "hold", ("hold bank", 0)),
     ("readylate", "hold", ("hold bank", 1)),
+    ("stall", ("hold bank", 4), "hold"),
     ("clk", "chain", ("loop bank", 0)),
     ("pull", "comparator", ("loop bank", 1)),
     ("sense1", "preamp", ("loop bank", 1)),
@@ -589,7 +607,8 @@ def build():
             xs = channel.attach[(low, net)]
             riser(sheet, net, sorted(xs)[len(xs) // 2], (channel, low), (channel, high))
     for net, name, rail in (("vss", "preamp", rail_d), ("vss", "tail", rail_d),
-                            ("vss", "chain", rail_b), ("vss", "hold", rail_b)):
+                            ("vss", "chain", rail_b), ("vss", "hold", rail_b),
+                            ("vdd", ("hold bank", 2), rail_a)):
         channel, index = target(name, net)
         riser(sheet, net, channel.attach[(index, net)][0], (rail, None), (channel, index))
 
