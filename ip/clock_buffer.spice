@@ -112,11 +112,12 @@ xb3tp b3 b2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=
 * CROSS-COUPLED KEEPERS
 * about a third of the stage that drives its node. Node 1 keepers are short, for hysteresis:
 * when the ring dies the comparators follow it down to a few mV, and a weaker latch let their
-* offset cut the last CLK pulse to 0.16 ns.
-xk1an b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xk1ap b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xk1bn a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xk1bp a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
+* offset cut the last CLK pulse to 0.16 ns. They are as wide as the first inverter's NMOS,
+* since at w=0.42 the doubled first inverter and its drawn wire overrode them again.
+xk1an b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk1ap b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk1bn a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xk1bp a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xk2an b2c a2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xk2ap b2c a2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xk2bn a2c b2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64

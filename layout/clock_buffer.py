@@ -219,7 +219,7 @@ TRIM_PAIR = ("xtrim", 1.0, 1.0, "trimref trimref trim trim trim trim trimref tri
 # which keeps the Miller coupling of the stage small. The taps (xt) stand
 # beside the stage whose input they share.
 CHAIN_N = [
-    ("xk1n", 0.42, 0.15, "t", "b1", "vss a1", "a1", "vss b1"),
+    ("xk1n", 1.0, 0.15, "t", "b1", "vss a1", "a1", "vss b1"),
     ("xk2n", 0.42, 0.15, "t", "b2c", "vss a2c", "a2c", "vss b2c"),
     ("xk3n", 1.0, 0.15, "t", "b3c", "vss a3c", "a3c", "vss b3c"),
     ("xt2n", 0.42, 0.15, "t", "a1", "vss a2", "b1", "vss b2"),
@@ -232,7 +232,7 @@ CHAIN_N = [
 # The PMOS gates are contacted at the same end as the NMOS ones, so that both
 # devices of a stage share one gate column.
 CHAIN_P = [
-    ("xk1p", 0.42, 0.18, "t", "b1", "vdd a1", "a1", "vdd b1"),
+    ("xk1p", 1.0, 0.18, "t", "b1", "vdd a1", "a1", "vdd b1"),
     ("xk2p", 1.0, 0.18, "t", "b2c", "vdd a2c", "a2c", "vdd b2c"),
     ("xk3p", 2.4, 0.18, "t", "b3c", "vdd a3c", "a3c", "vdd b3c"),
     ("xt2p", 1.0, 0.18, "t", "a1", "vdd a2", "b1", "vdd b2"),
@@ -289,10 +289,10 @@ SENSE_SWITCHES = [
 ]
 
 
-# HOLD, GATE FLIP-FLOP AND LOOP RELEASE
+# HOLD, GATE FLIP-FLOP, STALL RE-ARM AND LOOP RELEASE
 # One group on its own rows. The flip-flop stands under chain A, the hold under
-# chain B, and the release at the right end near the trim switches, which
-# leaves free rows between the hold and the release for it to grow into.
+# chain B, the re-arm after it, and the release at the right end near the trim
+# switches.
 # Columns of (PMOS, NMOS). Where both share a gate the NMOS is contacted at
 # the same end, under the PMOS, and its column runs down beside it.
 FLIP_FLOP = [
