@@ -8,7 +8,8 @@ ven en_source 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(xvco.xclock.xopen.stall) v(xvco.xclock.xopen.activeb) v(xvco.xclock.xopen.ready)
+* the drawn clock buffer is extracted flat, so its inner nets carry the xopen_ prefix
+save v(clk) v(vdd) v(xvco.xclock.xopen_stall) v(xvco.xclock.xopen_activeb) v(xvco.xclock.xopen_ready)
 let target = 400e6
 source $ROOT/benches/search.ngs
 
@@ -22,9 +23,9 @@ if done = 1
   let half = v(vdd)[0] / 2
   meas tran first when v(clk)=$&half rise=1 from=202n
   meas tran last when v(clk)=$&half rise=51 from=202n
-  meas tran stall_peak max v(xvco.xclock.xopen.stall) from=202n to=402n
-  meas tran activeb_low min v(xvco.xclock.xopen.activeb) from=202n to=402n
-  meas tran ready_low min v(xvco.xclock.xopen.ready) from=202n to=402n
+  meas tran stall_peak max v(xvco.xclock.xopen_stall) from=202n to=402n
+  meas tran activeb_low min v(xvco.xclock.xopen_activeb) from=202n to=402n
+  meas tran ready_low min v(xvco.xclock.xopen_ready) from=202n to=402n
   let f_final = 50e-6 / (last - first)
   echo "f_mhz = $&f_final"
   echo "stall_peak_v = $&stall_peak"
