@@ -424,7 +424,7 @@ Magic extraction with the device fingers merged.
 
 .. figure:: clock_buffer_layout.png
 
-   The drawn clock buffer, 135.2 um by 117.4 um, made by
+   The drawn clock buffer, 135.2 um by 124.7 um, made by
    ``layout/plot_layout.py`` from ``layout/clock_buffer.py``.
 
 The clock buffer stands in four bands: the hold group, the two inverter chains,

@@ -303,7 +303,8 @@ Sizing
 - The NMOS mirror keeps l=1 for matching.
 - The comparator tails are half a ring tail (40 uA at 700 MHz), and the first
   inverter of each chain is twice what the fanout rule gives. Both were raised
-  for the wiring of the drawn block (see Drawn clock buffer).
+  for the wiring of the drawn block, and the node-1 keepers were widened with
+  the first inverter (see Drawn clock buffer).
 
 Duty-cycle loop
 ~~~~~~~~~~~~~~~
@@ -616,11 +617,11 @@ Drawn clock buffer
 ``layout/clock_buffer.py`` draws the clock buffer with the primitives of the
 core in four bands, each two device rows about a channel, stacked from the
 bottom: the hold group, the two inverter chains, the comparators and the
-preamplifiers. The two filter resistors of the hold lie under the hold group,
-and the long resistors of the duty loop over the preamplifiers, as straight
-segments that LVS merges in series. Met3 risers join the channels. The block
-is 135.2 um by 117.4 um, and ``layout/plot_layout.py`` draws
-``doc/clock_buffer_layout.png``.
+preamplifiers. The two filter resistors of the hold and the 300 um pull-up of
+the stall timeout lie under the hold group, and the long resistors of the duty
+loop over the preamplifiers, as straight segments that LVS merges in series.
+Met3 risers join the channels. The block is 135.2 um by 124.7 um, and
+``layout/plot_layout.py`` draws ``doc/clock_buffer_layout.png``.
 
 .. image:: clock_buffer_layout.png
 
@@ -638,10 +639,17 @@ Matching:
   use are drawn about one axis, side B the mirror image of side A. Each lane
   of the chain channel holds nets that switch in phase, and its mirror image is
   the lane as far from the other edge.
-- The hold, the gate flip-flop and the loop release are one group, listed
-  column by column in the script. The hold stands next to the flip-flop and
-  the release at the far right, so that the hold can gain devices in the free
-  rows between them.
+- The hold, the gate flip-flop, the stall re-arm and the loop release are one
+  group, listed column by column in the script. The flip-flop stands under
+  chain A, the hold under chain B, the re-arm after the hold and the release
+  at the far right.
+
+The stall timeout rests on the ratio of the STALL and SINK capacitances, so
+the re-arm keeps their wiring short. Each capacitor stands over its switches,
+the STALL capacitor and the emptying switch share one gate column, and the
+two switches of SINK share its drain strip. The pull-up runs in four 75 um
+lines in two bank rows, with its STALL end under the re-arm, and the master
+clear and the GATE set share a column of the flip-flop.
 
 The extraction adds the wiring below to each ring input, besides the gate of
 its preamplifier pair (``signoff extract layout/extract.toml clock_buffer``,
@@ -650,7 +658,7 @@ coupling included):
 ==========  ========  ========
 Stage       p (fF)    n (fF)
 ==========  ========  ========
-1           1.80      1.82
+1           1.79      1.82
 2           1.78      1.78
 3           1.76      1.78
 4           1.88      1.90
@@ -658,13 +666,10 @@ Stage       p (fF)    n (fF)
 
 Stage 4 carries 0.1 fF more, from the risers of its outputs. Inside the block
 the comparator outputs carry 5.4 and 5.5 fF, and the chain nodes 1 to 3 carry
-14.9, 12.4 and 14.4 fF on side A against 14.8, 12.5 and 14.5 fF on side B.
-
-Note that Magic extracts a res_high_po of w = 0.35 um as the kit's fixed-width
-model, which reads 11 to 14 % above the general model of the schematic at that
-width (17.31 against 15.53 kohm at l = 15 um, 122.7 against 107.8 kohm at
-l = 110 um, tt). Every whole-VCO bench simulates the extraction, so the
-preamplifier loads and the filters of the duty loop run with the higher value.
+15.2, 12.3 and 14.3 fF on side A against 15.1, 12.3 and 14.4 fF on side B.
+STALL carries 7.9 fF of wiring beside its 75 fF capacitor, and SINK 4.7 fF
+beside its 150 fF. At 400 MHz at ss_cold STALL peaks at 0.162 V, against
+0.17 V in the schematic (stall_margin, ss_cold, drawn clock buffer and core).
 
 Comparator nodes too heavy
    The first drawing kept the comparators and chains in separate bands with
@@ -712,6 +717,38 @@ CLK stuck above 1 GHz and at ss_cold
    to 1.2 V. Wakeup at tt settles in 65.8 ns with
    no runt pulse.
 
+Short last pulses with the drawn chains
+   With the re-arm drawn and the node-1 keepers at w = 0.42 um, the stall
+   step at ff_hot counted four runts. As the ring died after the step from
+   VDD, CLK carried high pulses of 0.25 to 0.28 ns against the 0.31 ns
+   allowed (stall, ff_hot). The keepers' hysteresis had been set against the
+   single first inverter of the schematic, and the doubled first inverter of
+   the drawn chains, with 15 fF of wire on node 1, overrode it. The offset
+   that cuts the pulses comes from the trim reference. TRIMREF follows the
+   VBN current and fell 96 mV in the 20 ns after the step, while the
+   integrator held TRIM, so the trim pair saw up to 70 mV. In a copy of the
+   stall deck at ff_hot the last high pulse was 0.15, 0.38, 0.37, 0.33 and
+   0.11 ns with keepers of w = 0.84, 1.0, 1.1, 1.26 and 1.68 um, because it
+   depends on where in its cycle the dying ring leaves the latch's window and
+   not smoothly on the width. The node-1 keepers are now w = 1 um, as wide as
+   the first inverter's NMOS. The stall bench then counted no runt at tt or
+   ff_hot, with a last pulse of 0.324 ns at ff_hot, a margin of 6 %, and a
+   shortest period after the dip of 0.994 (tt) and 1.000 (ff_hot) of the
+   final one (stall, tt and ff_hot). STALL still times out after the ring
+   stops. When the ring restarts with TRIM wound low, CLK can sit high for
+   about 20 ns until the gate closes, and the restart is then released as at
+   wake-up.
+
+   With the wider keepers and the drawn re-arm, clk700 read 50.41, 51.17 and
+   49.77 % at tt, ss_cold and ff_hot with 3.93 mW at tt, and its records
+   show a first pulse of 0.66 to 0.67 ns at each corner (clk700). The clock bench read 470.4 MHz and
+   49.96 % at tt with no runt (clock, tt), and wakeup settled in 65.9 ns with
+   no runt (wakeup, tt). Above the band the first pulse after the release is
+   shorter. At Vctrl = 1.2 V at tt (1.06 GHz) it was 0.16 ns, and 0.37 ns in
+   a copy of that run with the narrow keepers. CLK followed the ring at 1.2 V
+   at tt (1060 MHz) and ss_cold (872 MHz) (clock at Vctrl = 1.2 V, runs
+   outside the rows).
+
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the
      core, but 0.29 um columns only touch when closer than 0.29 um, so one
@@ -725,6 +762,9 @@ Slips caught by the checks
    - Columns of the comparator rows ran into each other where a switch below
      and a mirror above used lanes in the opposite order; the layout script's
      own spacing check caught them before any DRC run.
+   - The stall_margin bench read STALL, ACTIVEB and READY by their schematic
+     names, which the flat extraction of the drawn clock buffer does not
+     have, so ngspice found no such vectors. It now reads the extracted names.
 
 Model
 -----

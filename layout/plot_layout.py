@@ -11,7 +11,7 @@ SHOWN = [
     (70, 20, 0x00ACC1),
 ]
 # picture size in pixels, about the aspect of each block
-SIZES = {"core": (900, 420), "clock_buffer": (720, 625)}
+SIZES = {"core": (900, 420), "clock_buffer": (720, 664)}
 
 
 def picture(block):
