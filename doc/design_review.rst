@@ -5,13 +5,14 @@ The plan was reviewed before any design work by readers who had only the
 requirements and the plan, and who worked concrete cases through it by hand.
 A second reading of the plan added S1 to S3, D1 records a later change to
 the clock buffer, and V1 to V9 come from a review of the first whole
-circuit, which also covered D1. W1, W2 and W4 come from a review of the
+circuit, which also covered D1. W1 to W5 come from a review of the
 drawn core, the model and the datasheet. Each finding below has its
 failing case, its severity, the fix taken, and the test or run that covers
 it, with its result so far. Results name the bench and corner
-(``signoff sim signoff/vco.toml BENCH --corner CORNER``). Since the core was
-drawn, every whole-VCO bench runs on its extraction and the other blocks on
-their schematics. Row figures are those of the README's results table.
+(``signoff sim signoff/vco.toml BENCH --corner CORNER``). Every whole-VCO
+bench now runs on the extracted core and the extracted clock buffer, with
+tuning and enable as their schematics. Row figures are those of the
+README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +278,23 @@ their schematics. Row figures are those of the README's results table.
      - model at three corners (README). The datasheet puts the model's gain
        and linearity beside tune's. kcurve shows the bend of k C that two
        fit runs miss (design notes)
+   * - W3
+     - After the ring stalled with EN high, the clock buffer's hold stayed
+       latched released, so CLK stalled and then carried short and off-duty
+       cycles: five runts and a shortest period of 0.76 of the final one
+       after a control dip at tt
+     - serious
+     - An edge timeout on chain B (STALL) empties the cycle count, the
+       release latch holds on the count instead of EN, and the armed hold
+       clears the gate flip-flop at once, so CLK is gated low within about
+       30 ns of the last edge and released as at wake-up. Node-1 keepers of
+       the chains shortened and widened for hysteresis, so that a dying ring
+       cannot cut a short last pulse (design notes)
+     - stall at tt and ff_hot, project rows stall_dip_runts,
+       stall_step_runts and stall_restart_period (README). stall_margin
+       at 400 MHz: STALL peaks at 0.16 V at ss_cold against a 0.59 V
+       threshold, and at 0.16 to 0.23 V at the eight crossings (schematic
+       clock buffer)
    * - W4
      - The frequency moves with VREF, and the datasheet gave no requirement
        for it
@@ -287,5 +305,16 @@ their schematics. Row figures are those of the README's results table.
      - make vref at three corners: 244 to 383 MHz/V at 600 MHz, VDD - VREF
        within 12.5 mV over the supply range, at most 40 nV/rtHz (datasheet,
        Reference input)
+   * - W5
+     - Every n node of the drawn ring carried more wiring and junction than
+       its p node (12.8 against 15.3 fF of wiring on stage 1, and both end
+       drains of each pair and load)
+     - moderate
+     - Pair and controlled load with the tail or VDD at both ends and each
+       output on two inner strips, equal lane spans and gate-pad columns for
+       both outputs, and a lane order chosen by extraction
+     - make build prints each ring node's extracted wiring, drain area and
+       perimeter, and fails above 5 %: p and n within 1.7 % of wiring and
+       equal in junction at every stage
 
 .. include:: crossings.rst
