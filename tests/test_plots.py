@@ -141,3 +141,22 @@ def test_mean_of_the_eight_nodes():
     del log["fit_400_clock_c_s3n_ff"]
     with pytest.raises(ValueError):
         plots.mean_of("fit_400_clock_c_", "_ff")(log)
+
+
+def test_rows_take_the_locked_rows_then_the_project_rows(tmp_path):
+    for name in plots.CONFIGS:
+        (tmp_path / f"{name}.limits.toml").write_text(
+            f'[[spec]]\nname = "{name}_locked"\nfigure = "b.x"\nmax = 1\n')
+        (tmp_path / f"{name}.toml").write_text(
+            f'include = "signoff/{name}.limits.toml"\n' + (
+                '[[spec]]\nname = "own"\nfigure = "b.y"\nmax = 0\n' if name == "vco" else ""))
+    found = plots.rows(tmp_path)
+    assert [spec["name"] for spec in found] == [f"{name}_locked" for name in plots.CONFIGS] + ["own"]
+    assert found[-1]["project"] and not found[0].get("project")
+    assert plots.source_text(found[-1]) == "whole VCO, project row"
+    assert plots.source_text(found[0]) == "whole VCO"
+
+
+def test_rows_without_a_configuration_raise(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.rows(tmp_path)
