@@ -5,8 +5,8 @@ leewayring is a linear-tuning differential ring VCO on SKY130 for the clock PLL
 of a processor tile. It covers 400 to 700 MHz from a 0.3 to 1.2 V control
 voltage at every corner of a 1.71 to 1.89 V supply and -40 to 85 C, wakes from
 power-down within 150 ns, and drives a rail-to-rail clock into 100 fF. It is
-built from nfet_01v8, pfet_01v8 and res_high_po devices, and its core (ring and
-replica bias) is drawn and extracted.
+built from nfet_01v8, pfet_01v8 and res_high_po devices. Its core (ring and
+replica bias) and its clock buffer are drawn and extracted.
 
 Four NMOS differential-pair delay cells with triode PMOS loads form the ring,
 crossed once. A replica half-cell and an OTA set every cell's PMOS loads so
@@ -28,6 +28,7 @@ Block diagram
          ├──►│  enable  │─ clamps, start ─────────┤ stage outputs
          │   └──────────┘                  ┌──────▼───────┐
          └────────────────────────────────►│ clock_buffer ├──► CLK (100 fF)
+                                           │ (drawn)      │
                                            └──────────────┘
 
 .. list-table::
