@@ -749,6 +749,34 @@ Short last pulses with the drawn chains
    at tt (1060 MHz) and ss_cold (872 MHz) (clock at Vctrl = 1.2 V, runs
    outside the rows).
 
+Merged fingers drew the mismatch of one finger
+   CI on commit 0afaa0d failed duty_mismatch: at tt samples 1 and 3 the
+   clk700 deck found no CLK edge, and sample 6 read 59.0 %. In sample 1 the
+   ring ran, but OUTA swung 0.04 to 1.32 V with 29 % duty and OUTB 0.39 to
+   1.76 V with 74 %, neither chain toggled, filter B counted nothing and the
+   hold never released, so TRIM stayed on TRIMREF and CLK low for good. The
+   preamplifier alone put 154 mV of offset on its 369 mV output swing. The
+   cause was ``layout/merge_fingers.py``: it wrote a merged device with m = N,
+   and the kit's models divide the threshold mismatch by sqrt(l w mult), with
+   mult left at 1, so each merged device drew the spread of a single finger,
+   twice too wide for the four-finger pairs. It now writes mult = N as well,
+   which gives the spread of the mean of N fingers drawn apart. In copies of
+   the clk700 deck at 700 MHz with READYLATE tied low, so that TRIM stays on
+   TRIMREF (12 seeds, tt), the untrimmed duty common to both chains, the mean
+   of OUTA's duty and 100 % less OUTB's, spread 48.9 +- 8.7 % before and
+   49.8 +- 4.0 % after, and sample 1 read OUTA 45.8 % and OUTB 64.9 % with both
+   chains toggling. clk700 with its 20 samples then read 48.4 to 51.9 %
+   (0.87 % rms) at tt.
+
+   The hold still needs both chains to toggle before the loop may trim. Each
+   comparator's untrimmed duty sits about 9 % above half (OUTA 59.0 +- 5.1 %,
+   OUTB 59.4 +- 4.3 % over the 12 seeds), and sample 1 of the too-wide spread
+   shows where it ends: below about 35 % at OUTA or above about 72 % at OUTB
+   a chain stops. Filter A then adds its own floor, since it needs A2 to
+   average above an NMOS threshold: with faster comparators in a copy of that
+   deck, chain A toggled at 31 % duty but ACTIVEA sat at 0.56 V and READY
+   never rose. Both limits lie more than three standard deviations out at tt.
+
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the
      core, but 0.29 um columns only touch when closer than 0.29 um, so one

@@ -20,7 +20,11 @@ def merge(lines):
     Fingers are parallel when they have the same model, gate, bulk, length
     and width and the same pair of drain and source nets in either order.
     A merged instance carries the mean junction sizes of its fingers on each
-    of its two nets, so m times them is the drawn total there. A device whose
+    of its two nets, so m times them is the drawn total there. It carries the
+    finger count as mult too: the kit's models divide the threshold mismatch
+    by sqrt(l w mult), so that the one random draw of the merged instance has
+    the spread of the mean of its fingers, each drawn apart in the extraction.
+    Without mult it would have the spread of a single finger. A device whose
     four terminals are one net carries no current and no charge that any
     other node sees.
     """
@@ -30,7 +34,7 @@ def merge(lines):
             out.append(line)
             continue
         name, nets, model, values = parse_device(line)
-        if not {"w", "l"} <= values.keys() or "m" in values:
+        if not {"w", "l"} <= values.keys() or "m" in values or "mult" in values:
             raise ValueError(f"unexpected device line: {line}")
         if len(set(nets)) == 1:
             continue
@@ -51,7 +55,7 @@ def merge(lines):
             for size in SIZES:
                 totals[size] += finger_values.get(OTHER_END[size] if swapped else size, 0.0)
         sizes = " ".join(f"{size}={totals[size] / count:.6g}" for size in SIZES)
-        devices.append(f"{name} {' '.join(nets)} {key[0]} {sizes} w={key[4]:g} l={key[5]:g} m={count}")
+        devices.append(f"{name} {' '.join(nets)} {key[0]} {sizes} w={key[4]:g} l={key[5]:g} m={count} mult={count}")
     end = next(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
     return out[:end] + devices + out[end:]
 

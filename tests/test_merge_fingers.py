@@ -21,13 +21,13 @@ def test_parallel_fingers_become_one_instance():
     # the second finger is drawn the other way round: its source is on a, so
     # a carries 0.6 + 0.9 um2 and t carries 0.3 + 0.3 um2
     assert fields == {"ad": "0.75", "as": "0.3", "pd": "4.25", "ps": "1.7",
-                      "w": "3", "l": "0.15", "m": "2"}
+                      "w": "3", "l": "0.15", "m": "2", "mult": "2"}
     assert not any(line.startswith("X1 ") for line in lines)
 
 
 def test_other_length_stays_apart():
     lines = merged_lines()
-    assert any(line.startswith("X2 ") and line.endswith("m=1") for line in lines)
+    assert any(line.startswith("X2 ") and line.endswith(" m=1 mult=1") for line in lines)
 
 
 def test_device_on_one_net_is_dropped_and_others_kept():
@@ -41,6 +41,11 @@ def test_device_on_one_net_is_dropped_and_others_kept():
 def test_device_with_multiplier_raises():
     with pytest.raises(ValueError):
         merge_fingers.merge([".subckt x a", "X0 a a b b sky130_fd_pr__nfet_01v8 w=1 l=1 m=2", ".ends"])
+
+
+def test_device_with_mult_raises():
+    with pytest.raises(ValueError):
+        merge_fingers.merge([".subckt x a", "X0 a a b b sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2", ".ends"])
 
 
 def test_missing_input_fails(tmp_path):
