@@ -122,9 +122,10 @@ up, 10 uA drawn from one ring node and cut in one step as the ring gains sets
 the ring's phase, and the clock buffer releases CLK once the ring has run
 about ten cycles. The duty-cycle loop holds until then and trims the comparator mirrors
 so that CLK stays within 45 to 55 %. If the ring stops with EN high, for
-example while VCTRL dips below the band, CLK is held low within about 30 ns of
-its last edge and the duty-cycle loop is parked, until the ring has run about
-ten cycles again.
+example while VCTRL dips below the band, CLK is held low about 30 ns (ff_hot)
+to 47 ns (tt) after its last edge and the duty-cycle loop is parked, until the
+ring has run about ten cycles again. A stall shorter than that can let short
+CLK pulses through at the restart (see Open items).
 
 Electrical characteristics
 --------------------------

@@ -537,8 +537,9 @@ Hold latched released through a ring stall (review W3)
    after the last fall. It empties filter B, the release latch holds on
    filter B instead of EN, and while the hold is armed the gate flip-flop's
    master is cleared and GATE set at once, because a ring stopped with A3
-   low does not clock the flip-flop. CLK goes low about 30 ns after the last
-   edge. The stall bench then counted no runt in either case at tt and
+   low does not clock the flip-flop. CLK goes low 30 ns (ff_hot) to 47 ns (tt)
+   after the last edge, in copies of the stall deck with a slow control ramp
+   and with a 40 ns dip. The stall bench then counted no runt in either case at tt and
    ff_hot, with a shortest period after the dip of 0.999 and 1.000 of the
    final one.
 

@@ -12,14 +12,14 @@ xopen s1p s1n s2p s2n s3p s3n s4p s4n vbn en enb clk clk vdd vss clock_buffer_op
 xhd vdm enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=4.8 as=6 pd=27.2 ps=34
 
 * PREAMPLIFIER, STAGE 4
-* Q4P follows S4P. The resistor loads take the inputs 0.2 V below the ring common mode, so the
-* comparator pairs below stay out of deep triode at ss_cold, and amplify the 0.17 V ring swing about 2.6 times.
+* Q4P follows S4P. The resistor loads take the inputs about 0.3 V below the ring common mode, so the
+* comparator pairs below stay out of deep triode at ss_cold, and amplify the ring's 0.18 V swing about 2.1 times at 700 MHz.
 * one w=6 gate on each ring node, the gate area of the two w=3 comparator gates it replaces
 xp4a q4n s4p t4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.2 as=1.5 pd=7.6 ps=9.5
 xp4b q4p s4n t4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.2 as=1.5 pd=7.6 ps=9.5
-* 4/9 of a ring tail, 36 uA at 700 MHz
+* 4/9 of a ring tail, 48 uA at 700 MHz at tt
 xp4t t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=3.2 as=3.2 pd=16.8 ps=16.8
-* about 16 kohm, 0.29 V drop at balance
+* about 16 kohm, 0.38 V drop at balance at 700 MHz
 xr4n vdd q4n vss sky130_fd_pr__res_high_po w=0.35 l=15
 xr4p vdd q4p vss sky130_fd_pr__res_high_po w=0.35 l=15
 
@@ -27,7 +27,7 @@ xr4p vdd q4p vss sky130_fd_pr__res_high_po w=0.35 l=15
 * OUTA follows Q4P
 xna1 pa1 q4p ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.6 as=0.75 pd=4.6 ps=5.75
 xna2 pa2 q4n ta vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.6 as=0.75 pd=4.6 ps=5.75
-* half the ring tail (40 uA at 700 MHz), so the comparator speed follows the ring; a third
+* half the ring tail (54 uA at 700 MHz at tt), so the comparator speed follows the ring; a third
 * was too slow once drawn, with OUTA stuck short of the rails above 850 MHz at ss_cold
 xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.6
 * the lower input common mode leaves room for a larger Vsg, so the diodes are narrow: half the node capacitance of w=2
@@ -110,7 +110,7 @@ xb3tn b3 b2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=
 xb3tp b3 b2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 
 * CROSS-COUPLED KEEPERS
-* about a third of the stage that drives its node. Node 1 keepers are short, for hysteresis:
+* at nodes 2 and 3 about a third of the stage that drives the node. Node 1 keepers are short, for hysteresis:
 * when the ring dies the comparators follow it down to a few mV, and a weaker latch let their
 * offset cut the last CLK pulse to 0.16 ns. They are as wide as the first inverter's NMOS,
 * since at w=0.42 the doubled first inverter and its drawn wire overrode them again.
@@ -158,7 +158,7 @@ xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=1.2 as=1.2 pd=6.8 ps=6.
 * TRIM rises when the duty is high
 xea1 eadiode sense eatail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.8 as=0.4 pd=5.6 ps=2.8
 xea2 trim ref eatail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.4 as=0.4 pd=2.8 ps=2.8
-* 4.4 uA at 700 MHz
+* 6 uA at 700 MHz at tt
 xeat eatail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.4 as=0.4 pd=2.8 ps=2.8
 * wide for a low Vsg, which leaves TRIM room to rise at ss_cold
 xea3 eadiode eadiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=1.6 as=2.4 pd=9.6 ps=14.4
@@ -168,7 +168,7 @@ xrint trim trimzero vss sky130_fd_pr__res_high_po w=0.35 l=18
 xcint vss trimzero vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=2 pd=10.8 ps=10.8
 
 * TRIM PAIR
-* steers 20 uA between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
+* steers 27 uA (700 MHz, tt) between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
 * Near weak inversion, so 0.1 V of TRIM covers the whole range.
 xtrima ma trimref trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.8 as=1.2 pd=5.6 ps=8.4
 xtrimb mb trim trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.8 as=0.8 pd=5.6 ps=5.6
