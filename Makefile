@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/vco.toml
 
-.PHONY: all deps build test sim check signoff crossings jitter vref kcurve datasheet clean
+.PHONY: all deps build test sim check signoff crossings jitter vref datasheet clean
 
 all: build
 
@@ -59,7 +59,6 @@ crossings: build
 # jitter: the whole VCO near 700 MHz at tt with seeded noise currents across the
 # stages, a noisy and a quiet run of 700 ns at a 5 ps step on two threads.
 # vref: df/dVREF at 600 and 700 MHz at each sign-off corner.
-# kcurve: k and C from core runs across the band at each sign-off corner.
 LONG := benches/long.toml
 SIGNOFF_CORNERS := tt ss_cold ff_hot
 jitter: build
@@ -70,11 +69,6 @@ vref: build
 	  signoff sim $(LONG) vref --corner $$corner --samples 0 -j 1 --out build/long/vref_$$corner || exit 1; \
 	  signoff sim $(LONG) vref --corner $$corner --samples 0 -j 1 --at target=700e6 \
 	    --out build/long/vref700_$$corner || exit 1; \
-	done
-
-kcurve: build
-	for corner in $(SIGNOFF_CORNERS); do \
-	  signoff sim $(LONG) kcurve --corner $$corner --samples 0 -j 1 --out build/long/kcurve_$$corner || exit 1; \
 	done
 
 # The datasheet's plots and tables from the last sign-off run, which RUN names

@@ -204,7 +204,7 @@ def model_table(runs):
     wake = {corner: figures(runs / "vco" / "spec" / "wakeup" / corner / "post.log")
             for corner in CORNERS}
     lines = []
-    for point in ("400", "700"):
+    for point in ("400", "500", "600", "700"):
         fit = f"fit_{point}"
         lines += [
             (f"Core run at {point} MHz: Vctrl (V)", f"{fit}_vctrl_v", logs),
@@ -223,6 +223,8 @@ def model_table(runs):
         ("Vctrl at 700 MHz, model (V)", "vctrl_700_v", logs),
         ("Gain over the band, model (MHz/V)", "kvco_mhz_per_v", logs),
         ("Linearity error, model (%)", "lin_err_pct", logs),
+        ("Linearity error, model through the 400 and 700 MHz runs alone (%)",
+         "ends_lin_err_pct", logs),
         ("Vctrl at 550 MHz, model (V)", "compare_vctrl_v", logs),
         ("Whole VCO there (MHz)", "compare_f_mhz", logs),
         ("Model error (%)", "err_pct", logs),

@@ -17,6 +17,7 @@ LOAD_RECORD = 50e-9
 LOAD_WINDOW = 20e-9        # whole drive periods at the end of the load run
 NOISE_FREQUENCY = 700e6
 COMPARE_FREQUENCY = 550e6
+FIT_FREQUENCIES = (400e6, 500e6, 600e6, 700e6)   # 550 MHz, the comparison, stays out
 SEARCH_TOLERANCE = 0.005
 SEARCH_TRIALS = 8
 LOAD_PASSES = 3
@@ -168,6 +169,20 @@ def load_between(low, high, fraction):
     return ClockLoad(blend(low.capacitance, high.capacitance),
                      blend(low.conductance, high.conductance),
                      low.pin_amplitude + fraction * (high.pin_amplitude - low.pin_amplitude))
+
+
+def load_at(points, freq):
+    """The clock buffer's load at freq, piecewise linear between (freq, ClockLoad) points.
+
+    The end segments are extended beyond the outer points.
+    """
+    points = sorted(points, key=lambda point: point[0])
+    if len(points) < 2 or any(high[0] <= low[0] for low, high in zip(points, points[1:])):
+        raise ValueError("the load needs two points or more at distinct frequencies")
+    freqs = [point[0] for point in points]
+    segment = int(np.clip(np.searchsorted(freqs, freq) - 1, 0, len(points) - 2))
+    (low_freq, low), (high_freq, high) = points[segment], points[segment + 1]
+    return load_between(low, high, (freq - low_freq) / (high_freq - low_freq))
 
 
 NO_LOAD = ClockLoad({node: 0.0 for node in NODES},
@@ -377,17 +392,18 @@ def node_capacitance(sim, vctrl, load):
     return {node: float(found[node]) for node in NODES}
 
 
-def fit_point(sim, name, target, start, slope):
+def fit_point(sim, name, target, start, slope, first_load=NO_LOAD):
     """A core run at target with the clock buffer's load measured at its own waveform.
 
-    The first pass runs without the load. Each later pass drives the clock
-    buffer with the last run's common mode and amplitude, puts the measured
-    load on the ring and searches again, until the waveform holds still.
+    The first pass runs with first_load, none by default. Each later pass
+    drives the clock buffer with the last run's common mode and amplitude,
+    puts the measured load on the ring and searches again, until the
+    waveform holds still.
     """
     def core(load):
         return lambda trial, vctrl: core_run(sim, trial, vctrl, load)
 
-    load, wave = NO_LOAD, search(f"{name}_pass0", target, start, slope, core(NO_LOAD))
+    wave = search(f"{name}_pass0", target, start, slope, core(first_load))
     for number in range(1, LOAD_PASSES + 1):
         drive = wave
         load = clock_load(sim, f"{name}_load{number}", drive.vctrl, target,
@@ -494,7 +510,7 @@ def band_guess(sim, sweep):
     return guess, guess.gain(float(np.clip(guess.vctrl_at(COMPARE_FREQUENCY), low, high)))
 
 
-def measured_fit(sim, name, target, guess, slope, sweep):
+def measured_fit(sim, name, target, guess, slope, sweep, first_load=NO_LOAD):
     """One fit run with its measured load, node capacitance and k, every input printed.
 
     Returns (RingWave, C, k, ClockLoad).
@@ -502,7 +518,7 @@ def measured_fit(sim, name, target, guess, slope, sweep):
     vctrl, current, swing = sweep[:3]
     low, high = model.VCTRL_RANGE
     start = float(np.clip(guess.vctrl_at(target), low, high))
-    wave, load, drive = fit_point(sim, name, target, start, slope)
+    wave, load, drive = fit_point(sim, name, target, start, slope, first_load)
     nodes = node_capacitance(sim, wave.vctrl, load)
     c = float(np.mean(list(nodes.values())))
     k = model.waveform_coefficient(wave.current, wave.swing, c, wave.freq)
@@ -535,28 +551,29 @@ def fitted_tuning(sweep, fits):
                         tuple(fit[2] for fit in fits), tuple(fit[1] for fit in fits))
 
 
+def fit_name(target):
+    return f"fit_{target / 1e6:.0f}"
+
+
 def corner_model(sim):
+    """The model through core runs at FIT_FREQUENCIES: (Tuning, fits rising in I).
+
+    The band ends are placed first, from no load. The inner runs start
+    from the model through the ends and from their load interpolated in
+    frequency, which saves a pass of the search, and are then loaded with
+    their own measured load as the ends are.
+    """
     sweep = dc_sweep(sim)
     guess, slope = band_guess(sim, sweep)
-    fits = [measured_fit(sim, name, target, guess, slope, sweep)
-            for name, target in zip(("fit_400", "fit_700"), model.BAND)]
-    return fitted_tuning(sweep, fits), fits
-
-
-CURVE_POINTS = (400e6, 475e6, 550e6, 625e6, 700e6)
-
-
-def band_curve(sim):
-    """k and C placed by search across the band, and the model through all or the end points."""
-    sweep = dc_sweep(sim)
-    guess, slope = band_guess(sim, sweep)
-    fits = [measured_fit(sim, f"fit_{target / 1e6:.0f}", target, guess, slope, sweep)
-            for target in CURVE_POINTS]
-    for name, chosen in (("ends", [fits[0], fits[-1]]), ("all", fits)):
-        tuning = fitted_tuning(sweep, chosen)
-        kvco, error = tuning.band_fit()
-        emit(f"{name}_lin_err_pct", error)
-        emit(f"{name}_kvco_mhz_per_v", kvco / 1e6)
+    ends = [measured_fit(sim, fit_name(target), target, guess, slope, sweep)
+            for target in (FIT_FREQUENCIES[0], FIT_FREQUENCIES[-1])]
+    through_ends = fitted_tuning(sweep, ends)
+    end_loads = [(fit[0].freq, fit[3]) for fit in ends]
+    inner = [measured_fit(sim, fit_name(target), target, through_ends, slope, sweep,
+                          load_at(end_loads, target))
+             for target in FIT_FREQUENCIES[1:-1]]
+    fits = sorted(ends + inner, key=lambda fit: fit[0].current)
+    return fitted_tuning(sweep, fits), fits, through_ends
 
 
 def main(argv=()):
@@ -567,12 +584,9 @@ def main(argv=()):
     vdd = float(os.environ["SIGNOFF_VDD"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     sim = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    if list(argv) == ["curve"]:
-        band_curve(sim)
-        return 0
     if argv:
-        raise SystemExit("usage: python3 -m leewayring.model_bench [curve]")
-    tuning, fits = corner_model(sim)
+        raise SystemExit("usage: python3 -m leewayring.model_bench")
+    tuning, fits, through_ends = corner_model(sim)
     ring, capacitance, coefficient, _ = fits[-1]
 
     # TUNING FIGURES
@@ -585,6 +599,10 @@ def main(argv=()):
     emit("lin_err_pct", error)
     emit("kvco_mhz_per_v", kvco / 1e6)
     emit("gain_550_mhz_per_v", tuning.gain(v550) / 1e6)
+    # the same model through the band ends alone, which misses the bend of k C
+    kvco_ends, error_ends = through_ends.band_fit()
+    emit("ends_lin_err_pct", error_ends)
+    emit("ends_kvco_mhz_per_v", kvco_ends / 1e6)
     for freq, point in ((400, v400), (550, v550), (700, v700)):
         emit(f"sweep_current_{freq}_ua", float(tuning.current_at(point)) * 1e6)
         emit(f"sweep_swing_{freq}_mv", float(tuning.swing_at(point)) * 1e3)
@@ -613,11 +631,9 @@ def main(argv=()):
                                                  ring.slope, ring.freq))
 
     # WAKE-UP
-    # the clock buffer's load at 550 MHz, between the two measured ones
-    (low, *_, low_load), (high, *_, high_load) = fits
-    fraction = (COMPARE_FREQUENCY - low.freq) / (high.freq - low.freq)
-    t, enable, vbp_wave, differential = wake_run(sim, v550,
-                                                 load_between(low_load, high_load, fraction))
+    # the clock buffer's load at 550 MHz, between the measured ones
+    t, enable, vbp_wave, differential = wake_run(
+        sim, v550, load_at([(fit[0].freq, fit[3]) for fit in fits], COMPARE_FREQUENCY))
     bias_delay, vbp_final, slew = wake_parameters(t, enable, vbp_wave, vdd)
     start = measure.ring_start(t, differential, post.enable_time(t, enable, vdd))
     margin, unity_gain = loop_unity_gain(sim, v550)

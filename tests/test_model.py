@@ -317,3 +317,69 @@ def test_load_between_blends_every_node_and_stage(fraction):
     # from the other end, the same point
     back = model_bench.load_between(high, low, 1 - fraction)
     assert back.capacitance["s1p"] == pytest.approx(load.capacitance["s1p"])
+
+
+def flat_load(capacitance, conductance):
+    return model_bench.ClockLoad({node: capacitance for node in model_bench.NODES},
+                                 {stage: conductance for stage in range(1, 5)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_at_picks_the_bracketing_points(order):
+    points = [(400e6, flat_load(9e-15, 3e-6)), (500e6, flat_load(9.2e-15, 4e-6)),
+              (600e6, flat_load(9.6e-15, 6e-6)), (700e6, flat_load(10e-15, 10e-6))][::order]
+    # 550 MHz lies halfway between the 500 and 600 MHz points
+    load = model_bench.load_at(points, 550e6)
+    assert load.capacitance["s4p"] == pytest.approx(9.4e-15)
+    assert load.conductance[2] == pytest.approx(5e-6)
+    # beyond the ends the end segments go on
+    assert model_bench.load_at(points, 800e6).conductance[1] == pytest.approx(14e-6)
+    assert model_bench.load_at(points, 300e6).capacitance["s1n"] == pytest.approx(8.8e-15)
+
+
+def test_load_at_rejects_a_single_or_repeated_point():
+    with pytest.raises(ValueError):
+        model_bench.load_at([(400e6, flat_load(9e-15, 3e-6))], 550e6)
+    with pytest.raises(ValueError):
+        model_bench.load_at([(400e6, flat_load(9e-15, 3e-6)),
+                             (400e6, flat_load(10e-15, 4e-6))], 550e6)
+
+
+def test_fit_runs_span_the_band_and_leave_out_the_comparison():
+    assert model_bench.FIT_FREQUENCIES[0] == model.BAND[0]
+    assert model_bench.FIT_FREQUENCIES[-1] == model.BAND[1]
+    assert len(model_bench.FIT_FREQUENCIES) >= 4
+    assert model_bench.COMPARE_FREQUENCY not in model_bench.FIT_FREQUENCIES
+    assert list(model_bench.FIT_FREQUENCIES) == sorted(model_bench.FIT_FREQUENCIES)
+
+
+def test_corner_model_places_the_ends_first_and_loads_the_inner_runs(monkeypatch):
+    # a converter of 1 uA/mV from 0.3 V and a ring whose k C bends in mid-band
+    current = 20e-6 + 200e-6 * (VCTRL - 0.3)
+    sweep = (VCTRL, current, np.full_like(VCTRL, 0.4))
+    calls = []
+
+    def measured_fit(sim, name, target, guess, slope, sweep, first_load=model_bench.NO_LOAD):
+        calls.append((name, target, first_load))
+        k = 0.5 + (0.01 if 400e6 < target < 700e6 else 0.0)
+        i = target * 8 * k * 0.4 * 50e-15
+        wave = model_bench.RingWave(vctrl=0.3 + (i - 20e-6) / 200e-6, freq=target, current=i,
+                                    swing=0.4, vbn=0.8, vbp=0.5, common_mode=1.69,
+                                    amplitude=0.09, slope=0.84e9)
+        return wave, 50e-15, k, flat_load(target * 1e-23, target * 1e-14)
+
+    monkeypatch.setattr(model_bench, "dc_sweep", lambda sim: sweep)
+    monkeypatch.setattr(model_bench, "band_guess", lambda sim, sweep: (None, 2e9))
+    monkeypatch.setattr(model_bench, "measured_fit", measured_fit)
+    tuning, fits, ends = model_bench.corner_model(None)
+
+    assert [call[0] for call in calls] == ["fit_400", "fit_700", "fit_500", "fit_600"]
+    assert calls[0][2] is model_bench.NO_LOAD and calls[1][2] is model_bench.NO_LOAD
+    # the inner runs start from the load interpolated between the ends: 5e-15 F at 500 MHz
+    assert calls[2][2].capacitance["s1p"] == pytest.approx(5e-15)
+    assert calls[3][2].conductance[3] == pytest.approx(6e-6)
+    assert [fit[0].freq for fit in fits] == [400e6, 500e6, 600e6, 700e6]
+    assert tuning.coefficient == (0.5, 0.51, 0.51, 0.5)
+    assert ends.coefficient == (0.5, 0.5)
+    # the bend shows in the four-point model and not in the one through the ends
+    assert tuning.linearity_error_pct() > 0.3 > ends.linearity_error_pct()
