@@ -61,7 +61,7 @@ def buffer_deck(vctrl, common_mode, differential, lines):
     own nodes, which the ring's estimate counts, stays out.
     """
     inputs = "".join(f"vhold_{node} {node} cm 0\n" for node in model_bench.NODES[:-2])
-    return (model_bench.tile_pins(vctrl)
+    return (f".param vc={vctrl:.6f}\n" + model_bench.PINS
             + "xtuning vctrl eni floor vbn vdd 0 tuning\n"
             "xenable en eni enb floor vbn vbp kick vboost vref vref vdd 0 enable\n"
             f"vcm cm 0 {common_mode:.6f}\n" + inputs
