@@ -97,6 +97,48 @@ def test_fit_points_of_unequal_length_raise():
                      (6e-5, 1.6e-4), (0.6, 0.6, 0.6), (5e-14, 5e-14))
 
 
+FOUR_CURRENTS = (40e-6, 70e-6, 130e-6, 180e-6)
+FOUR_K = (0.50, 0.48, 0.49, 0.52)
+FOUR_C = (90e-15, 93e-15, 94e-15, 94.5e-15)
+
+
+@pytest.mark.parametrize("i, k, c", [
+    (70e-6, 0.48, 93e-15),                  # on a fit point
+    (55e-6, 0.49, 91.5e-15),                # first segment, halfway
+    (100e-6, 0.485, 93.5e-15),              # middle segment, halfway
+    (170e-6, 0.514, 94.4e-15),              # last segment, four fifths
+    (30e-6, 0.5 + 0.02 / 3, 89e-15),        # below the first point, first segment extended
+    (200e-6, 0.532, 94.7e-15),              # above the last point, last segment extended
+])
+def test_four_fit_points_interpolate_k_and_c_each_in_current(i, k, c):
+    # unequal segments, so a wrong segment, an interpolation in Vctrl or of k C as one
+    # product, or k and C from different points all move f by 1e-4 or more
+    current = 20e-6 + 200e-6 * (VCTRL - 0.3)
+    tuning = model.Tuning(VCTRL, current, np.full_like(VCTRL, 0.4), FOUR_CURRENTS, FOUR_K,
+                          FOUR_C)
+    vctrl = 0.3 + (i - 20e-6) / 200e-6
+    assert tuning.frequency(vctrl) == pytest.approx(i / (8 * k * 0.4 * c), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fitted_tuning_sorts_the_runs_and_keeps_k_and_c_apart(order):
+    current = 20e-6 + 200e-6 * (VCTRL - 0.3)
+    sweep = (VCTRL, current, np.full_like(VCTRL, 0.4))
+    fits = []
+    for i, k, c in zip(FOUR_CURRENTS, FOUR_K, FOUR_C):
+        wave = model_bench.RingWave(vctrl=0.3 + (i - 20e-6) / 200e-6, freq=i / (8 * k * 0.4 * c),
+                                    current=i, swing=0.4, vbn=0.8, vbp=0.5, common_mode=1.69,
+                                    amplitude=0.09, slope=0.84e9)
+        fits.append((wave, c, k, None))
+    tuning = model_bench.fitted_tuning(sweep, fits[::order])
+    assert tuning.fit_current == FOUR_CURRENTS
+    assert tuning.coefficient == FOUR_K
+    assert tuning.capacitance == FOUR_C
+    # the model runs through every fit run's own frequency
+    for wave, *_ in fits:
+        assert tuning.frequency(wave.vctrl) == pytest.approx(wave.freq, rel=1e-9)
+
+
 def test_band_fit_slope_of_a_straight_line():
     tuning = linear_tuning(c=(60e-15, 60e-15))
     slope, error = tuning.band_fit()
