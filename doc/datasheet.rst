@@ -188,35 +188,69 @@ figure feeds them:
   ring inputs by sines of the ring's common mode, node swing and frequency,
   45 degrees apart from stage to stage, through 1 kohm, and biased by the
   tuning and enable blocks at the same VCTRL. The fundamental of each pin's
-  current gives its load, about 9 fF and 3 uS at 400 MHz and 10 fF and
-  10 uS at 700 MHz at tt.
+  current gives its load, about 10.7 fF and 4 uS at 400 MHz and 11.0 fF and
+  11 uS at 700 MHz at tt.
 - Tuning, enable and core run with that load on every ring node, a capacitor
   to VSS and 2 / G across each stage. VCTRL is searched until the ring runs
-  at 400 MHz, and again at 700 MHz, within 0.5 %. The load is measured again
-  on the waveform of the loaded run until its common mode and swing hold
-  within 5 mV and 3 %.
-- In each of these two fit runs the tail current, the replica swing and the
+  at 400 and 700 MHz, within 0.5 %, and then at 500 and 600 MHz, starting
+  from the model through the two outer runs and from their loads
+  interpolated in frequency. The load is measured again on the waveform of
+  the loaded run until its common mode and swing hold within 5 mV and 3 %.
+- In each of these four fit runs the tail current, the replica swing and the
   frequency are read from the record, and C as the mean over the eight
   ring nodes of the imaginary part of their admittance at 20 GHz, with the
   load in place. k is the delay law solved for it.
 
-k and C are interpolated linearly in I between the two fit runs and extended
-beyond them. The model gives the band crossings, the gain and the linearity
-error over the band (the least-squares line, as the tune bench fits its
-sweep), and is then held against one whole-VCO run at its own 550 MHz control
-voltage (model_agree, at most 3 %). No figure of that run feeds the model.
+k and C are each interpolated linearly in I between neighbouring fit runs
+and extended beyond the outer ones. The model gives the band crossings, the
+gain and the linearity error over the band (the least-squares line, as the
+tune bench fits its sweep), and is then held against one whole-VCO run at its
+own 550 MHz control voltage (model_agree, at most 3 %). No figure of that run feeds the model.
 The model bench prints every input it uses, and the model table above lists
 the main ones. Outside the band, k and C are extrapolated, and the curve
 there shows only the trend.
 
-The model's gain agrees with the tune bench's within 2 % at every corner,
-but its linearity error reads 0.26 to 0.59 % against the tune bench's 1.66
-to 1.98 % (table above). The two fit runs cannot see the bend of k C in
-between. The kcurve bench (``make kcurve``, outside CI, on the circuit of
-commit 36fbd3e) places core runs at 400, 475, 550, 625 and 700 MHz. At tt k C falls 1.0 to 1.7 % below the line
-through its end values in mid-band, and a model through all five points
-reads 1.90, 1.96 and 1.68 % at tt, ss_cold and ff_hot, against the tune
-bench's 1.86, 1.98 and 1.66 %.
+k C bends across the band. It lies 1.6 % below the line through its 400 and
+700 MHz values at 500 MHz and 1.0 to 1.1 % below it at 600 MHz at each
+sign-off corner, and the linearity error comes mostly from that bend. The fit
+runs at 500 and 600 MHz carry it, and 550 MHz, where the model is compared
+with the transistors, stays out of the fit.
+
+.. list-table:: Model against the tune bench (model and tune on the circuit of commit 62dc804)
+   :header-rows: 1
+
+   * - Corner
+     - Linearity, model (%)
+     - Linearity, model through 400 and 700 MHz alone (%)
+     - Linearity, tune (%)
+     - Gain, model (MHz/V)
+     - Gain, tune (MHz/V)
+     - Model error at 550 MHz (%)
+   * - tt
+     - 1.62
+     - 0.32
+     - 1.79
+     - 1958
+     - 1942
+     - 0.05
+   * - ss_cold
+     - 1.83
+     - 0.51
+     - 1.95
+     - 1980
+     - 1969
+     - 0.05
+   * - ff_hot
+     - 1.35
+     - 0.20
+     - 1.55
+     - 1992
+     - 1973
+     - 0.14
+
+The model reads 0.87 to 0.94 of the tune bench's linearity error, where the
+model through the 400 and 700 MHz runs alone reads 0.13 to 0.26 of it, and
+its gain lies within 1 % of tune's.
 
 Wake-up is predicted from block runs of tuning, enable and core without the
 clock buffer. VBP rises after a bias delay at the boost's slew rate until its
@@ -284,33 +318,83 @@ for 700 ns at a 5 ps step twice, once with a seeded white noise current of
 that density across each of the four stages (sigma = sqrt(S_i / (2 dt)),
 dt = 5 ps) and once without. Periods of CLK are counted from 200 ns.
 
-.. list-table:: Period jitter at 700 MHz, tt (model and jitter on the circuit of commit 36fbd3e)
+.. list-table:: Period jitter at 700 MHz, tt (model and jitter on the circuit of commit 62dc804, extracted core and clock buffer)
    :header-rows: 1
 
    * - Run
      - rms period jitter (ps)
      - Periods
-   * - Estimate (model, core run at 698 MHz)
-     - 1.73
+   * - Estimate (model, core run at 697.8 MHz)
+     - 1.74
      -
-   * - Transient with noise, CLK (jitter, 700.4 MHz)
-     - 2.23
+   * - Transient with noise, CLK (jitter, 700.8 MHz)
+     - 2.41
      - 350
    * - Transient with noise, stage 4 differential (jitter)
-     - 2.18
+     - 2.23
      - 350
    * - Transient without noise, CLK (jitter)
-     - 0.36
-     - 349
+     - 0.38
+     - 350
    * - Noise alone, period by period against the quiet run (jitter)
-     - 2.20
-     - 349
+     - 2.39
+     - 350
 
-The transient reads 1.27 times the estimate, within the factor of 1.5 that
-the design review set for it. The quiet run's spread is the same in both
-runs, and pairing them period by period takes it out. At ss_cold and ff_hot
-the estimate reads 1.72 and 1.82 ps (model), and the transient was run at
-tt alone.
+The transient reads 1.39 times the estimate at CLK and 1.28 times at stage 4,
+within the factor of 1.5 that the design review set for it. The quiet run's
+spread is the same in both runs, and pairing them period by period takes it
+out. At ss_cold and ff_hot the estimate reads 1.73 and 1.84 ps (model), and
+the transient was run at tt alone.
+
+These figures count the noise of the ring's cells alone, since the clock
+buffer's devices are silent in the transient too. What the clock buffer adds
+is estimated by ``make clock_noise`` (the clock_noise bench of
+``benches/long.toml``), and is not a row. It searches the whole VCO to
+700 MHz, then holds the drawn clock buffer's ring inputs at the ring's common
+mode from ideal sources, so that the ring's own noise stays out, with EN high
+and stage 4's differential input at the trip point of the comparator output
+OUTA (from a DC sweep). A .noise run from 17.5 MHz to 14 GHz gives the
+output noise of the preamplifier (differential) and of OUTA, which carries
+the preamplifier's noise as well. Each is weighted by 4 sin^2(pi f / f0),
+since a period is the difference of two crossings, referred to the ring node
+by the gain from stage 4's differential input at f0, and turned into time by
+the whole VCO's differential crossing slope at that point.
+
+.. list-table:: Clock buffer's period jitter at 700 MHz, estimate (clock_noise on the circuit of commit 62dc804, extracted clock buffer)
+   :header-rows: 1
+
+   * - Corner
+     - Crossing slope (V/ns)
+     - Preamplifier alone (ps)
+     - Preamplifier and comparator (ps)
+     - Ring's cells, model (ps)
+     - Both, in quadrature (ps)
+   * - tt
+     - 0.83
+     - 0.94
+     - 1.49
+     - 1.74
+     - 2.29
+   * - ss_cold
+     - 0.76
+     - 0.91
+     - 1.61
+     - 1.73
+     - 2.37
+   * - ff_hot
+     - 0.83
+     - 1.02
+     - 1.47
+     - 1.84
+     - 2.36
+
+The estimate holds the buffer at its trip point, while the ring sweeps it
+through that point in a fraction of a period, so it gives the size of the
+buffer's share and not a bound, and is likely high for the comparator, whose
+gain below f0 has no time to build up in a crossing (design notes). By it the buffer adds about as much as the
+ring's cells, the comparator more than the preamplifier, and CLK would carry about 2.3 to
+2.4 ps at 700 MHz, within the stretch row's 3 ps, which counts the ring's
+cells alone.
 
 Reference input
 ---------------
@@ -322,7 +406,7 @@ it as it does with VCTRL, though about six times less. The vref bench
 frequency over 80 ns after 80 ns of settling at each step. The same bench
 searched to 700 MHz gives the sensitivity at the jitter row's frequency.
 
-.. list-table:: df/dVREF, whole VCO (vref on the circuit of commit 36fbd3e, extracted core)
+.. list-table:: df/dVREF, whole VCO (vref on the circuit of commit 62dc804, extracted core and clock buffer)
    :header-rows: 1
 
    * - Corner
@@ -331,20 +415,20 @@ searched to 700 MHz gives the sensitivity at the jitter row's frequency.
      - -20 mV chord (MHz/V)
      - at 700 MHz (MHz/V)
    * - tt
-     - 328
-     - 401
+     - 329
+     - 402
      - 255
-     - 317
+     - 315
    * - ss_cold
-     - 244
-     - 311
-     - 177
+     - 245
+     - 310
+     - 179
      - 232
    * - ff_hot
-     - 383
-     - 460
-     - 307
-     - 379
+     - 381
+     - 458
+     - 304
+     - 375
 
 That is about a fifth of what the delay law gives (f / Vsw, 1.5 GHz/V at
 600 MHz). The replica runs the controlled load at the whole tail current and
@@ -363,7 +447,7 @@ the two chords, so the supply row (3 %) holds while
 
    |\Delta (V_{DD} - V_{REF})| \le \frac{(3\,\% - s)\, f}{K}
 
-.. list-table:: VREF tracking over 1.71 to 1.89 V (supply and vref on the circuit of commit 36fbd3e)
+.. list-table:: VREF tracking over 1.71 to 1.89 V (supply on the circuit of commit 36fbd3e, vref on that of commit 62dc804)
    :header-rows: 1
 
    * - Corner
@@ -372,18 +456,18 @@ the two chords, so the supply row (3 %) holds while
      - Largest change of VDD - VREF (mV)
    * - tt
      - 1.26
-     - 401
+     - 402
      - 26
    * - ss_cold
      - 0.53
-     - 311
+     - 310
      - 48
    * - ff_hot
      - 2.04
-     - 460
-     - 12.5
+     - 458
+     - 12.6
 
-VDD - VREF must therefore stay within 12.5 mV over the supply range, so VREF
+VDD - VREF must therefore stay within 12.6 mV over the supply range, so VREF
 must follow VDD with a slope of 1 +/- 0.07. A fixed offset of VREF moves the
 band by K times the offset (about 8 MHz for 20 mV), which the PLL takes up
 within the control range.
@@ -401,8 +485,8 @@ every offset, and so at most about 5 % to the rms jitter, while
    S_v \le \frac{0.1 \cdot 2 f_0^3 \sigma_T^2}{K^2}
 
 with f0 = 700 MHz, sigma_T the estimate and K at 700 MHz. This gives
-45 nV/rtHz at tt, 62 nV/rtHz at ss_cold and 40 nV/rtHz at ff_hot, so VREF
-must carry at most 40 nV/rtHz at the pin from the PLL's bandwidth up to the
+46 nV/rtHz at tt, 62 nV/rtHz at ss_cold and 41 nV/rtHz at ff_hot, so VREF
+must carry at most 41 nV/rtHz at the pin from the PLL's bandwidth up to the
 replica loop's crossover. The tile's 10 kohm alone contributes 13 to
 14 nV/rtHz, and its 1 pF rolls off what comes from the reference above
 16 MHz.

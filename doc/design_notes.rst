@@ -798,35 +798,38 @@ Model
 -----
 
 ``leewayring/model.py`` predicts f = I / (2 N k Vsw C) from a DC sweep of the
-tuning, enable and core blocks (tail current and replica swing) and two core
-block runs, placed by search at 400 and 700 MHz, with the clock buffer's
-measured input load on every ring node. The load comes from a block run of
-the clock buffer alone, driven at its eight inputs by sines of the ring's
-common mode, node swing and frequency through 1 kohm, and enters the core
-runs as a capacitor to VSS on each node and 2 / G across each stage. C is
-the mean admittance of the eight ring nodes at 20 GHz with that load, and k
-follows from the fit run's current, swing and frequency. The datasheet gives
-the method in full.
+tuning, enable and core blocks (tail current and replica swing) and four core
+block runs, placed by search at 400, 500, 600 and 700 MHz, with the clock
+buffer's measured input load on every ring node. The load comes from a block
+run of the clock buffer alone, driven at its eight inputs by sines of the
+ring's common mode, node swing and frequency through 1 kohm, and enters the
+core runs as a capacitor to VSS on each node and 2 / G across each stage. C
+is the mean admittance of the eight ring nodes at 20 GHz with that load, and
+k follows from the fit run's current, swing and frequency. k and C are
+each interpolated in I between neighbouring runs. 550 MHz, where the model is
+held against the whole VCO, is not a fit point. The datasheet gives the method
+in full.
 
-On the circuit of commit 36fbd3e (model, extracted core):
+On the circuit of commit 62dc804 (model, extracted core and clock buffer),
+from the 400 MHz fit run to the 700 MHz one:
 
 =====================================  ===========  ===========  ===========
 Figure                                 tt           ss_cold      ff_hot
 =====================================  ===========  ===========  ===========
-Clock buffer load a node (fF)          8.97 - 9.77  9.31 - 9.97  8.73 - 9.61
-Clock buffer load, G a node (uS)       2.97 - 9.78  3.51 - 11.3  2.44 - 7.91
-C, mean of eight nodes (fF)            90.9 - 94.3  92.6 - 95.5  89.3 - 93.2
-C, p against n nodes (fF, 700 MHz)     91.3, 97.3   92.4, 98.6   90.3, 96.0
-k                                      0.49 - 0.52  0.45 - 0.47  0.51 - 0.54
-Node swing, peak to peak (mV)          184 - 190    166 - 172    188 - 192
-err_pct                                1.05         1.16         1.00
+Clock buffer load a node (fF)          10.7 - 11.0  10.8 - 11.0  10.7 - 11.1
+Clock buffer load, G a node (uS)       3.98 - 11.2  4.41 - 11.9  3.48 - 10.3
+C, mean of eight nodes (fF)            91.2 - 94.1  92.7 - 95.1  90.0 - 93.4
+C, p against n nodes (fF, 700 MHz)     94.0, 94.2   95.0, 95.2   93.3, 93.5
+k                                      0.48 - 0.51  0.44 - 0.47  0.51 - 0.54
+Node swing, peak to peak (mV)          183 - 187    165 - 171    186 - 189
+err_pct                                0.048        0.051        0.141
 =====================================  ===========  ===========  ===========
 
-Each range runs from the 400 MHz fit run to the 700 MHz one. The load's
-conductance grows about as the square of the frequency, as the Miller
-charge of a gate behind a resistor-loaded drain does. The transistors run
-1.0 to 1.2 % faster than the model at 550 MHz, within the 3 % of
-model_agree, and most of that is the bend of k C described below.
+The load's conductance grows about as the square of the frequency, as the
+Miller charge of a gate behind a resistor-loaded drain does. The drawn clock
+buffer loads a node with 10.7 to 11.0 fF at tt, against 8.97 to 9.77 fF for
+its schematic with estimated wire loads (model, commit 36fbd3e), and p and n
+lie within 0.3 fF of each other.
 
 Fit to the whole VCO (review W2)
    k came from whole-VCO runs at two control voltages, so a constant error in
@@ -840,20 +843,44 @@ Fit to the whole VCO (review W2)
    mode within 5 mV, which took one or two passes.
 
 Model linearity against the tune bench
-   The model's linearity error reads 0.40, 0.59 and 0.26 %, against 1.86,
-   1.98 and 1.66 % from tune (model and tune, tt, ss_cold and ff_hot), more
-   than a factor of two apart, while the gains agree within 2 % (1936
-   against 1902 MHz/V at tt). The kcurve bench (``benches/long.toml``,
-   outside CI) placed core runs with their own measured loads at 400, 475,
-   550, 625 and 700 MHz. At tt k falls from 0.488 to 0.484 between 400 and
-   475 MHz and then rises to 0.518, and C rises from 90.9 to 94.3 fF, so
-   k C lies 1.46, 1.69 and 0.95 % below the line through its end values at
-   the three middle points. A model through all five points reads 1.90,
-   1.96 and 1.68 %, against 1.86, 1.98 and 1.66 % from tune, and through
-   the end points alone 0.40, 0.59 and 0.26 % (kcurve, tt, ss_cold and
-   ff_hot). The model keeps its two fit runs and under-reads the linearity
-   error by that bend. The node swing follows the same bend (184, 177, 177,
-   182 and 190 mV at tt).
+   With two fit runs at 400 and 700 MHz the model's linearity error read
+   0.40, 0.59 and 0.26 %, against 1.86, 1.98 and 1.66 % from tune (model and
+   tune, tt, ss_cold and ff_hot, commit 36fbd3e), while the gains agreed
+   within 2 %. Two runs cannot see the bend of k C across the band. Core
+   runs at 400, 475, 550, 625 and 700 MHz (a bench since retired) put k C
+   1.0 to 1.7 % below the line through its end values in mid-band, and a
+   model through all five points read 1.90, 1.96 and 1.68 %. The
+   specification leaves full linearity to the model, so the model now fits
+   four runs, at 400, 500, 600 and 700 MHz, and interpolates k and C in I
+   between neighbouring runs. At tt k goes 0.484, 0.480, 0.493 and 0.513
+   and C 91.2, 92.8, 93.9 and 94.1 fF, so k C lies 1.62 and 1.05 % below
+   the line through its ends at 500 and 600 MHz (1.60 and 1.08 % at
+   ss_cold, 1.64 and 1.04 % at ff_hot). The node swing follows the same
+   bend (183, 174, 178 and 187 mV at tt).
+
+   On the circuit of commit 62dc804 (model, tune):
+
+   =========  ========  ===========  ==========  =========  ============
+   Corner     Model     Model, ends  Tune (%)    Model      Tune
+              (%)       alone (%)                (MHz/V)    (MHz/V)
+   =========  ========  ===========  ==========  =========  ============
+   tt         1.62      0.32         1.79        1958       1942
+   ss_cold    1.83      0.51         1.95        1980       1969
+   ff_hot     1.35      0.20         1.55        1992       1973
+   =========  ========  ===========  ==========  =========  ============
+
+   The four-point model reads 0.87 to 0.94 of tune's linearity error, where
+   the model through the ends alone reads 0.13 to 0.26 of it, and the gains
+   agree within 1 %. The rest, 0.12 to 0.20 points, is likely the bend
+   left between neighbouring fit runs, which the interpolation draws
+   straight, since the five-point model, with a run at 550 MHz, read within
+   0.04 points of tune. A run at 550 MHz would leave the comparison with no
+   figure of its own, so the model keeps four. err_pct reads 0.048, 0.051 and 0.141 % (model). The model
+   through the end runs alone puts 550 MHz 3.6 mV higher in VCTRL at each
+   corner, where the whole VCO would run 1.2, 1.3 and 1.1 % fast by the
+   model's gain (model, the same runs). The transistors at 550 MHz sit on the
+   bend that two runs drew straight, which was most of the 1.05, 1.16 and
+   1.00 % that err_pct read with two runs (model, commit 36fbd3e).
 
 Jitter from a full-swing transition (review W1)
    The estimate let every transition slew 0.8 V of differential output in
@@ -861,10 +888,41 @@ Jitter from a full-swing transition (review W1)
    700 MHz swings 190 mV a node, with a differential crossing slope of
    0.85 V/ns (model, tt), 5.3 times below the 4.5 V/ns that 0.8 V in one
    stage delay gives at 700 MHz. The estimate now takes the impulse
-   sensitivity of the ring's own waveform, with q_max = C A, and reads 1.73,
-   1.72 and 1.82 ps (model, tt, ss_cold and ff_hot). The transient check at
-   tt (jitter, ``make jitter``) reads 2.23 ps over 350 periods of CLK and
-   2.20 ps for the noise alone, 1.27 times the estimate.
+   sensitivity of the ring's own waveform, with q_max = C A, and read 1.73,
+   1.72 and 1.82 ps (model, tt, ss_cold and ff_hot, commit 36fbd3e). The
+   transient check at tt (jitter, ``make jitter``) read 2.23 ps over 350
+   periods of CLK and 2.20 ps for the noise alone, 1.27 times the estimate,
+   with the clock buffer's schematic.
+
+   On the circuit of commit 62dc804, with the drawn clock buffer in the
+   long benches as in the sign-off, the estimate reads 1.74, 1.73 and
+   1.84 ps (model, tt, ss_cold and ff_hot). The transient at tt (jitter)
+   reads 2.41 ps at CLK over 350 periods, 2.23 ps at stage 4's differential
+   and 2.39 ps for the noise alone, 1.39, 1.28 and 1.37 times the estimate,
+   and 0.38 ps without noise. CLK now reads 8 % above stage 4, where the
+   schematic clock buffer read 2 % above it. Both stay within the factor of
+   1.5 of the design review.
+
+Clock buffer's share of the jitter
+   The jitter row and the transient check count the ring's cells alone, as
+   the clock buffer's devices are silent in a transient. The clock_noise
+   bench (``make clock_noise``) runs .noise on the drawn clock buffer at the
+   trip point of OUTA, with EN high and the ring's inputs held at the
+   common mode of the whole VCO at 700 MHz, and refers the output noise to
+   the ring node by the gain at f0 and the ring's crossing slope. It reads
+   0.94, 0.91 and 1.02 ps for the preamplifier alone and 1.49, 1.61 and
+   1.47 ps at OUTA (clock_noise, tt, ss_cold and ff_hot, commit 62dc804),
+   about as much as the ring's 1.74, 1.73 and 1.84 ps. In quadrature CLK
+   would carry 2.29, 2.37 and 2.36 ps, within the stretch row's 3 ps. The
+   input-referred density at f0 is 11.1 nV/rtHz for the preamplifier and
+   13.1 nV/rtHz at OUTA (tt), yet the comparator adds more than the
+   preamplifier. At tt 94 % of OUTA's weighted noise lies below f0, where
+   the gain from the ring node rises to 64 against 17 at f0, and the
+   estimate refers it by the gain at f0, since that sets the slope of OUTA
+   at the crossing. The ring takes the comparator through that high-gain
+   region in a fraction of a period, shorter than its low-frequency gain
+   takes to build up, so the figure at OUTA is likely high. It gives the
+   size of the buffer's share and not a bound.
 
 Noise sources as an inline PWL
    A PWL current source of 140,000 points (700 ns at 5 ps) took 2.5 min on a
@@ -878,11 +936,13 @@ Noise sources as an inline PWL
 
 VREF sensitivity below the delay law (review W4)
    By the delay law f moves with VREF as f / Vsw, 1.5 GHz/V at 600 MHz. The
-   vref bench (``benches/long.toml``) measured 328, 244 and 383 MHz/V (tt,
-   ss_cold and ff_hot) and
-   317 MHz/V at 700 MHz at tt. At 600 MHz at tt, 20 mV more VREF moved VBP
-   by only 2.9 mV and the drop of the ring's common mode below VDD from 111.0
-   to 109.2 mV (1.6 %), against 5 % of Vsw (vref, tt). The replica runs the
+   vref bench (``benches/long.toml``) measured 329, 245 and 381 MHz/V (tt,
+   ss_cold and ff_hot) and 315 MHz/V at 700 MHz at tt, with the drawn clock
+   buffer (vref, commit 62dc804). At 600 MHz at tt, 20 mV more VREF moved
+   VBP by only 2.9 mV and the drop of the ring's common mode below VDD from
+   110.4 to 108.6 mV (1.6 %), against 5 % of Vsw (vref, tt). With the clock
+   buffer's schematic (commit 36fbd3e) the same bench read 328, 244 and
+   383 MHz/V. The replica runs the
    controlled PMOS at the whole tail current and a 0.4 V drop, where it is
    saturated and its current moves steeply with VBP, while the ring runs it
    near half that current and a 0.11 V drop, in triode. This is no fault,
@@ -893,4 +953,8 @@ Fit runs too slow for CI
    about 10 CPU-minutes a corner. At the benches' 20 ps step, read from
    125 to 150 ns, the bench took 1.3 to 1.7 CPU-minutes a corner. With the
    clock buffer's load runs and the searches on core runs (about 4 s each)
-   it takes 1.5 to 1.6 CPU-minutes a corner.
+   it took 1.5 to 1.6 CPU-minutes a corner. The two inner fit runs start
+   from the model through the end runs and from the clock buffer's load
+   interpolated between theirs, so each needs three core runs and one
+   load run. With four fit runs the bench takes 2.3, 2.4 and 2.6 CPU-minutes
+   at tt, ss_cold and ff_hot (model, commit 62dc804).

@@ -263,21 +263,22 @@ README's results table.
      - The estimate takes the impulse sensitivity of the 700 MHz core run's
        own waveform (crossing slope and amplitude, q_max = C A) and prints
        every input. The README and the datasheet give the real swing
-     - model prints jitter_ps with its inputs: 1.73, 1.72 and 1.82 ps at
+     - model prints jitter_ps with its inputs: 1.74, 1.73 and 1.84 ps at
        tt, ss_cold and ff_hot. make jitter, a whole-VCO transient at tt with
-       seeded noise currents, reads 2.23 ps over 350 periods, 1.27 times the
-       estimate (datasheet, Jitter)
+       seeded noise currents, reads 2.41 ps at CLK over 350 periods, 1.39
+       times the estimate (datasheet, Jitter)
    * - W2
      - k came from two whole-VCO runs, so a constant error cancelled, and
        the model's linearity error read 0.1 to 0.5 % against tune's 1.7 to
        2.0 %
      - serious
-     - Core block runs placed by search at 400 and 700 MHz with the clock
-       buffer's input load, measured in its own block run, on every ring
-       node. The whole VCO serves only the comparison
+     - Core block runs placed by search at 400, 500, 600 and 700 MHz with
+       the clock buffer's input load, measured in its own block run, on
+       every ring node. The whole VCO serves only the comparison, at
+       550 MHz, outside the fit
      - model at three corners (README). The datasheet puts the model's gain
-       and linearity beside tune's. kcurve shows the bend of k C that two
-       fit runs miss (design notes)
+       and linearity beside tune's, and beside the model through the 400 and
+       700 MHz runs alone, which misses the bend of k C (design notes)
    * - W3
      - After the ring stalled with EN high, the clock buffer's hold stayed
        latched released, so CLK stalled and then carried short and off-duty
@@ -302,8 +303,8 @@ README's results table.
      - The vref bench measures df/dVREF at 600 and 700 MHz. The datasheet
        gives the tracking that the supply row needs and the noise density
        that the jitter estimate allows
-     - make vref at three corners: 244 to 383 MHz/V at 600 MHz, VDD - VREF
-       within 12.5 mV over the supply range, at most 40 nV/rtHz (datasheet,
+     - make vref at three corners: 245 to 381 MHz/V at 600 MHz, VDD - VREF
+       within 12.6 mV over the supply range, at most 41 nV/rtHz (datasheet,
        Reference input)
    * - W5
      - Every n node of the drawn ring carried more wiring and junction than

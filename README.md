@@ -61,7 +61,7 @@ make sim    # draws and extracts the core and the clock buffer, then runs the wh
 make test   # runs the unit tests of the measurement code, the model and the finger merge
 ```
 
-`make signoff` runs the whole sign-off (`signoff/vco.toml`, `signoff/core.toml` and `signoff/clock_buffer.toml`), `make crossings` runs the block benches and wakeup at the corners beyond the sign-off three, `make jitter`, `make vref` and `make kcurve` run the transient jitter cross-check, the VREF sensitivity and the model's k across the band (`benches/long.toml`, outside CI), and `make datasheet RUN="..."` remakes the datasheet's plots and tables from the last sign-off run. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff/vco.toml`, `signoff/core.toml` and `signoff/clock_buffer.toml`), `make crossings` runs the block benches and wakeup at the corners beyond the sign-off three, `make jitter`, `make vref` and `make clock_noise` run the transient jitter cross-check, the VREF sensitivity and the clock buffer's noise estimate (`benches/long.toml`, outside CI), and `make datasheet RUN="..."` remakes the datasheet's plots and tables from the last sign-off run. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
