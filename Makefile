@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/vco.toml
 
-.PHONY: all deps build test sim check signoff crossings jitter vref clock_noise datasheet clean
+.PHONY: all deps build test sim check signoff crossings jitter vref clock_noise dips datasheet clean
 
 all: build
 
@@ -60,6 +60,7 @@ crossings: build
 # stages, a noisy and a quiet run of 700 ns at a 5 ps step on two threads.
 # vref: df/dVREF at 600 and 700 MHz at each sign-off corner.
 # clock_noise: the clock buffer's noise at 700 MHz at each sign-off corner, from .noise.
+# dips: runts through control dips of 10 to 40 ns at each sign-off corner.
 LONG := benches/long.toml
 SIGNOFF_CORNERS := tt ss_cold ff_hot
 jitter: build
@@ -75,6 +76,11 @@ vref: build
 clock_noise: build
 	for corner in $(SIGNOFF_CORNERS); do \
 	  signoff sim $(LONG) clock_noise --corner $$corner --samples 0 -j 1 --out build/long/clock_noise_$$corner || exit 1; \
+	done
+
+dips: build
+	for corner in $(SIGNOFF_CORNERS); do \
+	  signoff sim $(LONG) dips --corner $$corner --samples 0 -j 1 --out build/long/dips_$$corner || exit 1; \
 	done
 
 # The datasheet's plots and tables from the last sign-off run, which RUN names

@@ -1,13 +1,18 @@
-Stall: CLK through a control dip below the band and a step down from VDD, each from 550 MHz
+Stall: CLK through a control dip below the band, a step down from VDD and a train of short dips, each from 550 MHz
 .include ip/vco.spice
-.param supply={vdd} vc=0.75 vout=0.3
+.param supply={vdd} vc=0.75 vout=0.3 short=0
 
 * PINS
 * The control pin leaves mid-band at 250 ns for VOUT and comes back at 500 ns,
 * through 1 kohm into the loop filter's 10 pF, as a PLL's charge pump drives it
 * during acquisition. The search trials end before the excursion.
 vsup vdd 0 {supply}
-vctrl_source ctrl_source 0 pwl(0 {vc} 250n {vc} 251n {vout} 500n {vout} 501n {vc})
+* With short=1 and vout=vc it dips to 0.3 V instead for 14, 18 and 24 ns from
+* 250, 420 and 590 ns, about as long as the ring takes to stop and the hold to re-arm.
+vctrl_source long_source 0 pwl(0 {vc} 250n {vc} 251n {vout} 500n {vout} 501n {vc})
+vshort ctrl_source long_source pwl(0 0 250n 0 251n {short*(0.3-vc)} 265n {short*(0.3-vc)}
++ 266n 0 420n 0 421n {short*(0.3-vc)} 439n {short*(0.3-vc)} 440n 0 590n 0
++ 591n {short*(0.3-vc)} 615n {short*(0.3-vc)} 616n 0)
 rctrl ctrl_source vctrl 1k
 cctrl vctrl 0 10p
 vref_source ref_source 0 {supply-0.4}
@@ -43,6 +48,12 @@ if done = 1
   reset
   tran 20p 920n
   wrdata stall_step.txt v(clk) v(vctrl) v(xvco.s4p) v(xvco.s4n)
+  destroy
+  alterparam vout = $&vc_try
+  alterparam short = 1
+  reset
+  tran 20p 920n
+  wrdata stall_short.txt v(clk) v(vctrl)
   destroy
 end
 echo "search_done = $&done"

@@ -122,10 +122,11 @@ up, 10 uA drawn from one ring node and cut in one step as the ring gains sets
 the ring's phase, and the clock buffer releases CLK once the ring has run
 about ten cycles. The duty-cycle loop holds until then and trims the comparator mirrors
 so that CLK stays within 45 to 55 %. If the ring stops with EN high, for
-example while VCTRL dips below the band, CLK is held low about 30 ns (ff_hot)
-to 47 ns (tt) after its last edge and the duty-cycle loop is parked, until the
-ring has run about ten cycles again. A stall shorter than that can let short
-CLK pulses through at the restart (see Open items).
+example while VCTRL dips below the band, a timeout on chain B's edges gates
+CLK low at once and parks the duty-cycle loop, until the ring has run about
+ten cycles again. CLK has then not moved for the timeout, so the gating cuts
+no pulse short, and the restart reaches CLK only through the gate flip-flop,
+as at wake-up.
 
 Electrical characteristics
 --------------------------
@@ -510,7 +511,7 @@ Magic extraction with the device fingers merged.
 
 .. figure:: clock_buffer_layout.png
 
-   The drawn clock buffer, 135.2 um by 124.7 um, made by
+   The drawn clock buffer, 135.2 um by 125.3 um, made by
    ``layout/plot_layout.py`` from ``layout/clock_buffer.py``.
 
 The clock buffer stands in four bands: the hold group, the two inverter chains,

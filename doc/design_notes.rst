@@ -319,7 +319,8 @@ out.
 
 The integrator is 0.2 pF with 20 kohm in series, which puts a zero near the
 pole of the sense filter. The trim pair is near weak inversion, so about
-0.1 V of TRIM covers the whole correction range.
+0.1 V of TRIM covers the whole correction range, and its tail is half a ring
+tail.
 
 The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
 divider, and CLK stays low, until A2 (a tap in phase with CLK before its gate)
@@ -328,10 +329,11 @@ pump has counted about ten cycles of chain B. Both are emptied while EN is low.
 The CLK driver is a NOR of node 3 of chain A and GATE, and GATE comes from a
 master-slave flip-flop clocked by the taps A2 and A3, so it changes only early
 in a low phase of CLK and the first pulse is whole. The release is latched
-until filter B empties, and the loop itself follows about 15 ns later, once
-the sense filter has settled on the running CLK. If the ring stops with EN
-high, a timeout on the edges of chain B empties filter B, which arms the hold
-again and gates CLK low, and the restart is released as at wake-up.
+while EN is high, and the loop itself follows about 15 ns later, once the
+sense filter has settled on the running CLK. If the ring stops with EN high,
+a timeout on the edges of chain B empties filter B, sets IDLE, which arms the
+hold again, and gates CLK low at once, and the restart is released as at
+wake-up.
 TRIMREF runs on 25 uA, ten times the error amplifier's offset current, so
 the hold does not pull it. The hold switches that carry mid-rail levels rely
 on their PMOS, since the NMOS is nearly off there at ss_cold.
@@ -621,7 +623,7 @@ bottom: the hold group, the two inverter chains, the comparators and the
 preamplifiers. The two filter resistors of the hold and the 300 um pull-up of
 the stall timeout lie under the hold group, and the long resistors of the duty
 loop over the preamplifiers, as straight segments that LVS merges in series.
-Met3 risers join the channels. The block is 135.2 um by 124.7 um, and
+Met3 risers join the channels. The block is 135.2 um by 125.3 um, and
 ``layout/plot_layout.py`` draws ``doc/clock_buffer_layout.png``.
 
 .. image:: clock_buffer_layout.png
@@ -777,6 +779,70 @@ Merged fingers drew the mismatch of one finger
    average above an NMOS threshold: with faster comparators in a copy of that
    deck, chain A toggled at 31 % duty but ACTIVEA sat at 0.56 V and READY
    never rose. Both limits lie more than three standard deviations out at tt.
+
+A slow READY: a late re-arm and a cut first pulse
+   Two faults had one cause. IDLE was pulled down by the two filters'
+   transistors and up by a weak PMOS, and the latch that held it low was
+   gated by filter B, which at the release has only just crossed. READY
+   therefore rose over about 1.2 ns at ss_cold and sagged while the gate
+   flip-flop's master passed it, so the master could be caught part-way and
+   GATE opened late in a high phase. wakeup at ss_cold counted one runt, a
+   first pulse of 0.50 ns against a 1.81 ns period (wakeup, ss_cold, commit
+   b1011ba); in a copy of that deck with more vectors saved the same pulse
+   was whole, so whether it is cut depends on where READY lands in the
+   cycle. At a re-arm the timeout emptied filter B, but IDLE then rose only
+   through the weak PMOS, so READY fell 20 to 40 ns later, often after the
+   ring had restarted, and GATE was set part-way by READY mid-pulse. Copies
+   of the stall deck with dips of 10 to 40 ns counted runts at 18 and 20 ns
+   (tt) and 15 ns (ss_cold) on commit 0afaa0d.
+
+   The fix makes both events one edge:
+
+   - STALL drives an inverter, STALLB, with a weak PMOS back onto STALL, so
+     once it crosses the threshold it goes to VDD at once;
+   - STALLB sets IDLE through a w = 2 um PMOS, over the latch, and sets GATE
+     directly, which is safe because CLK has then not moved for the timeout;
+     EN low sets GATE too. READY no longer sets GATE;
+   - the IDLE latch is held by EN instead of filter B, so it is strong at the
+     release;
+   - the master's keepers are l = 1 instead of 4, and the master's pull-down
+     and the slave's NMOS are w = 2, so GATE opens within half a low phase.
+
+   With the drawn change, wakeup counted no runt at tt, ss_cold and ff_hot
+   and settled in 65.9, 64.1 and 81.2 ns (wakeup), the stall bench's three
+   cases counted none at tt and ff_hot, and at ss_cold only the step back
+   from VDD kept its runt, which the re-arm does not touch (stall; see
+   signoff/pending). Above the band the first pulse is now whole: at
+   Vctrl = 1.2 V it is 0.40 ns of a 0.94 ns period at tt, 0.52 of 1.16 ns at
+   ss_cold and 0.34 of 0.82 ns at ff_hot, with no runt (clock at that control
+   voltage, outside the rows), where it was 0.16 ns at tt before. Emptying filter A on the timeout as
+   well, so that a restart waits as long as a wake-up, made the wake-up at
+   ss_cold 33 ns slower (95.0 against 62.3 ns, in a run with the change
+   added to the extracted netlist), because STALL stays high until the ring
+   runs, and was left out.
+
+Trim pair out of range under mismatch
+   With the re-arm above drawn, clk700's 20 samples at tt read 45.0 to
+   52.8 % (1.85 % rms), two of them within 0.7 % of the lower limit, where
+   the run before it had read 48.4 to 51.9 %; the added devices change every
+   sample's draw. In sample 9, at 45.0 %, TRIM sat 123 mV below TRIMREF, where
+   the trim pair has steered nearly its whole tail, so the loop had run out of
+   range. A copy of that deck with two more vectors saved settled at 51.2 %
+   with TRIM at the same place, so near the end of its range the loop's
+   settled duty is not even repeatable. The trim tail is now half a ring tail
+   (w = 9 um, 54 uA at 700 MHz) instead of a quarter, and the MA and MB
+   mirrors w = 4.48 instead of 3.74, so that they still cover the trim pair's
+   larger standing current. In copies of the sample-9 deck the same sample
+   then needed 73 mV of TRIM, and the comparators' own duty without trim
+   (READYLATE tied low, nominal devices) stayed at 58.8 and 58.4 % against
+   58.0 and 57.7 % before, and clk700's 20 samples read 48.6 to 51.6 %
+   (0.84 % rms), sample 9 at 48.8 %, with 3.98 mW at tt (clk700, in a run
+   with the 0.4 pF integrator tried below, which leaves the settled duty
+   alone). The integrator was left at 0.2 pF: doubling it
+   with the tail put the loop's crossover below 5 MHz at tt. The duty-loop
+   bench then read 75.9 degrees at 6.5 MHz (tt) and 75.0 degrees at 8.1 MHz
+   (ss_cold); at ff_hot the crossover lies just below the bench's lowest
+   tone, with |T| at -0.2 dB and -97 degrees at 5 MHz (duty_loop).
 
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the

@@ -285,14 +285,16 @@ README's results table.
        cycles: five runts and a shortest period of 0.76 of the final one
        after a control dip at tt
      - serious
-     - An edge timeout on chain B (STALL) empties the cycle count, the
-       release latch holds on the count instead of EN, and the armed hold
-       clears the gate flip-flop at once, so CLK is gated low within about
-       30 ns of the last edge and released as at wake-up. Node-1 keepers of
-       the chains shortened and widened for hysteresis, so that a dying ring
+     - An edge timeout on chain B (STALL), with hysteresis, empties the
+       cycle count, sets IDLE over the release latch and gates CLK low at
+       once, and the release comes through the gate flip-flop as at
+       wake-up. The release latch is held by EN. Node-1 keepers of the
+       chains shortened and widened for hysteresis, so that a dying ring
        cannot cut a short last pulse (design notes)
-     - stall at tt and ff_hot, project rows stall_dip_runts,
-       stall_step_runts and stall_restart_period (README). stall_margin
+     - stall at tt, ss_cold and ff_hot, project rows stall_dip_runts,
+       stall_step_runts, stall_restart_period, stall_short_runts and
+       stall_short_period (README), with three short dips of 14, 18 and
+       24 ns; make dips sweeps 10 to 40 ns outside CI. stall_margin
        at 400 MHz: STALL peaks at 0.16 V at ss_cold against a 0.59 V
        threshold, and at 0.16 to 0.23 V at the eight crossings (schematic
        clock buffer)

@@ -33,9 +33,9 @@ xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.
 * the lower input common mode leaves room for a larger Vsg, so the diodes are narrow: half the node capacitance of w=2
 xpa1 pa1 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-* mirrors of 3; the MA side is a quarter wider because the trim pair sinks 10 uA from MA at balance
+* mirrors of 3; the MA side is half again as wide because the trim pair sinks 27 uA from MA at balance
 xpa3 outa pa1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
-xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=3.74 l=0.15 ad=0.748 as=1.496 pd=4.54 ps=9.08
+xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 ad=0.896 as=1.792 pd=5.28 ps=10.56
 * NMOS mirror at l=1: at l=0.15 its mismatch alone moved the duty by 5 % rms
 xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.8 as=0.4 pd=5.6 ps=2.8
 xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
@@ -52,7 +52,7 @@ xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.
 xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
-xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=3.74 l=0.15 ad=0.748 as=1.496 pd=4.54 ps=9.08
+xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 ad=0.896 as=1.792 pd=5.28 ps=10.56
 xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.8 as=0.4 pd=5.6 ps=2.8
 xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xsb1 pb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -168,11 +168,12 @@ xrint trim trimzero vss sky130_fd_pr__res_high_po w=0.35 l=18
 xcint vss trimzero vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=2 pd=10.8 ps=10.8
 
 * TRIM PAIR
-* steers 27 uA (700 MHz, tt) between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
-* Near weak inversion, so 0.1 V of TRIM covers the whole range.
+* steers 54 uA (700 MHz, tt) between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
+* Near weak inversion, so 0.1 V of TRIM covers the whole range. Half a ring tail: with a quarter the
+* trim pair ran out of range in 2 of 20 mismatch samples at tt (clk700).
 xtrima ma trimref trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.8 as=1.2 pd=5.6 ps=8.4
 xtrimb mb trim trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.8 as=0.8 pd=5.6 ps=5.6
-xtrimt trimtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.8 as=1.8 pd=10.6 ps=10.6
+xtrimt trimtail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=10.6 ps=21.2
 
 * TRIM REFERENCE
 * two diodes on 25 uA put TRIMREF at 1.27 V (tt) to 1.36 V (ss_cold), high enough for the PMOS of the hold
@@ -212,9 +213,11 @@ xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.168 as=0.168 pd=
 xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xidlea idle activea idlemid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.8 as=0.4 pd=4.8 ps=2.4
 xidleb idlemid activeb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.4 as=0.8 pd=2.4 ps=4.8
-* once released the hold stays released until filter B empties, so a dip in filter A does not re-arm it
+* Once released the hold stays released until STALL or EN low sets IDLE, so a dip in filter A
+* does not re-arm it. The latch is held by EN rather than by filter B, because at the release
+* filter B has only just crossed, and a latch that weak let READY take a nanosecond to rise.
 xidlel idle ready idlelatch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.084 pd=1.64 ps=0.82
-xidlee idlelatch activeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
+xidlee idlelatch en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
 xrdyn ready idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xrdyp ready idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
 
@@ -229,10 +232,19 @@ xsinkc vdd sink vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.8 as=0.9 pd=10.6 
 xsinkd sink b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2 as=0.4 pd=1.4 ps=2.8
 xsinks sink clkb stall vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2 as=0.4 pd=1.4 ps=2.8
 xempty activeb stall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-* While the hold is armed the master is cleared and GATE set at once, so CLK goes low even
-* with the ring stopped and A3 low, when the flip-flop would not clock
+* STALLB has hysteresis: once STALL crosses the inverter's threshold the weak PMOS takes it to
+* VDD, so the re-arm is one edge; the next fall of B3 takes STALL far below it again
+xstbn stallb stall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xstbp stallb stall vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xstallh stall stallb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.168 as=0.168 pd=1.64 ps=1.64
+* A timeout sets IDLE at once, over the latch, so READY falls in one step
+xidles idle stallb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
+* While the hold is armed the master is cleared. GATE is set at once only by a timeout or by
+* EN low: CLK has then not moved for the timeout, so no short pulse can follow, and the
+* flip-flop would not clock a stopped ring.
 xmlc master idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
-xgset gate ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xgset gate stallb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xgen gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 
 * GATE FLIP-FLOP
 * READY passes the master while A3 is low and the slave while A3 is high, so GATE changes
@@ -241,14 +253,17 @@ xmln master a2 ready vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8
 xmlp master a3 ready vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
 * cleared while EN is low, so every wake-up starts with CLK gated
 xmlr master enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
-* the master's inverter drives the 50 fF of the header gate through the slave
-xmbn masterb master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+* The master's inverter drives the 50 fF of the header gate through the slave. Its pull-down and
+* the slave's NMOS are w=2, so GATE opens within half a low phase at ss_cold.
+xmbn masterb master vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.8 as=0.8 pd=4.8 ps=4.8
 xmbp masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
-* keepers at l=4, about a twentieth of the switches that write them
-xmfn master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xmfp master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xsln gate a3 masterb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+* master keepers at l=1, a tenth of the switches that write them but enough to settle a
+* half-written master within half a cycle
+xmfn master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xmfp master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xsln gate a3 masterb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.8 as=0.8 pd=4.8 ps=4.8
 xslp gate a2 masterb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
+* GATE keepers at l=4, about a twentieth of the switches that write them
 xgkn gatekeep gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xgkp gatekeep gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xgfn gate gatekeep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.168 as=0.168 pd=1.64 ps=1.64

@@ -175,7 +175,7 @@ COMPARATOR_P = [
     ("xs1", 0.42, 0.18, "t", "en", "pa1 vdd", "en", "pb1 vdd"),
     ("xp2", 1.0, 0.15, "t", "pa2", "vdd pa2", "pb2", "vdd pb2"),
     ("xp1", 1.0, 0.15, "t", "pa1", "pa1 vdd", "pb1", "pb1 vdd"),
-    ("xp4", 1.87, 0.15, "t", "pa2 pa2", "vdm ma vdm", "pb2 pb2", "vdm mb vdm"),
+    ("xp4", 2.24, 0.15, "t", "pa2 pa2", "vdm ma vdm", "pb2 pb2", "vdm mb vdm"),
     ("xp3", 1.5, 0.15, "t", "pa1 pa1", "vdm outa vdm", "pb1 pb1", "vdm outb vdm"),
     # first stage of the chain, so that OUTA stays within these rows
     ("x1p", 2.0, 0.18, "t", "outa", "vdd a1", "outb", "vdd b1"),
@@ -206,7 +206,7 @@ COMPARATOR_TOP = {"vss", "q4p", "q4n", "ta", "tb"}
 # over the pairs, beside the trim pair
 COMPARATOR_TAILS = [
     ("xt", 4.5, 1.5, "b", "vbn vbn", "vss ta vss", "vbn vbn", "vss tb vss"),
-    ("xtrimt", 2.25, 1.5, "b", "vbn", "vss trimtail", "vbn", "vss trimtail"),
+    ("xtrimt", 2.25, 1.5, "b", "vbn vbn", "vss trimtail vss", "vbn vbn", "vss trimtail vss"),
 ]
 # common-centroid AABBBBAA, both drains on two inner strips
 TRIM_PAIR = ("xtrim", 1.0, 1.0, "trimref trimref trim trim trim trim trimref trimref",
@@ -299,14 +299,14 @@ FLIP_FLOP = [
     (("xmlp", 2.0, 0.18, "a3", "master ready", "t"),
      ("xmln", 1.0, 0.15, "a2", "master ready", "b")),
     (("xmbp", 2.0, 0.18, "master", "masterb vdd", "t"),
-     ("xmbn", 1.0, 0.15, "master", "masterb vss", "t")),
-    (("xmfp", 0.42, 4.0, "masterb", "master vdd", "t"),
-     ("xmfn", 0.42, 4.0, "masterb", "master vss", "t")),
+     ("xmbn", 2.0, 0.15, "master", "masterb vss", "t")),
+    (("xmfp", 0.42, 1.0, "masterb", "master vdd", "t"),
+     ("xmfn", 0.42, 1.0, "masterb", "master vss", "t")),
     # xmlr and xmlc both clear the master, around one master strip
-    (("xgset", 0.42, 0.18, "ready", "gate vdd", "t"),
+    (("xgset", 0.42, 0.18, "stallb", "gate vdd", "t"),
      ("xml", 0.42, 0.15, "enb idle", "vss master vss", "tb")),
     (("xslp", 2.0, 0.18, "a2", "gate masterb", "t"),
-     ("xsln", 1.0, 0.15, "a3", "gate masterb", "b")),
+     ("xsln", 2.0, 0.15, "a3", "gate masterb", "b")),
     (("xgkp", 0.42, 0.18, "gate", "gatekeep vdd", "t"),
      ("xgkn", 0.42, 0.15, "gate", "gatekeep vss", "t")),
     (("xgfp", 0.42, 4.0, "gatekeep", "gate vdd", "t"),
@@ -327,7 +327,9 @@ HOLD = [
     (("xidlep", 0.42, 8.0, "vss", "idle vdd", "t"), None),
     # xidlee under xidlel
     (("xidler", 0.42, 0.18, "en", "idle vdd", "t"),
-     ("xidlel", 0.42, 0.15, "activeb ready", "vss idlelatch idle", "bt")),
+     ("xidlel", 0.42, 0.15, "en ready", "vss idlelatch idle", "bt")),
+    (("xgen", 0.42, 0.18, "en", "gate vdd", "t"), None),
+    (("xidles", 2.0, 0.18, "stallb", "idle vdd", "t"), None),
     (("xrdyp", 2.0, 0.18, "idle", "ready vdd", "t"),
      ("xrdyn", 1.0, 0.15, "idle", "ready vss", "t")),
 ]
@@ -340,6 +342,10 @@ REARM = [
     # xsinks and xsinkd around one SINK strip
     (("xsinkc", 2.25, 4.0, "sink sink", "vdd vdd vdd", "t"),
      ("xsink", 1.0, 0.15, "clkb b3", "stall sink vss", "bt")),
+    # the STALL inverter and its hysteresis
+    (("xstbp", 0.42, 0.18, "stall", "stallb vdd", "t"),
+     ("xstbn", 1.0, 0.15, "stall", "stallb vss", "t")),
+    (("xstallh", 0.42, 2.0, "stallb", "stall vdd", "t"), None),
 ]
 RELEASE = [
     (None, ("xclate", 2.0, 4.0, "readylate readylate", "vss vss vss", "b")),
@@ -351,7 +357,7 @@ RELEASE = [
      ("xholdn", 1.0, 0.15, "hold", "trim trimref", "b")),
 ]
 # (first x or None to follow the section before, columns)
-HOLD_GROUP = [(18.0, FLIP_FLOP), (None, HOLD), (None, REARM), (106.0, RELEASE)]
+HOLD_GROUP = [(10.0, FLIP_FLOP), (None, HOLD), (None, REARM), (106.0, RELEASE)]
 
 
 # RESISTOR BANK
@@ -430,7 +436,7 @@ LANES = {
     # as far from the other end, and consecutive stages of one chain are apart.
     "chain": ["a3c b3 vss", "a1 b2", "a4top b2c clkb", "clk a2c b4top", "a2 b1", "gate a3 b3c"],
     # A2 next to the bank, the other chain nets next to the chains
-    "hold": ["a2 activeb run", "clkb", "master gatekeep pump en hold", "idle trim",
+    "hold": ["a2 activeb run", "clkb", "master gatekeep pump en hold", "idle trim", "stallb",
              "ready trimref", "enb vss stall", "masterb activea idlemid idlelatch sink", "gate",
              "a3 b3 readylate"],
     "hold bank": [["ready"], ["readylate", "activea"], ["a2 vdd"], ["stall2"], ["stall"]],

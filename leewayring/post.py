@@ -353,7 +353,7 @@ def settled_period(t, clk, vdd, stop):
         return None
 
 
-def stall_case(path, vdd):
+def stall_case(path, vdd, extra=()):
     """Runt count through a control excursion, and the shortest period after it.
 
     A runt is a CLK high or low pulse narrower than RUNT_SHARE of the
@@ -362,7 +362,7 @@ def stall_case(path, vdd):
     the start of the settled window before the excursion.
     """
     record = measure.read_wrdata(path, ["v(clk)", "v(vctrl)",
-                                        "v(xvco.s4p)", "v(xvco.s4n)"])
+                                        "v(xvco.s4p)", "v(xvco.s4n)", *extra])
     t, clk = record["time"], record["v(clk)"]
     leave, back = excursion(t, record["v(vctrl)"])
     if leave - FINAL_WINDOW < SETTLED:
@@ -393,15 +393,76 @@ def stall_case(path, vdd):
             "ring_stop_ns": 1e9 * np.diff(ring_edges).max()}
 
 
+SHORT_DIPS = 3           # dips in the short-dip record
+SHORT_RECORD = 300e-9    # record after the last short dip returns
+
+
+def short_dips(path, vdd):
+    """Runt count and shortest period through a train of short control dips.
+
+    Each dip crosses the control's mid-dip level once down and once up, and
+    the record must hold SHORT_DIPS of them. Runts are counted as in
+    stall_case, against the shorter of the settled periods before the first
+    dip and at the end of the record, and the shortest period after the
+    first dip is given as a share of the final one.
+    """
+    record = measure.read_wrdata(path, ["v(clk)", "v(vctrl)"])
+    t, clk, vctrl = record["time"], record["v(clk)"], record["v(vctrl)"]
+    start, low = vctrl[0], vctrl.min()
+    if start - low < 0.1:
+        raise ValueError(f"control dips at most {1e3 * (start - low):.0f} mV, no dip")
+    downs = measure.crossings(t, vctrl, (start + low) / 2, "fall")
+    ups = measure.crossings(t, vctrl, (start + low) / 2, "rise")
+    if len(downs) != SHORT_DIPS or len(ups) != SHORT_DIPS:
+        raise ValueError(f"control dips {len(downs)} times and returns {len(ups)} "
+                         f"times, {SHORT_DIPS} expected")
+    leave = measure.crossings(t, vctrl, start - 0.1 * (start - low), "fall")[0]
+    if leave - FINAL_WINDOW < SETTLED:
+        raise ValueError(f"control leaves at {leave * 1e9:.1f} ns, before "
+                         "a settled window")
+    if t[-1] < ups[-1] + SHORT_RECORD * 0.99:
+        raise ValueError(f"record ends before {SHORT_RECORD * 1e9:.0f} ns after "
+                         "the last dip returns")
+
+    before = settled_period(t, clk, vdd, leave)
+    if before is None:
+        raise measure.NotOscillatingError("CLK does not run before the first dip")
+    final = 1 / measure.frequency(t, clk, vdd / 2, t_start=t[-1] - FINAL_WINDOW)
+    runts = measure.runt_count(t, clk, vdd / 2, leave - FINAL_WINDOW,
+                               RUNT_SHARE * min(before, final))
+    shortest = measure.shortest_period(t, clk, vdd / 2, ups[0])
+    return {"runt_count": runts, "period_fraction": shortest / final}
+
+
 def stall(folder, vdd):
     dip = stall_case(folder / "stall_dip.txt", vdd)
     step = stall_case(folder / "stall_step.txt", vdd)
+    short = short_dips(folder / "stall_short.txt", vdd)
     names = ["f_before_mhz", "f_during_mhz", "f_after_mhz", "ring_stop_ns", "runt_count"]
     for name in names + ["period_fraction"]:
         emit(f"dip_{name}", dip[name])
     # the step comes back from above the band, so its first periods are short by design
     for name in names:
         emit(f"step_{name}", step[name])
+    for name in ("runt_count", "period_fraction"):
+        emit(f"short_{name}", short[name])
+
+
+DIP_LENGTHS = range(10, 41, 2)  # ns, the dips bench's sweep
+DIP_GATE = "v(xvco.xclock.xopen_gate)"  # recorded for reading by eye
+
+
+def dips(folder, vdd):
+    """Runts and shortest period through each dip of the sweep, and the worst of them."""
+    cases = {length: stall_case(folder / f"dip_{length}.txt", vdd, [DIP_GATE])
+             for length in DIP_LENGTHS}
+    for length, case in cases.items():
+        emit(f"dip{length}_runt_count", case["runt_count"])
+        emit(f"dip{length}_period_fraction", case["period_fraction"])
+    emit("runt_count", sum(case["runt_count"] for case in cases.values()))
+    worst = min(cases, key=lambda length: cases[length]["period_fraction"])
+    emit("period_fraction", cases[worst]["period_fraction"])
+    emit("worst_length_ns", worst)
 
 
 def powerdown(folder, vdd):
@@ -489,7 +550,7 @@ def startup(folder, vdd):
 
 BENCHES = {bench.__name__: bench for bench in
            (clock, clk700, tune, supply, vref, wakeup, powerdown, loop, startup,
-            start_kick, lockin, duty_loop, stall)}
+            start_kick, lockin, duty_loop, stall, dips)}
 
 
 def main(argv):

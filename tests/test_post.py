@@ -748,7 +748,9 @@ STALL_STOP = 920e-9
 LEAVE = 250e-9
 BACK = 500e-9
 RESTART = 560e-9
-STALL_FILES = ("stall_dip.txt", "stall_step.txt")
+STALL_FILES = ("stall_dip.txt", "stall_step.txt", "stall_short.txt")
+# short dips: (leave, back), and CLK restarts 40 ns after each return
+SHORT_DIPS = ((250e-9, 265e-9), (420e-9, 439e-9), (590e-9, 615e-9))
 
 
 def stall_control(level):
@@ -789,8 +791,49 @@ def stall_clock(before=PERIOD_550, during=None, after=PERIOD_550, first=None,
     return join(*parts)
 
 
+def short_control(dips=SHORT_DIPS, stop=STALL_STOP):
+    """Mid-band, with a dip to 0.3 V of 5 ns ramps at each (leave, back)."""
+    points = [(0, 0.8)]
+    for leave, back in dips:
+        points += [(leave, 0.8), (leave + 5e-9, 0.3), (back, 0.3), (back + 5e-9, 0.8)]
+    return pwl(*points, (stop, 0.8))
+
+
+def short_clock(firsts=(None, None, None), fast=((0, 0.7),) * 3, dips=SHORT_DIPS,
+                stop=STALL_STOP):
+    """CLK at 550 MHz, low from each dip until 40 ns after its return.
+
+    firsts[i] is the duty of the first cycle after dip i, and fast[i] gives a
+    number of cycles of a share of the period that open that restart.
+    """
+    parts, start = [], 2.2e-9
+    for (leave, back), first, (count, share) in zip(dips, firsts, fast):
+        restart = back + 40e-9
+        if start < restart - 50e-9:
+            parts.append(clock(regular(start, PERIOD_550, leave)))
+        early = restart + share * PERIOD_550 * np.arange(count)
+        start = restart + share * PERIOD_550 * count
+        if count:
+            parts.append(clock(early))
+        duty = np.full(len(regular(start, PERIOD_550, stop)), 0.5)
+        if first is not None:
+            duty[0] = first
+        rises = regular(start, PERIOD_550, stop)
+        nxt = [l for l, _ in dips if l > restart]
+        keep = rises < (nxt[0] if nxt else stop)
+        parts.append(clock(rises[keep], duty[keep]))
+        start = rises[keep][-1] + PERIOD_550
+    return join(*parts)
+
+
 def write_stall(folder, dip_clock=None, step_clock=None, step_ring=False,
-                levels=(0.3, 1.8), stop=STALL_STOP, skip=None):
+                levels=(0.3, 1.8), stop=STALL_STOP, skip=None, short=None,
+                dips=SHORT_DIPS):
+    if "stall_short.txt" != skip:
+        write_transient(folder / "stall_short.txt", stop, {
+            "v(clk)": short or short_clock(dips=dips, stop=stop),
+            "v(vctrl)": short_control(dips, stop),
+        }, samples=2001)
     clocks = (dip_clock or stall_clock(), step_clock or stall_clock(during=1e-9))
     for name, clk, level, running in zip(STALL_FILES, clocks, levels, (False, step_ring)):
         if name == skip:
@@ -823,6 +866,41 @@ def test_stall_figures(tmp_path, capsys):
     assert result["step_runt_count"] == 0
     assert result["step_ring_stop_ns"] == pytest.approx(PERIOD_550 / 2 * 1e9, rel=1e-3)
     assert "step_period_fraction" not in result
+    assert result["short_runt_count"] == 0
+    assert result["short_period_fraction"] == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("dip", [0, 2])
+@pytest.mark.parametrize("first", [0.15, 0.85])
+def test_stall_short_dips_count_runts(tmp_path, capsys, dip, first):
+    firsts = [None] * 3
+    firsts[dip] = first
+    write_stall(tmp_path, short=short_clock(firsts=firsts))
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["short_runt_count"] == 1
+
+
+# fast cycles at 85 % of the period still have pulses above the runt limit
+@pytest.mark.parametrize("fast", [((3, 0.85), (0, 0.7), (3, 0.95)), ((3, 0.95), (0, 0.7), (3, 0.85))])
+def test_stall_short_dips_read_the_shortest_restart(tmp_path, capsys, fast):
+    write_stall(tmp_path, short=short_clock(fast=fast))
+    post.stall(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["short_period_fraction"] == pytest.approx(0.85, abs=1e-3)
+    assert result["short_runt_count"] == 0
+
+
+def test_stall_short_dips_wrong_count_raises(tmp_path):
+    write_stall(tmp_path, dips=SHORT_DIPS[:2])
+    with pytest.raises(ValueError, match="3 expected"):
+        post.stall(tmp_path, VDD)
+
+
+def test_stall_short_dips_short_record_raises(tmp_path):
+    dips = ((250e-9, 265e-9), (420e-9, 439e-9), (640e-9, 665e-9))
+    write_stall(tmp_path, dips=dips)
+    with pytest.raises(ValueError, match="last dip returns"):
+        post.stall(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("first", [0.15, 0.85])
@@ -882,6 +960,55 @@ def test_stall_missing_file_raises(tmp_path, missing):
     write_stall(tmp_path, skip=missing)
     with pytest.raises(FileNotFoundError):
         post.stall(tmp_path, VDD)
+
+
+# DIPS
+
+def write_dips(folder, clocks=None, skip=None):
+    """One stall-dip record for each length of the sweep, CLK as given by length."""
+    clocks = clocks or {}
+    for length in post.DIP_LENGTHS:
+        if length == skip:
+            continue
+        differential = join(ring_segment(2e-9, 262e-9), pwl((262.5e-9, -0.01), (520e-9, -0.01)),
+                            ring_segment(520.5e-9, STALL_STOP))
+        write_transient(folder / f"dip_{length}.txt", STALL_STOP, {
+            "v(clk)": clocks.get(length, stall_clock()),
+            "v(vctrl)": stall_control(0.3),
+            **stage4(differential),
+            post.DIP_GATE: constant(0.0),
+        }, samples=2001)
+
+
+def test_dips_clean_sweep(tmp_path, capsys):
+    write_dips(tmp_path)
+    post.dips(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["runt_count"] == 0
+    assert result["period_fraction"] == pytest.approx(1, abs=1e-3)
+    assert result["dip24_runt_count"] == 0
+    assert len([name for name in result if name.endswith("_runt_count")]) == 16
+
+
+# fast cycles at 85 % of the period still have pulses above the runt limit
+@pytest.mark.parametrize("shares", [(0.85, 0.95), (0.95, 0.85)])
+def test_dips_worst_of_the_sweep(tmp_path, capsys, shares):
+    clocks = {12: stall_clock(fast=5, fast_share=shares[0]),
+              30: stall_clock(fast=5, fast_share=shares[1]),
+              18: stall_clock(first=0.15)}
+    write_dips(tmp_path, clocks)
+    post.dips(tmp_path, VDD)
+    result = figures(capsys)
+    assert result["period_fraction"] == pytest.approx(0.85, abs=1e-3)
+    assert result["worst_length_ns"] == (12 if shares[0] < shares[1] else 30)
+    assert result["dip18_runt_count"] == 1
+    assert result["runt_count"] == 1
+
+
+def test_dips_missing_length_raises(tmp_path):
+    write_dips(tmp_path, skip=26)
+    with pytest.raises(FileNotFoundError):
+        post.dips(tmp_path, VDD)
 
 
 # POWERDOWN
