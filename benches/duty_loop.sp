@@ -22,19 +22,19 @@ xcore s1p s1n s2p s2n s3p s3n s4p s4n vbn vboost vref vbp vbp vrep enb vdd 0 cor
 xclock s1p s1n s2p s2n s3p s3n s4p s4n vbn eni enb clk sensein vdd 0 clock_buffer_open
 
 * VOLTAGE INJECTION
-* Ten 8 mV tones at 5 to 50 MHz in series from CLK to the sense input, with Schroeder phases
+* Ten 8 mV tones at 2.5 to 25 MHz in series from CLK to the sense input, with Schroeder phases
 * to keep the sum near 40 mV. CLK is driven at a few hundred ohms and the sense input is
 * 120 kohm, so voltage injection alone reads the loop gain.
-vt1 sensein n1 sin(0 8m 5meg 0 0 0)
-vt2 n1 n2 sin(0 8m 10meg 0 0 324)
-vt3 n2 n3 sin(0 8m 15meg 0 0 252)
-vt4 n3 n4 sin(0 8m 20meg 0 0 144)
-vt5 n4 n5 sin(0 8m 25meg 0 0 0)
-vt6 n5 n6 sin(0 8m 30meg 0 0 180)
-vt7 n6 n7 sin(0 8m 35meg 0 0 324)
-vt8 n7 n8 sin(0 8m 40meg 0 0 72)
-vt9 n8 n9 sin(0 8m 45meg 0 0 144)
-vt10 n9 clk sin(0 8m 50meg 0 0 180)
+vt1 sensein n1 sin(0 8m 2.5meg 0 0 0)
+vt2 n1 n2 sin(0 8m 5meg 0 0 324)
+vt3 n2 n3 sin(0 8m 7.5meg 0 0 252)
+vt4 n3 n4 sin(0 8m 10meg 0 0 144)
+vt5 n4 n5 sin(0 8m 12.5meg 0 0 0)
+vt6 n5 n6 sin(0 8m 15meg 0 0 180)
+vt7 n6 n7 sin(0 8m 17.5meg 0 0 324)
+vt8 n7 n8 sin(0 8m 20meg 0 0 72)
+vt9 n8 n9 sin(0 8m 22.5meg 0 0 144)
+vt10 n9 clk sin(0 8m 25meg 0 0 180)
 
 * PROBE FILTERS
 * Identical two-pole 100 MHz filters on both sides of the injection take the 700 MHz clock
@@ -57,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(ret) v(fwd)
-tran 20p 442n
+tran 20p 642n
 wrdata duty_loop.txt v(clk) v(en) v(ret) v(fwd)
 .endc
 .end

@@ -7,8 +7,9 @@ Stall: CLK through a control dip below the band, a step down from VDD and a trai
 * through 1 kohm into the loop filter's 10 pF, as a PLL's charge pump drives it
 * during acquisition. The search trials end before the excursion.
 vsup vdd 0 {supply}
-* With short=1 and vout=vc it dips to 0.3 V instead for 14, 18 and 24 ns from
-* 250, 420 and 590 ns, about as long as the ring takes to stop and the hold to re-arm.
+* With short=1 and vout=vc the source dips to 0.3 V instead for 14, 18 and 24 ns from
+* 250, 420 and 590 ns, so that the pin reaches about 0.43, 0.39 and 0.35 V and the ring
+* stops for about as long as the hold takes to re-arm.
 vctrl_source long_source 0 pwl(0 {vc} 250n {vc} 251n {vout} 500n {vout} 501n {vc})
 vshort ctrl_source long_source pwl(0 0 250n 0 251n {short*(0.3-vc)} 265n {short*(0.3-vc)}
 + 266n 0 420n 0 421n {short*(0.3-vc)} 439n {short*(0.3-vc)} 440n 0 590n 0

@@ -1,14 +1,15 @@
 Crossings
 ---------
 
-Each block's shortest bench and wakeup ran once outside CI at the corners of
-``benches/crossings.toml`` (``make crossings``). The replica bench ran on the
-schematic, since it reads inner devices, on the circuit of commit 971b8de,
-whose tuning, enable and core are those of the present circuit. Loop,
-clock_buffer and wakeup ran on the extracted core with the present circuit
-(commit 73fd4cc with the start_kick measurement changed). The clock_buffer
-bench drives the buffer from the ring's own stage 3 and 4 at
-Vctrl = 0.85 V.
+Each block's shortest bench, wakeup and stall_margin ran once outside CI at
+the corners of ``benches/crossings.toml`` (``make crossings``) on the
+circuit committed after 41a3c9f with the comparator mirrors at l = 0.5 and
+the trim tail at 3/8 of a ring tail. The replica bench ran on the
+schematic, since it reads inner devices. Loop, clock_buffer, wakeup and
+stall_margin ran with the core and the clock buffer drawn and extracted.
+The clock_buffer bench drives the buffer from the ring's own stage 3 and 4
+at Vctrl = 0.85 V, and stall_margin reads the peak of STALL at 400 MHz
+against the inverter's threshold of about 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -18,61 +19,69 @@ Vctrl = 0.85 V.
      - loop: pm_deg (regulates from)
      - wakeup: settle_ns, vbp_slew_mv_per_ns, runt_count
      - clock_buffer: MHz, worst duty
+     - stall_margin: STALL peak (V)
      - Verdict
    * - sf, -40 C, 1.71 V
      - 0.6 V, 398 to 413 mV, 0.14 V
-     - 67.6 (0.6 V)
-     - 57.3, 17.7, 0
-     - 699, 52.65 %
+     - 68.2 (0.6 V)
+     - 71.6, 18.0, 0
+     - 706, 52.30 %
+     - no 400 MHz point
      - met
    * - ss, 85 C, 1.71 V
      - 0.6 V, 406 to 418 mV, 0.31 V
-     - 80.4 (0.6 V)
-     - 74.0, 11.6, 0
-     - 609, 50.21 %
+     - 80.9 (0.6 V)
+     - 72.6, 11.8, 0
+     - 615, 50.48 %
+     - 0.17
      - met
    * - ff, -40 C, 1.89 V
      - 0.7 V, 403 to 414 mV, 0.25 V
-     - 89.0 (0.7 V)
-     - 61.6, 20.3, 0
-     - 679, 49.98 %
+     - 89.3 (0.7 V)
+     - 61.8, 20.5, 0
+     - 686, 50.28 %
+     - 0.18
      - met
    * - ff, 85 C, 1.71 V
      - 0.5 V, 363 to 419 mV, 0.34 V
-     - 83.9 (0.6 V)
-     - 77.5, 11.9, 0
-     - 699, 49.95 %
+     - 84.3 (0.6 V)
+     - 75.9, 12.0, 0
+     - 706, 50.23 %
+     - 0.16
      - met
    * - sf, 27 C, 1.8 V
      - 0.6 V, 398 to 413 mV, 0.22 V
-     - 81.7 (0.6 V)
-     - 62.3, 14.8, 0
-     - 717, 50.42 %
+     - 82.2 (0.6 V)
+     - 64.3, 15.1, 0
+     - 725, 50.71 %
+     - 0.17
      - met
    * - fs, 27 C, 1.8 V
      - 0.7 V, 408 to 419 mV, 0.36 V
-     - 86.7 (0.7 V)
-     - 71.2, 15.8, 0
-     - 588, 49.82 %
+     - 87.0 (0.7 V)
+     - 71.6, 15.9, 0
+     - 593, 50.11 %
+     - 0.17
      - met
    * - ss, low resistors
      - 0.7 V, 407 to 420 mV, 0.20 V
-     - 68.4 (0.7 V)
-     - 56.4, 20.1, 0
-     - 622, 50.99 %
+     - 69.1 (0.7 V)
+     - 56.8, 20.2, 0
+     - 627, 51.31 %
+     - 0.21
      - met
    * - ff, high resistors
      - 0.6 V, 404 to 414 mV, 0.37 V
-     - 89.4 (0.6 V)
-     - 96.7, 13.3, 0
-     - 663, 49.33 %
+     - 89.6 (0.6 V)
+     - 98.8, 13.3, 0
+     - 670, 49.57 %
+     - 0.15
      - met
 
 The replica swing regulates from the first control voltage in 0.1 V steps
 where it reaches 360 mV. Loop margins are the least over the 0.1 V steps from
-the first regulating one. Steps of 20 mV from 0.58 to 0.88 V gave a least
-margin of 67.4 degrees at sf, -40 C, 1.71 V and 68.3 with low resistors
-(design notes).
+the first regulating one. At sf, -40 C, 1.71 V the stall_margin bench's search
+found no 400 MHz point (search_done = 0), so that crossing has no STALL figure.
 
 Replica swing under mismatch
 ----------------------------

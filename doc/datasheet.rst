@@ -511,7 +511,7 @@ Magic extraction with the device fingers merged.
 
 .. figure:: clock_buffer_layout.png
 
-   The drawn clock buffer, 135.2 um by 125.3 um, made by
+   The drawn clock buffer, 135.2 um by 125.1 um, made by
    ``layout/plot_layout.py`` from ``layout/clock_buffer.py``.
 
 The clock buffer stands in four bands: the hold group, the two inverter chains,

@@ -623,7 +623,7 @@ bottom: the hold group, the two inverter chains, the comparators and the
 preamplifiers. The two filter resistors of the hold and the 300 um pull-up of
 the stall timeout lie under the hold group, and the long resistors of the duty
 loop over the preamplifiers, as straight segments that LVS merges in series.
-Met3 risers join the channels. The block is 135.2 um by 125.3 um, and
+Met3 risers join the channels. The block is 135.2 um by 125.1 um, and
 ``layout/plot_layout.py`` draws ``doc/clock_buffer_layout.png``.
 
 .. image:: clock_buffer_layout.png
@@ -812,7 +812,11 @@ A slow READY: a late re-arm and a cut first pulse
    and settled in 65.9, 64.1 and 81.2 ns (wakeup), the stall bench's three
    cases counted none at tt and ff_hot, and at ss_cold only the step back
    from VDD kept its runt, which the re-arm does not touch (stall; see
-   signoff/pending). Above the band the first pulse is now whole: at
+   signoff/pending). With the final sizes below, make dips (10 to 40 ns in
+   2 ns steps) counted no runt at tt and ff_hot, with a shortest period of
+   0.995 and 0.9998 of the final one, and 3 at ss_cold, through the 10 and
+   12 ns dips, where the ring slows without stopping and STALL never fires
+   (signoff/pending). Above the band the first pulse is now whole: at
    Vctrl = 1.2 V it is 0.40 ns of a 0.94 ns period at tt, 0.52 of 1.16 ns at
    ss_cold and 0.34 of 0.82 ns at ff_hot, with no runt (clock at that control
    voltage, outside the rows), where it was 0.16 ns at tt before. Emptying filter A on the timeout as
@@ -829,20 +833,48 @@ Trim pair out of range under mismatch
    the trim pair has steered nearly its whole tail, so the loop had run out of
    range. A copy of that deck with two more vectors saved settled at 51.2 %
    with TRIM at the same place, so near the end of its range the loop's
-   settled duty is not even repeatable. The trim tail is now half a ring tail
-   (w = 9 um, 54 uA at 700 MHz) instead of a quarter, and the MA and MB
-   mirrors w = 4.48 instead of 3.74, so that they still cover the trim pair's
-   larger standing current. In copies of the sample-9 deck the same sample
-   then needed 73 mV of TRIM, and the comparators' own duty without trim
-   (READYLATE tied low, nominal devices) stayed at 58.8 and 58.4 % against
-   58.0 and 57.7 % before, and clk700's 20 samples read 48.6 to 51.6 %
-   (0.84 % rms), sample 9 at 48.8 %, with 3.98 mW at tt (clk700, in a run
-   with the 0.4 pF integrator tried below, which leaves the settled duty
-   alone). The integrator was left at 0.2 pF: doubling it
-   with the tail put the loop's crossover below 5 MHz at tt. The duty-loop
-   bench then read 75.9 degrees at 6.5 MHz (tt) and 75.0 degrees at 8.1 MHz
-   (ss_cold); at ff_hot the crossover lies just below the bench's lowest
-   tone, with |T| at -0.2 dB and -97 degrees at 5 MHz (duty_loop).
+   settled duty is not even repeatable. A trim tail of half a ring tail
+   (w = 9 um) with MA and MB mirrors of w = 4.48 put the 20 samples at 48.6
+   to 51.6 %, but it wound the loop up twice as far in short stalls: the
+   stall bench's short dips counted 7 runts at ss_cold and its step case 6,
+   and at ff_hot the step case cut a 0.14 ns pulse (stall at both corners,
+   on commit 41a3c9f). The trim tail is now 3/8 of a ring tail (w = 6.75 um,
+   40 uA at 700 MHz), with MA and MB mirrors of w = 4.11, which still cover
+   the pair's standing current.
+
+Comparators short of the rails with slow NMOS and fast PMOS
+   At the sf, -40 C, 1.71 V crossing, wakeup at 550 MHz read 99.3 ns with 3
+   runts once the re-arm above was drawn, and 393 ns with 41 runts with the
+   half-tail trim pair (wakeup, sf_cold, benches/crossings.toml). OUTA and
+   OUTB swung only 0.52 to 1.40 V there, chain B's edges came and went, and
+   STALL timed out while the ring ran, so the hold re-armed again and again
+   (a copy of that deck with the clock buffer's nodes saved). MA and MB are
+   the slow nodes: each NMOS mirror had 4 um2 of gate at l = 1 on a slow,
+   cold NMOS, so it neither turned off in a low phase nor fully on in a high
+   one. The mirrors are now w = 1, l = 0.5, the same ratio at a quarter of the
+   gate area. Their mismatch doubles: with the quarter-tail trim pair,
+   clk700's 20 samples then read down to 42.96 % (sample 13), which set the
+   trim tail above.
+
+   We tried three trim tails with the mirrors at l = 0.5 (runs with the drawn
+   buffer at each size):
+
+   ============================  ===========  =============  =============
+   Trim tail, MA and MB width     a quarter,   3/8, 4.11      a half, 4.48
+                                  3.74
+   ============================  ===========  =============  =============
+   duty_mismatch at tt (%)        42.96-51.89  48.28-51.90    48.74-51.81
+   stall step runts, ss_cold      0            1 (0.439 ns)   1
+   stall step runts, ff_hot       1 (0.24 ns)  0              not run
+   stall short-dip runts, ss_cold 0            0              25
+   wakeup at sf_cold (ns, runts)  81.5, 0      71.6, 0        71.4, 0
+   ============================  ===========  =============  =============
+
+   With 3/8, the duty-loop bench (tones now from 2.5 to 25 MHz, since the
+   drawn loop crosses below 5 MHz) read 80.5 degrees at 4.4 MHz (tt), 74.8
+   degrees at 5.9 MHz (ss_cold) and 93.3 degrees at 3.3 MHz (ff_hot)
+   (duty_loop). The step case's one runt at ss_cold stays open in
+   signoff/pending.
 
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the

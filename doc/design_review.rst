@@ -206,8 +206,9 @@ README's results table.
      - clk700 and clock print the cycle farthest from 50 % over the last
        100 ns of a 400 ns record. duty_loop opens the loop and prints its
        phase margin
-     - duty and duty_mismatch per cycle (README). duty_loop on the schematic:
-       71.4 degrees at tt, 51.0 at ss_cold (at 574 MHz), 68.6 at ff_hot
+     - duty and duty_mismatch per cycle (README). duty_loop with both blocks
+       drawn, tones of 2.5 to 25 MHz: 80.5 degrees at 4.4 MHz (tt), 74.8 at
+       5.9 MHz (ss_cold), 93.3 at 3.3 MHz (ff_hot) (design notes)
    * - V4
      - The hold did not park the duty loop at balance, and the trim had no
        clamp

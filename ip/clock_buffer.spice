@@ -33,12 +33,13 @@ xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.
 * the lower input common mode leaves room for a larger Vsg, so the diodes are narrow: half the node capacitance of w=2
 xpa1 pa1 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
-* mirrors of 3; the MA side is half again as wide because the trim pair sinks 27 uA from MA at balance
+* mirrors of 3; the MA side is 37 % wider because the trim pair sinks 20 uA from MA at balance
 xpa3 outa pa1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
-xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 ad=0.896 as=1.792 pd=5.28 ps=10.56
-* NMOS mirror at l=1: at l=0.15 its mismatch alone moved the duty by 5 % rms
-xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.8 as=0.4 pd=5.6 ps=2.8
-xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.11 l=0.15 ad=0.822 as=1.644 pd=4.91 ps=9.82
+* NMOS mirror at l=0.5, a quarter of the gate area it had at l=1, so that MA follows the pair at
+* sf_cold; at l=0.15 its mismatch alone moved the duty by 5 % rms
+xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.4 as=0.2 pd=3.6 ps=1.8
+xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
 * power-down: diodes to VDD and the NMOS mirror to VSS, so no mirror conducts
 xsa1 pa1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsa2 pa2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -52,9 +53,9 @@ xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=9.8 ps=19.
 xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
-xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 ad=0.896 as=1.792 pd=5.28 ps=10.56
-xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.8 as=0.4 pd=5.6 ps=2.8
-xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.11 l=0.15 ad=0.822 as=1.644 pd=4.91 ps=9.82
+xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.4 as=0.2 pd=3.6 ps=1.8
+xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
 xsb1 pb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsb2 pb2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsb3 mb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -168,12 +169,13 @@ xrint trim trimzero vss sky130_fd_pr__res_high_po w=0.35 l=18
 xcint vss trimzero vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=2 pd=10.8 ps=10.8
 
 * TRIM PAIR
-* steers 54 uA (700 MHz, tt) between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
-* Near weak inversion, so 0.1 V of TRIM covers the whole range. Half a ring tail: with a quarter the
-* trim pair ran out of range in 2 of 20 mismatch samples at tt (clk700).
+* steers 40 uA (700 MHz, tt) between the NMOS mirror inputs: more from MB stretches OUTB high and cuts the duty.
+* Near weak inversion, so 0.1 V of TRIM covers the whole range. 3/8 of a ring tail: a quarter ran out
+* of range under mismatch at tt, and a half wound the loop up far enough in short stalls to cut
+* CLK pulses at ss_cold.
 xtrima ma trimref trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.8 as=1.2 pd=5.6 ps=8.4
 xtrimb mb trim trimtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.8 as=0.8 pd=5.6 ps=5.6
-xtrimt trimtail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=1.8 as=3.6 pd=10.6 ps=21.2
+xtrimt trimtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=2.7 as=2.7 pd=15.1 ps=15.1
 
 * TRIM REFERENCE
 * two diodes on 25 uA put TRIMREF at 1.27 V (tt) to 1.36 V (ss_cold), high enough for the PMOS of the hold
@@ -224,7 +226,8 @@ xrdyp ready idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8
 * Re-arm when the ring stops with EN high. A stalled ring can park A2 and B3 high, where
 * neither filter drops, so STALL times out on edges instead: 280 kohm pulls it up, and every
 * fall of B3 shares it with SINK, emptied while B3 was high. At 400 MHz it peaks below
-* 0.25 V at every corner, and about 10 ns after the last fall it empties filter B.
+* 0.25 V at every corner. It times out about 13 ns after the last fall at tt, and up to 38 ns
+* at ss_cold when the ring stops with B3 low, since SINK then stays on STALL.
 xstallr vdd stall vss sky130_fd_pr__res_high_po w=0.35 l=300
 * PMOS to VDD, inverted while STALL is low; 75 fF, and SINK twice that
 xstallc vdd stall vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=1.2 as=0.6 pd=7.6 ps=3.8
@@ -257,8 +260,8 @@ xmlr master enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 
 * the slave's NMOS are w=2, so GATE opens within half a low phase at ss_cold.
 xmbn masterb master vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.8 as=0.8 pd=4.8 ps=4.8
 xmbp masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
-* master keepers at l=1, a tenth of the switches that write them but enough to settle a
-* half-written master within half a cycle
+* master keepers at l=1, by W/L 1/16 of the NMOS switch and 1/26 of the PMOS switch that write
+* them, but enough to settle a half-written master within half a cycle
 xmfn master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xmfp master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsln gate a3 masterb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.8 as=0.8 pd=4.8 ps=4.8

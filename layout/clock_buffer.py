@@ -175,7 +175,7 @@ COMPARATOR_P = [
     ("xs1", 0.42, 0.18, "t", "en", "pa1 vdd", "en", "pb1 vdd"),
     ("xp2", 1.0, 0.15, "t", "pa2", "vdd pa2", "pb2", "vdd pb2"),
     ("xp1", 1.0, 0.15, "t", "pa1", "pa1 vdd", "pb1", "pb1 vdd"),
-    ("xp4", 2.24, 0.15, "t", "pa2 pa2", "vdm ma vdm", "pb2 pb2", "vdm mb vdm"),
+    ("xp4", 2.055, 0.15, "t", "pa2 pa2", "vdm ma vdm", "pb2 pb2", "vdm mb vdm"),
     ("xp3", 1.5, 0.15, "t", "pa1 pa1", "vdm outa vdm", "pb1 pb1", "vdm outb vdm"),
     # first stage of the chain, so that OUTA stays within these rows
     ("x1p", 2.0, 0.18, "t", "outa", "vdd a1", "outb", "vdd b1"),
@@ -193,8 +193,10 @@ COMPARATOR_N = [
      "ta pa1 ta pa2 ta pa1 ta pa2 ta",
      "q4n q4n q4p q4p q4n q4n q4p q4p", "tb pb1 tb pb2 tb pb1 tb pb2 tb"),
     ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
-    ("xm", 1.0, 1.0, "b", "ma ma ma ma", "ma vss outa vss ma",
+    ("xm", 0.5, 0.5, "b", "ma ma ma ma", "ma vss outa vss ma",
      "mb mb mb mb", "mb vss outb vss mb"),
+    # keeps the first inverter where the wiring above expects it
+    ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
     ("x1n", 0.84, 0.15, "b", "outa", "a1 vss", "outb", "b1 vss"),
     # xca on A, an off copy of the clamp xcbd on B
     ("xclamp_n", 0.42, 0.15, "b", "enb", "outa vss", "vss", "outb vss"),
@@ -206,7 +208,7 @@ COMPARATOR_TOP = {"vss", "q4p", "q4n", "ta", "tb"}
 # over the pairs, beside the trim pair
 COMPARATOR_TAILS = [
     ("xt", 4.5, 1.5, "b", "vbn vbn", "vss ta vss", "vbn vbn", "vss tb vss"),
-    ("xtrimt", 2.25, 1.5, "b", "vbn vbn", "vss trimtail vss", "vbn vbn", "vss trimtail vss"),
+    ("xtrimt", 3.375, 1.5, "b", "vbn", "vss trimtail", "vbn", "vss trimtail"),
 ]
 # common-centroid AABBBBAA, both drains on two inner strips
 TRIM_PAIR = ("xtrim", 1.0, 1.0, "trimref trimref trim trim trim trim trimref trimref",

@@ -247,7 +247,7 @@ def test_clk700_missing_file_raises(tmp_path):
 
 # DUTY LOOP
 
-def write_duty_loop(folder, gain, stop=442e-9, en=EN_ONCE):
+def write_duty_loop(folder, gain, stop=642e-9, en=EN_ONCE):
     """Tones of 8 mV on the forward side and -T times them on the return side."""
     t = np.union1d(np.linspace(0, stop, 8001), clock(regular(150.2e-9, 1 / 700e6, stop))[0])
     t = t[(t >= 0) & (t <= stop)]
@@ -297,7 +297,7 @@ def test_duty_loop_without_crossing_fails(tmp_path):
 
 
 def test_duty_loop_short_record_fails(tmp_path):
-    write_duty_loop(tmp_path, integrator_with_pole(60e6), stop=300e-9)
+    write_duty_loop(tmp_path, integrator_with_pole(60e6), stop=500e-9)
     with pytest.raises(ValueError, match="before the ring has settled"):
         post.duty_loop(tmp_path, VDD)
 
@@ -888,6 +888,44 @@ def test_stall_short_dips_read_the_shortest_restart(tmp_path, capsys, fast):
     result = figures(capsys)
     assert result["short_period_fraction"] == pytest.approx(0.85, abs=1e-3)
     assert result["short_runt_count"] == 0
+
+
+def periods_clock(before, after, first=None, runt_at=None):
+    """CLK at period before until the first dip, then at period after from 40 ns past
+    each return; first is the high time of the first cycle after the first dip, and
+    runt_at puts a 0.3 ns high pulse at that time."""
+    (leave1, back1), (leave2, back2), (leave3, back3) = SHORT_DIPS
+    parts = [clock(regular(2.2e-9, before, leave1))]
+    if runt_at is not None:
+        parts.append(pwl((runt_at - 0.05e-9, 0), (runt_at, VDD), (runt_at + 0.3e-9, VDD),
+                         (runt_at + 0.35e-9, 0)))
+    for start, stop in ((back1 + 40e-9, leave2), (back2 + 40e-9, leave3),
+                        (back3 + 40e-9, STALL_STOP)):
+        rises = regular(start, after, stop)
+        rises = rises[rises < stop]
+        duty = np.full(len(rises), 0.5)
+        if first is not None and start == back1 + 40e-9:
+            duty[0] = first / after
+        parts.append(clock(rises, duty))
+    return join(*parts)
+
+
+# 40 % of the 600 MHz period is 0.667 ns and of the 500 MHz one 0.8 ns, so a
+# 0.72 ns pulse is a runt only against the longer of the two
+@pytest.mark.parametrize("before, after", [(1 / 600e6, 1 / 500e6), (1 / 500e6, 1 / 600e6)])
+@pytest.mark.parametrize("width, runts", [(0.72e-9, 0), (0.6e-9, 1)])
+def test_stall_short_dips_runt_against_shorter_period(tmp_path, capsys, before, after,
+                                                      width, runts):
+    write_stall(tmp_path, short=periods_clock(before, after, first=width))
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["short_runt_count"] == runts
+
+
+def test_stall_short_dips_count_from_before_the_first_dip(tmp_path, capsys):
+    # a short pulse inside the first dip, before the control returns
+    write_stall(tmp_path, short=periods_clock(PERIOD_550, PERIOD_550, runt_at=255e-9))
+    post.stall(tmp_path, VDD)
+    assert figures(capsys)["short_runt_count"] == 1
 
 
 def test_stall_short_dips_wrong_count_raises(tmp_path):
