@@ -3,8 +3,7 @@ Crossings
 
 Each block's shortest bench, wakeup and stall_margin ran once outside CI at
 the corners of ``benches/crossings.toml`` (``make crossings``) on the
-circuit committed after 41a3c9f with the comparator mirrors at l = 0.5 and
-the trim tail at 3/8 of a ring tail. The replica bench ran on the
+circuit of commit 1b9bdf7. The replica bench ran on the
 schematic, since it reads inner devices. Loop, clock_buffer, wakeup and
 stall_margin ran with the core and the clock buffer drawn and extracted.
 The clock_buffer bench drives the buffer from the ring's own stage 3 and 4

@@ -346,7 +346,11 @@ The transient reads 1.39 times the estimate at CLK and 1.28 times at stage 4,
 within the factor of 1.5 that the design review set for it. The quiet run's
 spread is the same in both runs, and pairing them period by period takes it
 out. At ss_cold and ff_hot the estimate reads 1.73 and 1.84 ps (model), and
-the transient was run at tt alone.
+the transient was run at tt alone. The model, jitter and vref runs of this
+sheet were made on commit 62dc804. The clock buffer's hold, comparator
+mirrors and trim pair changed after it, its input stage did not, and those
+runs were not repeated; the results table gives the model and the estimate
+from the CI run of commit 1b9bdf7.
 
 These figures count the noise of the ring's cells alone, since the clock
 buffer's devices are silent in the transient too. What the clock buffer adds
@@ -362,7 +366,7 @@ since a period is the difference of two crossings, referred to the ring node
 by the gain from stage 4's differential input at f0, and turned into time by
 the whole VCO's differential crossing slope at that point.
 
-.. list-table:: Clock buffer's period jitter at 700 MHz, estimate (clock_noise on the circuit of commit 62dc804, extracted clock buffer)
+.. list-table:: Clock buffer's period jitter at 700 MHz, estimate (clock_noise on the circuit of commit 1b9bdf7, extracted clock buffer; the ring's cells from the model bench of the CI run of 1b9bdf7)
    :header-rows: 1
 
    * - Corner
@@ -374,28 +378,28 @@ the whole VCO's differential crossing slope at that point.
    * - tt
      - 0.83
      - 0.94
-     - 1.49
+     - 1.35
      - 1.74
-     - 2.29
+     - 2.20
    * - ss_cold
      - 0.76
      - 0.91
-     - 1.61
+     - 1.47
      - 1.73
-     - 2.37
+     - 2.27
    * - ff_hot
      - 0.83
-     - 1.02
-     - 1.47
+     - 1.03
+     - 1.35
      - 1.84
-     - 2.36
+     - 2.28
 
 The estimate holds the buffer at its trip point, while the ring sweeps it
 through that point in a fraction of a period, so it gives the size of the
 buffer's share and not a bound, and is likely high for the comparator, whose
 gain below f0 has no time to build up in a crossing (design notes). By it the buffer adds about as much as the
-ring's cells, the comparator more than the preamplifier, and CLK would carry about 2.3 to
-2.4 ps at 700 MHz, within the stretch row's 3 ps, which counts the ring's
+ring's cells, the comparator more than the preamplifier, and CLK would carry about 2.2 to
+2.3 ps at 700 MHz, within the stretch row's 3 ps, which counts the ring's
 cells alone.
 
 Reference input

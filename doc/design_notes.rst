@@ -1015,7 +1015,10 @@ Clock buffer's share of the jitter
    would carry 2.29, 2.37 and 2.36 ps, within the stretch row's 3 ps. The
    input-referred density at f0 is 11.1 nV/rtHz for the preamplifier and
    13.1 nV/rtHz at OUTA (tt), yet the comparator adds more than the
-   preamplifier. At tt 94 % of OUTA's weighted noise lies below f0, where
+   preamplifier. With the comparator mirrors at l = 0.5 and the trim tail
+   at 3/8 (commit 1b9bdf7) it reads 0.94, 0.91 and 1.03 ps for the
+   preamplifier and 1.35, 1.47 and 1.35 ps at OUTA, 2.20, 2.27 and 2.28 ps
+   with the ring's cells (clock_noise at the three corners). At tt 94 % of OUTA's weighted noise lies below f0, where
    the gain from the ring node rises to 64 against 17 at f0, and the
    estimate refers it by the gain at f0, since that sets the slope of OUTA
    at the crossing. The ring takes the comparator through that high-gain
