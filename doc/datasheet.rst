@@ -123,7 +123,7 @@ the ring's phase, and the clock buffer releases CLK once the ring has run
 about ten cycles. The duty-cycle loop holds until then and trims the comparator mirrors
 so that CLK stays within 45 to 55 %. If the ring stops with EN high, for
 example while VCTRL dips below the band, a timeout on chain B's edges gates
-CLK low at once and parks the duty-cycle loop, until the ring has run about
+CLK low within a few ns and parks the duty-cycle loop, until the ring has run about
 ten cycles again. CLK has then not moved for the timeout, so the gating cuts
 no pulse short, and the restart reaches CLK only through the gate flip-flop,
 as at wake-up.

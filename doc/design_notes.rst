@@ -295,13 +295,14 @@ Sizing
   diode node capacitance.
 - The preamplifier outputs swing 0.43 V at tt (1.29 to 1.72 V) for 0.16 V
   on the ring node.
-- The MA and MB mirror outputs are a quarter wider than the OUTA and OUTB ones,
-  because the trim pair takes 10 uA from each at balance.
+- The MA and MB mirror outputs are 37 % wider than the OUTA and OUTB ones,
+  because the trim pair takes 20 uA from each at balance (700 MHz, tt).
 - PMOS at l=0.15 leaks about 50 nA/um at ff_hot. The mirror outputs therefore
   hang from a rail gated by ENB (w=24, about 20 mV of drop), and every PMOS in
   the chains uses l=0.18.
-- The NMOS mirror keeps l=1 for matching.
-- The comparator tails are half a ring tail (40 uA at 700 MHz), and the first
+- The NMOS mirror is l=0.5, a compromise between matching and the speed it
+  needs at sf, -40 C (see Drawn clock buffer).
+- The comparator tails are half a ring tail (54 uA at 700 MHz, tt), and the first
   inverter of each chain is twice what the fanout rule gives. Both were raised
   for the wiring of the drawn block, and the node-1 keepers were widened with
   the first inverter (see Drawn clock buffer).
@@ -319,8 +320,8 @@ out.
 
 The integrator is 0.2 pF with 20 kohm in series, which puts a zero near the
 pole of the sense filter. The trim pair is near weak inversion, so about
-0.1 V of TRIM covers the whole correction range, and its tail is half a ring
-tail.
+0.1 V of TRIM covers the whole correction range, and its tail is 3/8 of a
+ring tail.
 
 The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
 divider, and CLK stays low, until A2 (a tap in phase with CLK before its gate)
@@ -332,7 +333,7 @@ in a low phase of CLK and the first pulse is whole. The release is latched
 while EN is high, and the loop itself follows about 15 ns later, once the
 sense filter has settled on the running CLK. If the ring stops with EN high,
 a timeout on the edges of chain B empties filter B, sets IDLE, which arms the
-hold again, and gates CLK low at once, and the restart is released as at
+hold again, and gates CLK low within a few ns, and the restart is released as at
 wake-up.
 TRIMREF runs on 25 uA, ten times the error amplifier's offset current, so
 the hold does not pull it. The hold switches that carry mid-rail levels rely

@@ -242,9 +242,9 @@ xstbp stallb stall vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.1
 xstallh stall stallb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.168 as=0.168 pd=1.64 ps=1.64
 * A timeout sets IDLE at once, over the latch, so READY falls in one step
 xidles idle stallb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
-* While the hold is armed the master is cleared. GATE is set at once only by a timeout or by
-* EN low: CLK has then not moved for the timeout, so no short pulse can follow, and the
-* flip-flop would not clock a stopped ring.
+* While the hold is armed the master is cleared. GATE is set directly, within about 5 ns, only
+* by a timeout or by EN low: CLK has then not moved for the timeout, so no short pulse can
+* follow, and the flip-flop would not clock a stopped ring.
 xmlc master idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
 xgset gate stallb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xgen gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
