@@ -1,6 +1,4 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -94,13 +92,7 @@ def output_noise(sim, name, vctrl, common_mode, differential, output):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            raise RuntimeError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    sim = model_bench.Simulator(folder, os.environ["SIGNOFF_HEADER"],
-                                os.environ["SIGNOFF_NETLIST"], vdd)
+    sim = model_bench.environment_simulator()
 
     # OPERATING POINT
     ring = model_bench.search("vco_700", TARGET, START, SLOPE,

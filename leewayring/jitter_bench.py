@@ -1,7 +1,5 @@
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -87,13 +85,8 @@ def transient(sim, name, vctrl, noise):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            raise RuntimeError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    sim = model_bench.Simulator(folder, os.environ["SIGNOFF_HEADER"],
-                                os.environ["SIGNOFF_NETLIST"], vdd)
+    sim = model_bench.environment_simulator()
+    folder, vdd = sim.folder, sim.vdd
 
     # OPERATING POINT
     ring = model_bench.search("vco_700", TARGET, START, SLOPE,

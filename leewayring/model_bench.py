@@ -576,14 +576,19 @@ def corner_model(sim):
     return fitted_tuning(sweep, fits), fits, through_ends
 
 
-def main(argv=()):
+def environment_simulator():
+    """The simulator of the run folder that signoff names, once every variable is set."""
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise RuntimeError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    return Simulator(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                     os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def main(argv=()):
+    sim = environment_simulator()
+    folder, vdd = sim.folder, sim.vdd
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    sim = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
     if argv:
         raise SystemExit("usage: python3 -m leewayring.model_bench")
     tuning, fits, through_ends = corner_model(sim)
