@@ -353,6 +353,16 @@ def settled_period(t, clk, vdd, stop):
         return None
 
 
+def final_period(t, clk, vdd):
+    return 1 / measure.frequency(t, clk, vdd / 2, t_start=t[-1] - FINAL_WINDOW)
+
+
+def runts_since(t, clk, vdd, leave, settled):
+    """Runts from the settled window before leave, against the shortest settled period."""
+    shortest = min(period for period in settled if period is not None)
+    return measure.runt_count(t, clk, vdd / 2, leave - FINAL_WINDOW, RUNT_SHARE * shortest)
+
+
 def stall_case(path, vdd, extra=()):
     """Runt count through a control excursion, and the shortest period after it.
 
@@ -375,10 +385,8 @@ def stall_case(path, vdd, extra=()):
     if before is None:
         raise measure.NotOscillatingError("CLK does not run before the excursion")
     during = settled_period(t, clk, vdd, back)
-    final = 1 / measure.frequency(t, clk, vdd / 2, t_start=t[-1] - FINAL_WINDOW)
-    shortest_settled = min(p for p in (before, during, final) if p is not None)
-    runts = measure.runt_count(t, clk, vdd / 2, leave - FINAL_WINDOW,
-                               RUNT_SHARE * shortest_settled)
+    final = final_period(t, clk, vdd)
+    runts = runts_since(t, clk, vdd, leave, (before, during, final))
     shortest = measure.shortest_period(t, clk, vdd / 2, back)
 
     # the longest stretch without a stage 4 crossing shows whether the ring stopped
@@ -427,9 +435,8 @@ def short_dips(path, vdd):
     before = settled_period(t, clk, vdd, leave)
     if before is None:
         raise measure.NotOscillatingError("CLK does not run before the first dip")
-    final = 1 / measure.frequency(t, clk, vdd / 2, t_start=t[-1] - FINAL_WINDOW)
-    runts = measure.runt_count(t, clk, vdd / 2, leave - FINAL_WINDOW,
-                               RUNT_SHARE * min(before, final))
+    final = final_period(t, clk, vdd)
+    runts = runts_since(t, clk, vdd, leave, (before, final))
     shortest = measure.shortest_period(t, clk, vdd / 2, ups[0])
     return {"runt_count": runts, "period_fraction": shortest / final}
 
