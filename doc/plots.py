@@ -145,14 +145,23 @@ def limit_text(spec):
     return text + (" (stretch)" if spec.get("stretch") else "")
 
 
+def sample_cell(spec, table, corner):
+    """Least and greatest over a corner's mismatch samples, and how many gave a value."""
+    found = [value for (row, where), value in table.items()
+             if row == spec["name"] and where.startswith(f"{corner} sample ")]
+    if not found:
+        return "not measured"
+    count = len(found) if len(found) == spec["samples"] else f"{len(found)} of {spec['samples']}"
+    return f"{min(found):.4g} to {max(found):.4g} {spec.get('unit', '')} ({count} samples)"
+
+
 def cells(spec, table):
     unit = spec.get("unit", "")
     if spec.get("samples"):
-        found = [value for (row, where), value in table.items() if row == spec["name"]]
-        if not found:
-            return ["not measured", "", ""]
-        return [f"{min(found):.4g} to {max(found):.4g} {unit} "
-                f"({len(found)} samples at tt)", "", ""]
+        # a mismatch row runs at the typical corner unless it names its own
+        corners = spec.get("corners", ["tt"])
+        return [sample_cell(spec, table, corner) if corner in corners else ""
+                for corner in CORNERS]
     corners = spec.get("corners", CORNERS)
     return [f"{table[spec['name'], corner]:.4g} {unit}" if (spec["name"], corner) in table
             else ("" if corner not in corners else "not measured") for corner in CORNERS]

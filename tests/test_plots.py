@@ -48,11 +48,28 @@ def test_limit_text_of_each_bound():
 
 
 def test_mismatch_cells_give_least_and_greatest_in_either_order():
-    spec = {"name": "duty_mismatch", "samples": 20, "unit": "%"}
+    spec = {"name": "duty_mismatch", "samples": 2, "unit": "%"}
     for values in ((53.5, 49.3), (49.3, 53.5)):
         table = {("duty_mismatch", f"tt sample {index}"): value
-                 for index, value in enumerate(values)}
-        assert plots.cells(spec, table)[0].startswith("49.3 to 53.5 %")
+                 for index, value in enumerate(values, 1)}
+        assert plots.cells(spec, table) == ["49.3 to 53.5 % (2 samples)", "", ""]
+
+
+def test_mismatch_cells_keep_each_corner_and_count_missing_samples():
+    spec = {"name": "duty_corners", "samples": 3, "unit": "%",
+            "corners": ["ss_cold", "ff_hot"]}
+    table = {("duty_corners", "ss_cold sample 1"): 52.0,
+             ("duty_corners", "ss_cold sample 3"): 47.5,
+             ("duty_corners", "ff_hot sample 1"): 49.0,
+             ("duty_corners", "ff_hot sample 2"): 50.5,
+             ("duty_corners", "ff_hot sample 3"): 51.0,
+             ("duty_corners", "ss_cold"): 10.0,
+             ("other", "tt sample 1"): 99.0}
+    assert plots.cells(spec, table) == ["", "47.5 to 52 % (2 of 3 samples)",
+                                        "49 to 51 % (3 samples)"]
+    without_ff_hot = {key: value for key, value in table.items()
+                      if not key[1].startswith("ff_hot")}
+    assert plots.cells(spec, without_ff_hot)[2] == "not measured"
 
 
 def test_pending_row_without_reason_raises(tmp_path):
