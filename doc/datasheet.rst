@@ -170,6 +170,14 @@ settle_ns counts from EN at VDD/2 to the end of the last CLK period that
 differs from the final period by more than 1 %. CLK stays low until the ring
 has run about ten cycles, so that its first fast cycles never reach CLK.
 
+The duty-cycle loop starts with CLK, so the first cycles carry the
+comparators' untrimmed duty until the loop has pulled it in. Without mismatch
+that is within a few percent of half. Under mismatch at ss_cold the first
+eight cycles at 550 MHz read 38.9 to 60.0 % over the 16 samples of the
+wakeup bench, and four samples counted 1 to 13 pulses just under 40 % of
+the period, all within the first 12 cycles. ff_hot counted none. These
+pulses are listed in ``signoff/pending``.
+
 Model
 -----
 

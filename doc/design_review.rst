@@ -6,7 +6,8 @@ requirements and the plan, and who worked concrete cases through it by hand.
 A second reading of the plan added S1 to S3, D1 records a later change to
 the clock buffer, and V1 to V9 come from a review of the first whole
 circuit, which also covered D1. W1 to W5 come from a review of the
-drawn core, the model and the datasheet. Each finding below has its
+drawn core, the model and the datasheet, and M1 from the mismatch rows at
+ss_cold and ff_hot. Each finding below has its
 failing case, its severity, the fix taken, and the test or run that covers
 it, with its result so far. Results name the bench and corner
 (``signoff sim signoff/vco.toml BENCH --corner CORNER``). Every whole-VCO
@@ -207,8 +208,8 @@ README's results table.
        100 ns of a 400 ns record. duty_loop opens the loop and prints its
        phase margin
      - duty and duty_mismatch per cycle (README). duty_loop with both blocks
-       drawn, tones of 2.5 to 25 MHz: 80.5 degrees at 4.4 MHz (tt), 74.8 at
-       5.9 MHz (ss_cold), 93.3 at 3.3 MHz (ff_hot) (design notes)
+       drawn, tones of 2.5 to 25 MHz: 80.2 degrees at 4.3 MHz (tt), 76.2 at
+       5.6 MHz (ss_cold), 92.6 at 3.4 MHz (ff_hot) (design notes)
    * - V4
      - The hold did not park the duty loop at balance, and the trim had no
        clamp
@@ -320,5 +321,12 @@ README's results table.
      - make build prints each ring node's extracted wiring, drain area and
        perimeter, and fails above 5 %: p and n within 1.7 % of wiring and
        equal in junction at every stage
+
+   * - M1
+     - Under mismatch at ss_cold the hold never released in 4 of 16 samples:
+       untrimmed comparators outside the chains' and filter A's range
+     - serious
+     - NMOS mirror outputs 1.5 times their diodes, filter A charged from EN
+     - duty_mismatch_corners, wakeup_mismatch_corners (README)
 
 .. include:: crossings.rst

@@ -37,9 +37,11 @@ xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=
 xpa3 outa pa1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
 xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.11 l=0.15 ad=0.822 as=1.644 pd=4.91 ps=9.82
 * NMOS mirror at l=0.5, a quarter of the gate area it had at l=1, so that MA follows the pair at
-* sf_cold; at l=0.15 its mismatch alone moved the duty by 5 % rms
-xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.4 as=0.2 pd=3.6 ps=1.8
-xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
+* sf_cold; at l=0.15 its mismatch alone moved the duty by 5 % rms. The output is 1.5 times the
+* diode, so that each comparator's untrimmed duty sits near half and both chains still toggle
+* under mismatch before the loop trims.
+xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
+xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.4 as=0.4 pd=3.6 ps=3.6
 * power-down: diodes to VDD and the NMOS mirror to VSS, so no mirror conducts
 xsa1 pa1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsa2 pa2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -54,8 +56,8 @@ xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=
 xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
 xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.11 l=0.15 ad=0.822 as=1.644 pd=4.91 ps=9.82
-xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.4 as=0.2 pd=3.6 ps=1.8
-xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
+xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
+xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.4 as=0.4 pd=3.6 ps=3.6
 xsb1 pb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsb2 pb2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsb3 mb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -84,8 +86,8 @@ xa4p clk a3c a4top vdd sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=2.8 as=3.5 pd=15.6
 xa4h a4top gate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=6.3 as=5.6 pd=35.1 ps=31.2
 * carries no current while GATE is high, since the header is then off
 xa4g clk gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-* Taps give the hold and the gate flip-flop A2 and A3, in the order of the chain, so that
-* their wire and gates stay off the cross-coupled nodes. Chain B has the mirror image.
+* Taps give the gate flip-flop A2 and A3, in the order of the chain, so that their wire and
+* gates stay off the cross-coupled nodes. Chain B has the mirror image.
 xa2tn a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xa2tp a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xa3tn a3 a2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -190,10 +192,11 @@ xtrs trimfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.8 as=1.6 pd=4.8
 xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 ps=2.8
 
 * HOLD
-* The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until A2
-* averages above an NMOS threshold through a 40 ns filter and filter B has counted about ten
-* cycles of chain B. A2 is CLK before the gate.
-xract a2 activea vss sky130_fd_pr__res_high_po w=0.35 l=184
+* The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until filter B
+* has counted about ten cycles of chain B and filter A, charged from EN, has crossed the idle
+* threshold, about 13 ns after EN. The gate flip-flop then opens CLK on chain A's own edges.
+* Filter A takes EN rather than a chain, so that the release does not depend on the untrimmed duty.
+xract en activea vss sky130_fd_pr__res_high_po w=0.35 l=184
 xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=1 pd=11.6 ps=5.8
 * Filter B counts cycles rather than averaging a level. The comparators sit static and
 * unbalanced until the ring runs, and level filters on A2 and CLKB were then both charged, one
@@ -207,7 +210,7 @@ xcpump vss pump vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.4 as=0.4 pd=2.8 ps=
 * PMOS to VDD, so the count capacitor is inverted over the whole count and stays linear
 xcactb vdd activeb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=2 as=1 pd=11.6 ps=5.8
 * Both filters are emptied while EN is low, so a wake-up soon after power-down waits as long as
-* the first. A2 sits low then, and the share switch is off, so the switches draw nothing.
+* the first. EN sits low then, and the share switch is off, so the switches draw nothing.
 xdisa activea enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xdisb activeb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
 * weak pull-up, and a reset while EN is low
@@ -215,17 +218,17 @@ xidlep idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.168 as=0.168 pd=
 xidler idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xidlea idle activea idlemid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.8 as=0.4 pd=4.8 ps=2.4
 xidleb idlemid activeb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.4 as=0.8 pd=2.4 ps=4.8
-* Once released the hold stays released until STALL or EN low sets IDLE, so a dip in filter A
-* does not re-arm it. The latch is held by EN rather than by filter B, because at the release
-* filter B has only just crossed, and a latch that weak let READY take a nanosecond to rise.
+* Once released the hold stays latched until STALL or EN low sets IDLE. The latch is held by EN
+* rather than by filter B, because at the release filter B has only just crossed, and a latch
+* that weak let READY take a nanosecond to rise.
 xidlel idle ready idlelatch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.084 pd=1.64 ps=0.82
 xidlee idlelatch en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.168 pd=0.82 ps=1.64
 xrdyn ready idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xrdyp ready idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.8 as=0.8 pd=4.8 ps=4.8
 
-* Re-arm when the ring stops with EN high. A stalled ring can park A2 and B3 high, where
-* neither filter drops, so STALL times out on edges instead: 280 kohm pulls it up, and every
-* fall of B3 shares it with SINK, emptied while B3 was high. At 400 MHz it peaks below
+* Re-arm when the ring stops with EN high. Neither filter drops while EN is high, so STALL
+* times out on the edges of chain B instead: 280 kohm pulls it up, and every fall of B3
+* shares it with SINK, emptied while B3 was high. At 400 MHz it peaks below
 * 0.25 V at every corner. It times out about 13 ns after the last fall at tt, and up to 38 ns
 * at ss_cold when the ring stops with B3 low, since SINK then stays on STALL.
 xstallr vdd stall vss sky130_fd_pr__res_high_po w=0.35 l=300

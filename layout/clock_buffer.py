@@ -193,16 +193,17 @@ COMPARATOR_N = [
      "ta pa1 ta pa2 ta pa1 ta pa2 ta",
      "q4n q4n q4p q4p q4n q4n q4p q4p", "tb pb1 tb pb2 tb pb1 tb pb2 tb"),
     ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
-    ("xm", 0.5, 0.5, "b", "ma ma ma ma", "ma vss outa vss ma",
-     "mb mb mb mb", "mb vss outb vss mb"),
+    # the diode's two fingers between the output's three
+    ("xm", 0.5, 0.5, "b", "ma ma ma ma ma", "outa vss ma vss outa vss",
+     "mb mb mb mb mb", "outb vss mb vss outb vss"),
     # keeps the first inverter where the wiring above expects it
     ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
     ("x1n", 0.84, 0.15, "b", "outa", "a1 vss", "outb", "b1 vss"),
+    # taps here and on the axis, since the rail is two channels away
+    "tap",
     # xca on A, an off copy of the clamp xcbd on B
     ("xclamp_n", 0.42, 0.15, "b", "enb", "outa vss", "vss", "outb vss"),
     ("xs3", 0.42, 0.15, "b", "enb", "vss ma", "enb", "vss mb"),
-    # taps here and on the axis, since the rail is two channels away
-    "tap",
 ]
 COMPARATOR_TOP = {"vss", "q4p", "q4n", "ta", "tb"}
 # over the pairs, beside the trim pair
@@ -366,10 +367,10 @@ HOLD_GROUP = [(10.0, FLIP_FLOP), (None, HOLD), (None, REARM), (106.0, RELEASE)]
 # Two lines a row, the lower reached from below and the upper from above. A
 # resistor longer than the block runs as segments joined at their heads, which
 # LVS merges in series. Each line holds (x, length, left net, right net).
-# under the hold band, A2 in the channel next to it
+# under the hold band
 BANK_HOLD = [
     ([(21.0, 92.0, "ready", "late")], [(21.0, 92.0, "readylate", "late")]),
-    ([(26.0, 92.0, "activea", "act")], [(26.0, 92.0, "a2", "act")]),
+    ([(26.0, 92.0, "activea", "act")], [(26.0, 92.0, "en", "act")]),
     # the stall pull-up, its STALL head under the re-arm devices
     ([(11.0, 75.0, "stall1", "vdd")], [(11.0, 75.0, "stall1", "stall2")]),
     ([(11.0, 75.0, "stall3", "stall2")], [(11.0, 75.0, "stall3", "stall")]),
@@ -437,11 +438,11 @@ LANES = {
     # lanes. Each lane holds nets that switch together, its mirror image is the lane
     # as far from the other end, and consecutive stages of one chain are apart.
     "chain": ["a3c b3 vss", "a1 b2", "a4top b2c clkb", "clk a2c b4top", "a2 b1", "gate a3 b3c"],
-    # A2 next to the bank, the other chain nets next to the chains
+    # A3 and B3 next to the chains
     "hold": ["a2 activeb run", "clkb", "master gatekeep pump en hold", "idle trim", "stallb",
              "ready trimref", "enb vss stall", "masterb activea idlemid idlelatch sink", "gate",
              "a3 b3 readylate"],
-    "hold bank": [["ready"], ["readylate", "activea"], ["a2 vdd"], ["stall2"], ["stall"]],
+    "hold bank": [["ready"], ["readylate", "activea"], ["en vdd"], ["stall2"], ["stall"]],
     "loop bank": [["clk"], ["pull sense1", "sense2"], ["reftop", "ref"], ["refb", "refbot"],
                   ["trim trimzero"]],
 }
@@ -478,7 +479,7 @@ RISERS = [
     ("b3", "chain", "hold"),
     ("clkb", "chain", "hold"),
     ("gate", "chain", "hold"),
-    ("a2", "hold", ("hold bank", 2)),
+    ("en", "hold", ("hold bank", 2)),
     ("activea", "hold", ("hold bank", 1)),
     ("ready", "hold", ("hold bank", 0)),
     ("readylate", "hold", ("hold bank", 1)),
