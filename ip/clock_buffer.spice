@@ -37,11 +37,9 @@ xpa2 pa2 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=
 xpa3 outa pa1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
 xpa4 ma pa2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.11 l=0.15 ad=0.822 as=1.644 pd=4.91 ps=9.82
 * NMOS mirror at l=0.5, a quarter of the gate area it had at l=1, so that MA follows the pair at
-* sf_cold; at l=0.15 its mismatch alone moved the duty by 5 % rms. The output is 1.5 times the
-* diode, so that each comparator's untrimmed duty sits near half and both chains still toggle
-* under mismatch before the loop trims.
-xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
-xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.4 as=0.4 pd=3.6 ps=3.6
+* sf_cold; at l=0.15 its mismatch alone moved the duty by 5 % rms
+xma ma ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.4 as=0.2 pd=3.6 ps=1.8
+xna4 outa ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
 * power-down: diodes to VDD and the NMOS mirror to VSS, so no mirror conducts
 xsa1 pa1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsa2 pa2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -56,8 +54,8 @@ xpb1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=
 xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xpb3 outb pb1 vdm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.6 as=1.2 pd=3.8 ps=7.6
 xpb4 mb pb2 vdm vdd sky130_fd_pr__pfet_01v8 w=4.11 l=0.15 ad=0.822 as=1.644 pd=4.91 ps=9.82
-xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
-xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.4 as=0.4 pd=3.6 ps=3.6
+xmb mb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.4 as=0.2 pd=3.6 ps=1.8
+xnb4 outb mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2 as=0.2 pd=1.8 ps=1.8
 xsb1 pb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsb2 pb2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.168 as=0.168 pd=1.64 ps=1.64
 xsb3 mb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -195,7 +193,7 @@ xtru trimref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.4 as=0.4 pd=2.8 
 * The loop holds, with TRIM on TRIMREF and SENSE parked on REF, and CLK stays low, until filter B
 * has counted about ten cycles of chain B and filter A, charged from EN, has crossed the idle
 * threshold, about 13 ns after EN. The gate flip-flop then opens CLK on chain A's own edges.
-* Filter A takes EN rather than a chain, so that the release does not depend on the untrimmed duty.
+* Filter A takes EN rather than chain A, so that the release never waits on chain A's untrimmed duty.
 xract en activea vss sky130_fd_pr__res_high_po w=0.35 l=184
 xcact vss activea vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=2 as=1 pd=11.6 ps=5.8
 * Filter B counts cycles rather than averaging a level. The comparators sit static and

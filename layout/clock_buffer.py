@@ -193,17 +193,16 @@ COMPARATOR_N = [
      "ta pa1 ta pa2 ta pa1 ta pa2 ta",
      "q4n q4n q4p q4p q4n q4n q4p q4p", "tb pb1 tb pb2 tb pb1 tb pb2 tb"),
     ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
-    # the diode's two fingers between the output's three
-    ("xm", 0.5, 0.5, "b", "ma ma ma ma ma", "outa vss ma vss outa vss",
-     "mb mb mb mb mb", "outb vss mb vss outb vss"),
+    ("xm", 0.5, 0.5, "b", "ma ma ma ma", "ma vss outa vss ma",
+     "mb mb mb mb", "mb vss outb vss mb"),
     # keeps the first inverter where the wiring above expects it
     ("dummy", 0.75, 0.15, "b", "vss", "vss vss", "vss", "vss vss"),
     ("x1n", 0.84, 0.15, "b", "outa", "a1 vss", "outb", "b1 vss"),
-    # taps here and on the axis, since the rail is two channels away
-    "tap",
     # xca on A, an off copy of the clamp xcbd on B
     ("xclamp_n", 0.42, 0.15, "b", "enb", "outa vss", "vss", "outb vss"),
     ("xs3", 0.42, 0.15, "b", "enb", "vss ma", "enb", "vss mb"),
+    # taps here and on the axis, since the rail is two channels away
+    "tap",
 ]
 COMPARATOR_TOP = {"vss", "q4p", "q4n", "ta", "tb"}
 # over the pairs, beside the trim pair
