@@ -128,6 +128,13 @@ ten cycles again. CLK has then not moved for the timeout, so the gating cuts
 no pulse short, and the restart reaches CLK only through the gate flip-flop,
 as at wake-up.
 
+Under mismatch at ss_cold CLK can fail to start. In 4 of 16 fixed-seed
+samples, with VCTRL at 1.0 to 1.2 V (785 to 870 MHz), one comparator's
+untrimmed duty lies beyond the range over which its inverter chain toggles,
+and CLK never starts, since the duty-cycle loop that would trim it waits for
+the ring's cycles through the chains. At sf, -40 C, 1.71 V CLK stops and
+restarts near 430 MHz without mismatch. Both are listed under Open items.
+
 Electrical characteristics
 --------------------------
 
@@ -170,13 +177,11 @@ settle_ns counts from EN at VDD/2 to the end of the last CLK period that
 differs from the final period by more than 1 %. CLK stays low until the ring
 has run about ten cycles, so that its first fast cycles never reach CLK.
 
-The duty-cycle loop starts with CLK, so the first cycles carry the
-comparators' untrimmed duty until the loop has pulled it in. Without mismatch
-that is within a few percent of half. Under mismatch at ss_cold the first
-eight cycles at 550 MHz read 38.9 to 60.0 % over the 16 samples of the
-wakeup bench, and four samples counted 1 to 13 pulses just under 40 % of
-the period, all within the first 12 cycles. ff_hot counted none. These
-pulses are listed in ``signoff/pending``.
+The duty-cycle loop is released with CLK, so the first cycles carry the
+comparators' untrimmed duty until the loop has pulled it in. Under mismatch
+at ss_cold, 3 of the 16 samples of the wakeup bench start at 60 %, 38 % and
+35 % and count 8 to 14 pulses shorter than 40 % of the period, all within
+the first 16 cycles. ff_hot counts none.
 
 Model
 -----
@@ -358,7 +363,7 @@ the transient was run at tt alone. The model, jitter and vref runs of this
 sheet were made on commit 62dc804. The clock buffer's hold, comparator
 mirrors and trim pair changed after it, its input stage did not, and those
 runs were not repeated; the results table gives the model and the estimate
-from the CI run of commit 1b9bdf7.
+from the CI run of commit 385f4e6.
 
 These figures count the noise of the ring's cells alone, since the clock
 buffer's devices are silent in the transient too. What the clock buffer adds
@@ -374,7 +379,7 @@ since a period is the difference of two crossings, referred to the ring node
 by the gain from stage 4's differential input at f0, and turned into time by
 the whole VCO's differential crossing slope at that point.
 
-.. list-table:: Clock buffer's period jitter at 700 MHz, estimate (clock_noise on the circuit of commit 1b9bdf7, extracted clock buffer; the ring's cells from the model bench of the CI run of 1b9bdf7)
+.. list-table:: Clock buffer's period jitter at 700 MHz, estimate (clock_noise on the circuit of commit 1b9bdf7, whose preamplifier and comparators are those of the present circuit, extracted clock buffer; the ring's cells from the model bench of the CI run of 1b9bdf7)
    :header-rows: 1
 
    * - Corner

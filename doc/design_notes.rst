@@ -301,9 +301,7 @@ Sizing
   hang from a rail gated by ENB (w=24, about 20 mV of drop), and every PMOS in
   the chains uses l=0.18.
 - The NMOS mirror is l=0.5, a compromise between matching and the speed it
-  needs at sf, -40 C (see Drawn clock buffer). Its output is 1.5 times its
-  diode, which brings each comparator's untrimmed duty near half, so that
-  both chains toggle under mismatch before the loop has trimmed them.
+  needs at sf, -40 C (see Drawn clock buffer).
 - The comparator tails are half a ring tail (54 uA at 700 MHz, tt), and the first
   inverter of each chain is twice what the fanout rule gives. Both were raised
   for the wiring of the drawn block, and the node-1 keepers were widened with
@@ -329,7 +327,8 @@ The loop holds, with TRIM tied to TRIMREF and the sense node parked on the
 divider, and CLK stays low, until a switched-capacitor pump has counted about
 ten cycles of chain B and an RC filter charged from EN has crossed the same
 NMOS threshold, about 13 ns after EN. Both are emptied while EN is low.
-Neither depends on the untrimmed duty, which the loop has not yet corrected.
+The filter from EN waits on no duty, but the count needs chain B to toggle
+with the duty that the loop has not yet trimmed.
 The CLK driver is a NOR of node 3 of chain A and GATE, and GATE comes from a
 master-slave flip-flop clocked by the taps A2 and A3, so it changes only early
 in a low phase of CLK and the first pulse is whole. The release is latched
@@ -672,8 +671,8 @@ Stage       p (fF)    n (fF)
 ==========  ========  ========
 
 Stage 4 carries 0.1 fF more, from the risers of its outputs. Inside the block
-the comparator outputs carry 6.0 and 6.1 fF, and the chain nodes 1 to 3 carry
-15.4, 12.3 and 14.3 fF on side A against 15.2, 12.4 and 14.4 fF on side B.
+the comparator outputs carry 5.4 and 5.5 fF, and the chain nodes 1 to 3 carry
+15.2, 12.3 and 14.3 fF on side A against 15.1, 12.3 and 14.4 fF on side B.
 STALL carries 7.9 fF of wiring beside its 75 fF capacitor, and SINK 4.7 fF
 beside its 150 fF. At 400 MHz at ss_cold STALL peaks at 0.162 V, against
 0.17 V in the schematic (stall_margin, ss_cold, drawn clock buffer and core).
@@ -868,67 +867,73 @@ Comparators short of the rails with slow NMOS and fast PMOS
    With 3/8, the duty-loop bench (tones now from 2.5 to 25 MHz, since the
    drawn loop crosses below 5 MHz) read 80.5 degrees at 4.4 MHz (tt), 74.8
    degrees at 5.9 MHz (ss_cold) and 93.3 degrees at 3.3 MHz (ff_hot)
-   (duty_loop). The step case kept one runt at ss_cold with every trim tail,
-   until the NMOS mirror ratio of the next entry cleared it.
+   (duty_loop). The step case's one runt at ss_cold stays open in
+   signoff/pending.
 
 Hold never released under mismatch at ss_cold
    Rows of 16 fixed-seed samples at ss_cold and ff_hot found that the
-   untrimmed comparators could keep the hold from releasing. At ss_cold,
-   clk700 found no CLK in samples 1, 2, 15 and 16: their trials at Vctrl =
-   1.0 to 1.2 V saw no CLK edge in 150 ns, so the search never bracketed
-   700 MHz. The other twelve read 49.42 to 52.29 % and ff_hot 47.58 to
-   50.88 %, and the wake-up at 550 MHz counted 8, 13 and 14 runts in samples
-   2, 15 and 16 at ss_cold (clk700 and wakeup at ss_cold and ff_hot, 16
-   samples, commit e57cab3).
+   untrimmed comparators can keep the hold from releasing. At ss_cold, clk700
+   found no CLK in samples 1, 2, 15 and 16: their trials at Vctrl = 1.0 to
+   1.2 V (785 to 870 MHz) saw no CLK edge in 150 ns, so the search never
+   bracketed 700 MHz. The other twelve read 49.42 to 52.29 % and ff_hot 47.58
+   to 50.88 %. The wake-up at 550 MHz settled in up to 130.1 ns and counted 8,
+   13 and 14 runts in samples 2, 15 and 16 (clk700 and wakeup, 16 samples,
+   commit e57cab3).
 
-   Copies of the deck at Vctrl = 1.0 V (785 MHz, ss_cold) with READYLATE tied
-   low, so that TRIM stays on TRIMREF, showed the cause. Without mismatch each
-   comparator output sat high 60.6 % of the cycle. The preamplifier's output
+   Copies of the deck at Vctrl = 1.0 V (ss_cold) with READYLATE tied low, so
+   that TRIM stays on TRIMREF, showed the cause. Without mismatch each
+   comparator output sits high 60.6 % of the cycle. The preamplifier's output
    offset, 38.7 mV rms over the samples (28.7 mV its own, the rest the ring's
-   stage 4 offset amplified), moved OUTA by 0.135 % and OUTB by -0.094 % of
-   duty a millivolt. A chain stopped once its comparator sat high more than
+   stage 4 offset amplified), moves OUTA by 0.135 % and OUTB by -0.094 % of
+   duty a millivolt. A chain stops once its comparator sits high more than
    about 70 % of the cycle, where node 1 is high for less than about 22 %:
-   chain A in samples 1 and 2, chain B in 15 and 16. Filter A set a limit
-   from below, since it averaged A2, which follows OUTA, against an NMOS
-   threshold near 0.7 V. Both limits lay within 10 % of the untrimmed duty,
-   and the loop that trims it waited for the release.
+   chain A in samples 1 and 2, chain B in 15 and 16. Filter A set a second
+   limit from below, since it averaged A2, which follows OUTA, against an
+   NMOS threshold near 0.7 V. The loop that would trim the comparators waits
+   for the release, which needs chain B's count and, for CLK, chain A's edges.
 
-   We tried two sizes in the same copies before the fix:
+   Filter A now charges from EN, which removes its limit: it crosses about
+   13 ns after EN and never sets the release. The chains' limit stays. We
+   tried to centre the comparators in the same copies, then in the rows and
+   at the sf, -40 C, 1.71 V crossing, where they swing only 0.5 to 0.8 V at
+   430 to 550 MHz and their duty moves several times as far for the same
+   change:
 
-   - MA and MB mirrors of 6.0 um instead of 4.11 brought each comparator to
-     53.7 % and every chain toggled, but READY came 89 to 175 ns after EN in
-     eight samples, because A2's average sat at filter A's threshold.
-   - The MB mirror alone at 6.0 um cleared chain B, but chain A still
-     stopped in samples 1 and 2.
+   - MA and MB mirrors of 6.0 um instead of 4.11 put each comparator at
+     53.7 % and every chain toggled at ss_cold up to Vctrl = 1.2 V. READY then
+     came 89 to 175 ns after EN in eight samples, because of filter A. With
+     filter A on EN the trim ran out of range at 1.2 V (CLK at 44.2 % in
+     sample 16), and at sf_cold CLK failed at 490 MHz and stopped and
+     restarted at 550 MHz.
+   - NMOS mirror outputs 1.5 times their diodes, with filter A on EN, met
+     both rows over all 16 samples (49.40 to 52.52 % at ss_cold, wake-up
+     within 69.4 ns) and cleared the stall step's runt. At sf_cold, however,
+     the comparators then sat high only 34 to 37 % of the cycle, and once the
+     loop trimmed CLK towards half it drove chain B out of range, so CLK
+     failed at 490 MHz and stopped and restarted at 550 MHz. With the loop
+     held, CLK ran.
+   - A ratio of 1.26 with the integrator capacitor doubled, and MA and MB
+     mirrors of 4.8 um, each kept 550 MHz at sf_cold and every sample at
+     Vctrl = 1.0 V, but lost CLK at 490 MHz at sf_cold, and chains still
+     stopped at Vctrl = 1.2 V at ss_cold in two of the five and three of the
+     four worst samples.
+   - First-inverter PMOS of 3 and 4 um raised node 1's duty by 3 and 4.7 % at
+     ss_cold, but the four worst samples still stopped at Vctrl = 1.2 V.
 
-   The fix has two parts. The NMOS mirror outputs are 1.5 times their diodes
-   (three output fingers around the diode's two). Without mismatch the
-   comparators then sit high 53.3 to 53.5 % of the cycle at ss_cold (785 MHz),
-   51.1 to 52.1 % at tt and 49.3 to 49.9 % at ff_hot (700 MHz), and the duty
-   loop crosses within 6 % of where it did. Filter A charges from EN instead
-   of A2, so the release waits for filter B's count alone and never for a
-   duty. In the copies at 785 MHz, OUTA then read 45.3 to 62.4 % and OUTB
-   42.1 to 61.0 % over the 16 samples (the added finger draws every sample
-   anew), node 1 of either chain was high at least 29.8 % of the cycle, and
-   READY rose in every sample, 50 to 62 ns after EN.
-
-   The rows then read 49.40 to 52.52 % at ss_cold and 48.15 to 51.01 % at
-   ff_hot over the 16 samples, and the wake-up settled in 60.3 to 69.4 ns at
-   ss_cold and 72.5 to 89.0 ns at ff_hot (clk700 and wakeup, 16 samples,
-   drawn clock buffer and core). duty_mismatch read 48.22 to 51.94 % at tt (clk700, 20 samples). The
-   stall step at ss_cold lost its runt, with a shortest pulse of 0.490 ns
-   against the 0.453 ns allowed, and the duty-loop bench read 80.2 degrees at
-   4.3 MHz (tt), 76.2 at 5.6 MHz (ss_cold) and 92.6 at 3.4 MHz (ff_hot).
-
-   The loop still starts after CLK, so CLK's first cycles carry the untrimmed
-   duty until the loop has pulled it in, within about 12 cycles. At 550 MHz at
-   ss_cold the first eight cycles read 38.9 to 60.0 % over the 16 samples,
-   and samples 1, 3, 11 and 16 counted 7, 13, 1 and 11 runts of 0.70 to
-   0.72 ns against 0.727 ns (wakeup, ss_cold, 16 samples). A hold that
-   released the loop on A2 first and opened CLK about 25 ns later counted no
-   runt in six of those samples, but the loop then held A2 rather than CLK at
-   half, and CLK's mean duty over the last 100 ns came to 41.1 to 49.3 %, so
-   it was not kept. The row stays listed in signoff/pending.
+   The comparators would need their untrimmed duty lower at ss_cold and higher
+   at sf_cold than any one ratio gives, so they must first switch fully at the
+   bottom of the band at sf_cold. Only the change of filter A is kept. With
+   it clk700 reads as before at ss_cold and ff_hot, and the wake-up at ss_cold
+   settles within 72.2 ns over the 16 samples instead of 130.1 ns, but
+   samples 2, 15 and 16 still count 8, 14 and 14 runts. CLK starts there with
+   the untrimmed duty (60, 38 and 35 %), and the loop, released with CLK,
+   pulls it within 40 to 60 % in the first 16 cycles (sign-off run on commit
+   385f4e6). A hold that released the loop on A2 first and opened CLK about
+   25 ns later counted no runt in six such samples with the 1.5:1 mirror, but
+   the loop then held A2 rather than CLK at half, and CLK's mean duty came to
+   41.1 to 49.3 %. Both rows stay listed in signoff/pending, and so does the
+   sf_cold crossing below 490 MHz, where CLK already stopped and restarted
+   at 430 MHz before these changes.
 
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the

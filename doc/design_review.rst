@@ -208,8 +208,9 @@ README's results table.
        100 ns of a 400 ns record. duty_loop opens the loop and prints its
        phase margin
      - duty and duty_mismatch per cycle (README). duty_loop with both blocks
-       drawn, tones of 2.5 to 25 MHz: 80.2 degrees at 4.3 MHz (tt), 76.2 at
-       5.6 MHz (ss_cold), 92.6 at 3.4 MHz (ff_hot) (design notes)
+       drawn, tones of 2.5 to 25 MHz: 80.5 degrees at 4.4 MHz (tt), 74.8 at
+       5.9 MHz (ss_cold), 92.7 at 3.3 MHz (ff_hot) (duty_loop, commit
+       385f4e6)
    * - V4
      - The hold did not park the duty loop at balance, and the trim had no
        clamp
@@ -323,10 +324,12 @@ README's results table.
        equal in junction at every stage
 
    * - M1
-     - Under mismatch at ss_cold the hold never released in 4 of 16 samples:
-       untrimmed comparators outside the chains' and filter A's range
+     - Under mismatch at ss_cold 4 of 16 samples gave no CLK: an untrimmed
+       comparator beyond a chain's range
      - serious
-     - NMOS mirror outputs 1.5 times their diodes, filter A charged from EN
-     - duty_mismatch_corners, wakeup_mismatch_corners (README)
+     - Filter A charged from EN. Centring the comparators lost CLK at sf_cold
+       (design notes)
+     - duty_mismatch_corners and wakeup_runts_mismatch_corners open
+       (signoff/pending)
 
 .. include:: crossings.rst

@@ -178,7 +178,9 @@ def status_text(spec, status, table):
             return "not measured, gates nothing"
         met = all(within(spec, value) for value in found)
         return ("met" if met else "missed") + ", gates nothing"
-    return {"pass": "met", "fail": "missed"}.get(status.get(spec["name"]), "not judged")
+    # a row with a run that gave no value is missed as well
+    return {"pass": "met", "fail": "missed",
+            "error": "missed"}.get(status.get(spec["name"]), "not judged")
 
 
 def source_text(spec):
@@ -186,14 +188,37 @@ def source_text(spec):
     return text + (", project row" if spec.get("project") else "")
 
 
+def sample_values(runs, spec):
+    """Each sample's figure of a mismatch row, from its bench's run folders. A row
+    with a sample that gave no value has none in values.csv."""
+    bench, name = spec["figure"].split(".")
+    found = {}
+    for corner in spec.get("corners", ["tt"]):
+        for index in range(1, spec["samples"] + 1):
+            folder = runs / spec["config"] / "spec" / bench / f"{corner}_sample_{index}"
+            for log in ("post.log", "run.log"):
+                try:
+                    printed = figures(folder / log)
+                except (FileNotFoundError, ValueError):
+                    continue
+                if name in printed:
+                    found[spec["name"], f"{corner} sample {index}"] = printed[name]
+                    break
+    return found
+
+
 def main_table(runs):
     table, status = {}, {}
     for name in CONFIGS:
         table.update(values(runs / name / "spec" / "values.csv"))
         status.update(statuses(runs / name / "report.json"))
+    specs = rows()
+    for spec in specs:
+        if spec.get("samples") and not any(row == spec["name"] for row, _ in table):
+            table.update(sample_values(runs, spec))
     return [[spec["name"], spec.get("about", ""), limit_text(spec), *cells(spec, table),
              source_text(spec), status_text(spec, status, table)]
-            for spec in rows()]
+            for spec in specs]
 
 
 def mean_of(prefix, suffix):

@@ -91,7 +91,32 @@ def test_row_status_from_the_report():
     spec = {"name": "wakeup", "max": 150}
     assert plots.status_text(spec, {"wakeup": "pass"}, {}) == "met"
     assert plots.status_text(spec, {"wakeup": "fail"}, {}) == "missed"
+    assert plots.status_text(spec, {"wakeup": "error"}, {}) == "missed"
     assert plots.status_text(spec, {}, {}) == "not judged"
+
+
+def test_sample_values_read_each_sample_and_skip_those_without_the_figure(tmp_path):
+    spec = {"name": "duty_corners", "figure": "clk700.duty_pct", "samples": 3,
+            "corners": ["ss_cold", "ff_hot"], "config": "vco", "unit": "%"}
+    bench = tmp_path / "vco" / "spec" / "clk700"
+    logs = {"ss_cold_sample_1": "duty_pct = 52.5\n",
+            "ss_cold_sample_2": "Traceback: wrdata file not found\n",
+            "ss_cold_sample_3": "f_mhz = 700\nduty_pct = 47.25\n",
+            "ff_hot_sample_1": "duty_pct = 49\n",
+            "ff_hot_sample_3": "duty_pct = 51\n"}
+    for folder, text in logs.items():
+        (bench / folder).mkdir(parents=True)
+        (bench / folder / "post.log").write_text(text)
+    (bench / "ff_hot_sample_2").mkdir()
+    (bench / "ff_hot_sample_2" / "run.log").write_text("search_done = 1\nduty_pct = 50\n")
+    found = plots.sample_values(tmp_path, spec)
+    assert found == {("duty_corners", "ss_cold sample 1"): 52.5,
+                     ("duty_corners", "ss_cold sample 3"): 47.25,
+                     ("duty_corners", "ff_hot sample 1"): 49.0,
+                     ("duty_corners", "ff_hot sample 2"): 50.0,
+                     ("duty_corners", "ff_hot sample 3"): 51.0}
+    assert plots.cells(spec, found) == ["", "47.25 to 52.5 % (2 of 3 samples)",
+                                        "49 to 51 % (3 samples)"]
 
 
 def write_run(root, model, tune, linearity):
