@@ -68,7 +68,7 @@ against the inverter's threshold of about 0.6 V.
      - 0.7 V, 407 to 420 mV, 0.20 V
      - 69.1 (0.7 V)
      - 56.8, 20.2, 0
-     - 627, 51.32 %
+     - 627, 51.31 %
      - 0.21
      - met
    * - ff, high resistors
@@ -86,11 +86,11 @@ found no 400 MHz point (search_done = 0), so that crossing has no STALL figure.
 
 The wakeup bench reads the crossings at 550 MHz only. At sf, -40 C, 1.71 V,
 copies of its deck held at Vctrl = 0.725 V (about 430 MHz), inside the band,
-lose CLK for 10 to 100 ns at a time, as STALL times out and the hold
-re-arms. There the comparators swing only 0.6 to 1.4 V, node 1 of chain A is
+lose CLK for 8 to 96 ns at a time, as STALL times out and the hold re-arms.
+There the comparators swing only about 0.5 to 1.4 V, node 1 of chain A is
 high about 18 to 21 % of the cycle, and the duty loop's trim drives the chain
-out of range. With the loop held, CLK runs. The circuit of 1b9bdf7 does the
-same. signoff/pending lists it.
+out of range. With the loop held, CLK runs. The circuit of 2038e0a, whose
+clock buffer is that of 1b9bdf7, does the same. signoff/pending lists it.
 
 Replica swing under mismatch
 ----------------------------

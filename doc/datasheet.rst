@@ -128,12 +128,13 @@ ten cycles again. CLK has then not moved for the timeout, so the gating cuts
 no pulse short, and the restart reaches CLK only through the gate flip-flop,
 as at wake-up.
 
-Under mismatch at ss_cold CLK can fail to start. In 4 of 16 fixed-seed
-samples, with VCTRL at 1.0 to 1.2 V (785 to 870 MHz), one comparator's
-untrimmed duty lies beyond the range over which its inverter chain toggles,
-and CLK never starts, since the duty-cycle loop that would trim it waits for
-the ring's cycles through the chains. At sf, -40 C, 1.71 V CLK stops and
-restarts near 430 MHz without mismatch. Both are listed under Open items.
+Under mismatch at ss_cold CLK can fail to start, above the band and inside
+it. In 4 of the 16 fixed-seed samples of the sign-off, with VCTRL at 1.0 to
+1.2 V (785 to 870 MHz), one comparator's untrimmed duty is so far from half
+that the taps which feed the hold and the gate flip-flop stop following its
+chain, and CLK never starts. A draw with every finger drawn apart lost CLK
+in one of 16 samples at 565 MHz. At sf, -40 C, 1.71 V CLK stops and restarts
+near 430 MHz without mismatch. These are listed under Open items.
 
 Electrical characteristics
 --------------------------
@@ -177,11 +178,11 @@ settle_ns counts from EN at VDD/2 to the end of the last CLK period that
 differs from the final period by more than 1 %. CLK stays low until the ring
 has run about ten cycles, so that its first fast cycles never reach CLK.
 
-The duty-cycle loop is released with CLK, so the first cycles carry the
-comparators' untrimmed duty until the loop has pulled it in. Under mismatch
-at ss_cold, 3 of the 16 samples of the wakeup bench start at 60 %, 38 % and
-35 % and count 8 to 14 pulses shorter than 40 % of the period, all within
-the first 16 cycles. ff_hot counts none.
+The duty-cycle loop starts trimming only once the hold has released, so
+CLK's first cycles carry the comparators' untrimmed duty until the loop has
+pulled it in. Under mismatch at ss_cold, 3 of the 16 samples of the wakeup
+bench start at 60 %, 38 % and 36 % and count 8 to 14 pulses shorter than
+40 % of the period, all within the first 16 cycles. ff_hot counts none.
 
 Model
 -----

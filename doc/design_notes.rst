@@ -333,7 +333,7 @@ The CLK driver is a NOR of node 3 of chain A and GATE, and GATE comes from a
 master-slave flip-flop clocked by the taps A2 and A3, so it changes only early
 in a low phase of CLK and the first pulse is whole. The release is latched
 while EN is high, and the loop itself follows about 15 ns later, once the
-sense filter has settled on the running CLK. If the ring stops with EN high,
+sense filter has normally settled on the running CLK. If the ring stops with EN high,
 a timeout on the edges of chain B empties filter B, sets IDLE, which arms the
 hold again, and gates CLK low within a few ns, and the restart is released as at
 wake-up.
@@ -870,9 +870,9 @@ Comparators short of the rails with slow NMOS and fast PMOS
    (duty_loop). The step case's one runt at ss_cold stays open in
    signoff/pending.
 
-Hold never released under mismatch at ss_cold
+No CLK under mismatch at ss_cold
    Rows of 16 fixed-seed samples at ss_cold and ff_hot found that the
-   untrimmed comparators can keep the hold from releasing. At ss_cold, clk700
+   untrimmed comparators can keep CLK from starting. At ss_cold, clk700
    found no CLK in samples 1, 2, 15 and 16: their trials at Vctrl = 1.0 to
    1.2 V (785 to 870 MHz) saw no CLK edge in 150 ns, so the search never
    bracketed 700 MHz. The other twelve read 49.42 to 52.29 % and ff_hot 47.58
@@ -885,55 +885,69 @@ Hold never released under mismatch at ss_cold
    comparator output sits high 60.6 % of the cycle. The preamplifier's output
    offset, 38.7 mV rms over the samples (28.7 mV its own, the rest the ring's
    stage 4 offset amplified), moves OUTA by 0.135 % and OUTB by -0.094 % of
-   duty a millivolt. A chain stops once its comparator sits high more than
-   about 70 % of the cycle, where node 1 is high for less than about 22 %:
-   chain A in samples 1 and 2, chain B in 15 and 16. Filter A set a second
-   limit from below, since it averaged A2, which follows OUTA, against an
-   NMOS threshold near 0.7 V. The loop that would trim the comparators waits
-   for the release, which needs chain B's count and, for CLK, chain A's edges.
+   duty a millivolt. Once a comparator sits high more than about 70 % of the
+   cycle, node 1 of its chain is high for less than about 22 %, and the small
+   taps that feed the hold and the gate flip-flop stop following it, while
+   the chain's own stages still toggle. In samples 15 and 16 B3 makes no
+   edge, filter B never counts, READY never rises and TRIM stays on TRIMREF.
+   In samples 1 and 2 READY rises, but A2 and A3 stay static, so GATE never
+   opens. The loop, released 15 ns after READY, then integrates a CLK held
+   low, winds TRIM 0.5 V below TRIMREF and drives OUTA 84 % high, until STALL
+   times out and the hold re-arms, about every 106 ns, with no CLK edge in
+   400 ns (copies of the deck with the loop free and the clock buffer's nodes
+   saved). Filter A set a further limit from below, since it averaged A2,
+   which follows OUTA, against an NMOS threshold near 0.7 V.
 
    Filter A now charges from EN, which removes its limit: it crosses about
-   13 ns after EN and never sets the release. The chains' limit stays. We
+   13 ns after EN and never sets the release. The taps' limit stays. We
    tried to centre the comparators in the same copies, then in the rows and
    at the sf, -40 C, 1.71 V crossing, where they swing only 0.5 to 0.8 V at
    430 to 550 MHz and their duty moves several times as far for the same
    change:
 
    - MA and MB mirrors of 6.0 um instead of 4.11 put each comparator at
-     53.7 % and every chain toggled at ss_cold up to Vctrl = 1.2 V. READY then
-     came 89 to 175 ns after EN in eight samples, because of filter A. With
-     filter A on EN the trim ran out of range at 1.2 V (CLK at 44.2 % in
-     sample 16), and at sf_cold CLK failed at 490 MHz and stopped and
-     restarted at 550 MHz.
-   - NMOS mirror outputs 1.5 times their diodes, with filter A on EN, met
-     both rows over all 16 samples (49.40 to 52.52 % at ss_cold, wake-up
-     within 69.4 ns) and cleared the stall step's runt. At sf_cold, however,
-     the comparators then sat high only 34 to 37 % of the cycle, and once the
-     loop trimmed CLK towards half it drove chain B out of range, so CLK
-     failed at 490 MHz and stopped and restarted at 550 MHz. With the loop
-     held, CLK ran.
+     53.7 %, and every tap followed its chain at ss_cold up to Vctrl = 1.2 V.
+     READY then came 89 to 175 ns after EN in eight samples, because of
+     filter A. With filter A on EN the trim ran out of range at 1.2 V (CLK at
+     44.2 % in sample 16), and at sf_cold CLK failed at 490 MHz and stopped
+     and restarted at 550 MHz.
+   - NMOS mirror outputs 1.5 times their diodes, with filter A on EN, met the
+     duty and wake-up rows over all 16 samples (49.40 to 52.52 % at ss_cold,
+     wake-up within 69.4 ns) and cleared the stall step's runt, though four
+     samples still counted 1 to 13 runts after the wake-up. At sf_cold,
+     however, the comparators then sat high only 34 to 37 % of the cycle, and
+     once the loop trimmed CLK towards half it drove chain B out of range, so
+     CLK failed at 490 MHz and stopped and restarted at 550 MHz. With the
+     loop held, CLK ran.
    - A ratio of 1.26 with the integrator capacitor doubled, and MA and MB
      mirrors of 4.8 um, each kept 550 MHz at sf_cold and every sample at
-     Vctrl = 1.0 V, but lost CLK at 490 MHz at sf_cold, and chains still
-     stopped at Vctrl = 1.2 V at ss_cold in two of the five and three of the
+     Vctrl = 1.0 V, but lost CLK at 490 MHz at sf_cold, and CLK still failed
+     to start at Vctrl = 1.2 V at ss_cold in two of the five and three of the
      four worst samples.
    - First-inverter PMOS of 3 and 4 um raised node 1's duty by 3 and 4.7 % at
-     ss_cold, but the four worst samples still stopped at Vctrl = 1.2 V.
+     ss_cold, but the four worst samples still gave no CLK at Vctrl = 1.2 V.
 
    The comparators would need their untrimmed duty lower at ss_cold and higher
    at sf_cold than any one ratio gives, so they must first switch fully at the
-   bottom of the band at sf_cold. Only the change of filter A is kept. With
-   it clk700 reads as before at ss_cold and ff_hot, and the wake-up at ss_cold
+   bottom of the band at sf_cold. The attempts changed neither the taps nor
+   the loop's release, which could follow GATE rather than READY so that it
+   never trims a gated CLK. Only the change of filter A is kept. With it
+   clk700 reads as before at ss_cold and ff_hot, and the wake-up at ss_cold
    settles within 72.2 ns over the 16 samples instead of 130.1 ns, but
    samples 2, 15 and 16 still count 8, 14 and 14 runts. CLK starts there with
-   the untrimmed duty (60, 38 and 35 %), and the loop, released with CLK,
-   pulls it within 40 to 60 % in the first 16 cycles (sign-off run on commit
-   385f4e6). A hold that released the loop on A2 first and opened CLK about
-   25 ns later counted no runt in six such samples with the 1.5:1 mirror, but
-   the loop then held A2 rather than CLK at half, and CLK's mean duty came to
-   41.1 to 49.3 %. Both rows stay listed in signoff/pending, and so does the
-   sf_cold crossing below 490 MHz, where CLK already stopped and restarted
-   at 430 MHz before these changes.
+   the untrimmed duty (60, 38 and 36 %), and the loop, which starts with the
+   release, pulls it within 40 to 60 % in the first 16 cycles (sign-off run
+   on commit 385f4e6). A hold that released the loop on A2 first and opened
+   CLK about 25 ns later counted no runt in six such samples with the 1.5:1
+   mirror, but the loop then held A2 rather than CLK at half, and CLK's mean
+   duty came to 41.1 to 49.3 %.
+
+   A draw with every finger drawn apart (the unmerged extraction of 385f4e6,
+   16 samples) lost CLK inside the band as well. In sample 7 at 565 MHz OUTB
+   sat high 72 to 75 % of the cycle, B3 made no edge, and no CLK edge came in
+   300 ns. Both rows stay listed in signoff/pending, and so does the sf_cold
+   crossing below 490 MHz, where CLK already stopped and restarted at 430 MHz
+   before these changes.
 
 Slips caught by the checks
    - Two columns of one net 0.345 um apart shared one via by the rule of the

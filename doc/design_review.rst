@@ -325,10 +325,10 @@ README's results table.
 
    * - M1
      - Under mismatch at ss_cold 4 of 16 samples gave no CLK: an untrimmed
-       comparator beyond a chain's range
+       comparator beyond its chain taps' range
      - serious
-     - Filter A charged from EN. Centring the comparators lost CLK at sf_cold
-       (design notes)
+     - None: centring the comparators lost CLK at sf_cold, and the taps
+       are unchanged (design notes)
      - duty_mismatch_corners and wakeup_runts_mismatch_corners open
        (signoff/pending)
 

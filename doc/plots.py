@@ -188,6 +188,21 @@ def source_text(spec):
     return text + (", project row" if spec.get("project") else "")
 
 
+def printed_figure(log, name):
+    """The value that a run's log prints for NAME, or None when the log is missing
+    or prints no such line. A value that is not a finite number raises."""
+    if not log.exists():
+        return None
+    for line in log.read_text().splitlines():
+        match = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
+        if match:
+            value = float(match.group(1))
+            if not np.isfinite(value):
+                raise ValueError(f"{log}: {name} = {match.group(1)}")
+            return value
+    return None
+
+
 def sample_values(runs, spec):
     """Each sample's figure of a mismatch row, from its bench's run folders. A row
     with a sample that gave no value has none in values.csv."""
@@ -197,12 +212,9 @@ def sample_values(runs, spec):
         for index in range(1, spec["samples"] + 1):
             folder = runs / spec["config"] / "spec" / bench / f"{corner}_sample_{index}"
             for log in ("post.log", "run.log"):
-                try:
-                    printed = figures(folder / log)
-                except (FileNotFoundError, ValueError):
-                    continue
-                if name in printed:
-                    found[spec["name"], f"{corner} sample {index}"] = printed[name]
+                value = printed_figure(folder / log, name)
+                if value is not None:
+                    found[spec["name"], f"{corner} sample {index}"] = value
                     break
     return found
 

@@ -274,7 +274,7 @@ xgfn gate gatekeep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.168 as=0.168 
 xgfp gate gatekeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.168 as=0.168 pd=1.64 ps=1.64
 
 * LOOP RELEASE
-* the loop follows READY about 15 ns later, once the sense filter has settled on the running CLK
+* the loop follows READY about 15 ns later, by when CLK normally runs and the sense filter has settled on it
 xrlate ready readylate vss sky130_fd_pr__res_high_po w=0.35 l=184
 xclate vss readylate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.6 as=0.8 pd=9.6 ps=4.8
 xholdin hold readylate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64

@@ -119,6 +119,19 @@ def test_sample_values_read_each_sample_and_skip_those_without_the_figure(tmp_pa
                                         "49 to 51 % (3 samples)"]
 
 
+def test_sample_values_of_a_garbled_or_unfinite_figure_raise(tmp_path):
+    spec = {"name": "duty_corners", "figure": "clk700.duty_pct", "samples": 2,
+            "corners": ["ss_cold"], "config": "vco"}
+    bench = tmp_path / "vco" / "spec" / "clk700"
+    for index in (1, 2):
+        (bench / f"ss_cold_sample_{index}").mkdir(parents=True)
+    (bench / "ss_cold_sample_1" / "post.log").write_text("duty_pct = 51.0\n")
+    for text in ("duty_pct = 5O.1\n", "duty_pct = nan\n"):
+        (bench / "ss_cold_sample_2" / "post.log").write_text(text)
+        with pytest.raises(ValueError):
+            plots.sample_values(tmp_path, spec)
+
+
 def write_run(root, model, tune, linearity):
     """A sign-off run folder with the model's and tune's logs and the linearity row."""
     spec = root / "vco" / "spec"
